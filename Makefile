@@ -1,0 +1,91 @@
+# maglatchlib build, tests and sign-off
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+.DEFAULT_GOAL := all
+
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+VENV := build/venv
+VENV_STAMP := $(VENV)/.installed
+PYTHON := $(VENV)/bin/python
+PIP := $(VENV)/bin/pip --disable-pip-version-check
+
+# Set xschem's batch options
+# xschem writes the top as a .subckt only with top_is_subckt set. Runs that
+# start together need the undo buffer in memory, or some exit with no netlist.
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
+
+SCHEMATICS ?=
+TOP_SCHEMATICS := $(sort xschem/latch.sch $(SCHEMATICS))
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(TOP_SCHEMATICS))
+
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build netlists layouts signoff test venv clean
+
+all: build signoff
+
+build: netlists layouts
+
+netlists: $(NETLISTS)
+
+venv: $(VENV_STAMP)
+
+# Make the test venv
+# The editable install builds with a setuptools that pip fetches, since the
+# machine's Python has setuptools without the wheel package it needs.
+$(VENV_STAMP): pyproject.toml
+	@echo "venv: making $(VENV) from $(PYTHON_EXE)"
+	rm -rf $(VENV)
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(PIP) install --quiet pytest
+	$(PIP) install --quiet -e .
+	touch $@
+
+$(HOME)/.xschem:
+	mkdir -p $@
+
+# Netlist one top schematic
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | $(HOME)/.xschem
+	@echo "netlist: $< -> $@"
+	@mkdir -p $(@D)
+	@rm -f $@
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl '$(XSCHEM_TCL)' -o $(@D) $< </dev/null
+	@if [ ! -s $@ ]; then echo "netlist: error: xschem wrote no netlist $@" >&2; exit 1; fi
+	@if ! grep -q -i -E '^\.subckt $* +[^ ]' $@; then echo "netlist: error: $@ has no .subckt $* line with ports" >&2; exit 1; fi
+
+# Write every layout afresh
+layouts: $(VENV_STAMP)
+	@echo "layouts: writing build/gds"
+	rm -rf build/gds
+	$(PYTHON) -m maglatchlib.build build/gds
+
+# Run each sign-off configuration
+signoff: build
+	@if [ -z "$(SIGNOFF_CONFIGS)" ]; then echo "signoff: error: no configuration in signoff/" >&2; exit 1; fi
+	@mkdir -p build
+	@failed=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff: $$config -> build/signoff-$$name.txt"; \
+		if ! signoff run $$config 2>&1 | tee build/signoff-$$name.txt; then failed="$$failed $$name"; fi; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff: error: failed:$$failed" >&2; exit 1; fi; \
+	echo "signoff: every configuration exited 0"
+
+# Run the unit tests
+# pytest exits 5 when it collects nothing, which counts as a failure here.
+test: netlists $(VENV_STAMP)
+	@echo "test: pytest on tests/"
+	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
+	if [ $$status -eq 5 ]; then echo "test: error: pytest collected no tests" >&2; fi; \
+	exit $$status
+
+clean:
+	rm -rf build maglatchlib.egg-info .pytest_cache

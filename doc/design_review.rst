@@ -1,0 +1,110 @@
+Design review table
+===================
+
+This table follows the findings of *Design review of the plan*, one row for each. A row gives the case in which the plan as first written would fail, the severity the review gave it, the fix that the plan now carries, and the test or run that shows the fix. A covering test marked "not built yet" comes with a later part of the library.
+
+So far the library builds the latch cell (its schematic, its layout, and DRC, LVS and extraction through ``signoff``) and the regen bench.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1. Noise current sources act during precharge
+     - The white noise currents at A and B stay on while the nodes sit behind the precharge switches, so the noise row reads well above the true figure.
+     - high
+     - Each current source is a behavioural source, the ``trnoise`` value times a smooth window taken from V(CLK), so it acts only during evaluation.
+     - On the complete flip deck with every noise source present, the sampled precharge noise at release lies within 10 % of sqrt(kT/C). Not built yet.
+   * - R2. The Verilog-A view cannot draw random noise
+     - OpenVAF refuses the random-number functions and ``white_noise`` acts only in ``.noise``, so the model either fails to build or decides the same way every cycle.
+     - high
+     - The model has a noise input pin, driven in its bench by a ``trnoise`` source sized from the model's noise figure.
+     - The bench that compares the model's flip curve with the transistor-level curve. Not built yet.
+   * - R3. The energy bench's input sets the crowbar time
+     - A large alternating input shortens the crowbar plateau, so the bench reads about 10 fJ per decision below what the cell uses near zero input.
+     - medium
+     - The input alternates between +1 mV and -1 mV, about one noise sigma.
+     - A study run at zero input with the flip bench's noise sources, compared once with the CI figure. Not built yet.
+   * - R4. The hand model's dV(0) is not the precharge-rail difference
+     - The thesis equations assume that all four devices conduct from release, while this cell first falls through the NMOS pair alone and grows dV several times before regeneration starts.
+     - medium
+     - The comparison starts the model where the simulated common mode crosses VDD - \|Vtp\| and reads dV(0) there from the waveform. The sensor current is switched on at release.
+     - The hand-model comparison table in the study report, and the model's unit tests. Not built yet.
+   * - R5. The Pierce margin leaves out the crystal's C0
+     - Seen through the crystal's shunt capacitance, the amplifier's negative resistance shrinks by (1 + C0/CL)², so the margin is about half of what the amplifier alone gives.
+     - medium
+     - The negres bench computes the impedance at the crystal's terminals with C0 = 3 pF in parallel.
+     - A hand check of Rn/(1 + C0/CL)² against the bench at one point. Not built yet.
+   * - R6. The mis-size fault pins the offset search
+     - A halved MN1 gives a systematic offset near the edge of the old ±40 mV search, so samples print the clamp value and the fault catches nothing.
+     - high
+     - The bisection takes 20 steps within ±300 mV, and prints no ``offset_mv`` where both ends of the window give the same winner.
+     - A test of the offset bench with a stimulus just past its window, and the fault's own ``[[fault]]`` entry. Not built yet.
+   * - R7. A fault whose target row fails has no legal pending row
+     - While offset_3sigma fails on the clean design, ``signoff`` asks for a pending row for the fault that the project may not add, so CI cannot pass.
+     - high
+     - The locked pending list holds ``latch:faults:NAME`` for each of the four faults, and the project keeps a row only while its target does not pass.
+     - The faults check of ``signoff run`` in CI. Not built yet.
+   * - R8. p_zero on a 400-cycle draw sits too close to its band
+     - A systematic offset that the plan allowed puts the true p_zero near the band's edge, so the row fails in about half of all runs.
+     - high
+     - The row uses 1000 cycles at zero input at tt, the design aims for a systematic offset below 0.1 sigma, and the bench prints the count and standard error beside p_zero.
+     - The p_zero row in CI. Not built yet.
+   * - R9. The regen stimulus is smaller than a tolerated systematic offset
+     - At ss, -40 °C a small systematic offset towards B outweighs the 0.1 mV input, V(A) - V(B) never reaches the window, and tau has no value.
+     - high
+     - The window is taken on \|V(A) - V(B)\| from 5 mV to 50 mV, whichever node wins, and the bench prints the winner.
+     - ``tests/test_regen.py``, which runs the regen bench with the input reversed and QA and QB loaded alike. A second case, with the counter's load on QA alone, is a listed miss with its reason given in the test.
+   * - R10. Energy and offset cannot both be met by sizing alone
+     - The product sigma² × E has a lower bound set by the NMOS gates, and the starting size after extraction already sits near the most that both rows allow.
+     - high
+     - The study sizes for the energy row at ff, 125 °C after extraction first and takes the lowest offset that leaves. The evaluation phase is 4 ns of each 62.5 ns cycle. The study reports sigma² × E at every corner and keeps a record of attempts for each row that misses.
+     - The energy and offset rows in CI, and the study report. Not built yet.
+   * - R11. tau at ss, -40 °C fails after extraction at the starting size
+     - Wiring capacitance takes tau at the cold slow corner past its 60 ps limit.
+     - medium
+     - The latch schematic draws the NMOS pair at L = 0.18 µm with W·L kept, and the regen window runs from 5 mV to 50 mV.
+     - The tau row at ss_cold in CI. It still misses after extraction and stays on the pending list until the latch study sizes the cell.
+   * - R12. The offset model leaves out terms that do not scale with the NMOS area
+     - PMOS threshold mismatch and the kit's length mismatch add offset that does not shrink as the NMOS pair grows, so widening the pair costs energy for little gain.
+     - medium
+     - Before sizing, the noise-free offset bench runs with one mismatch group at a time (NMOS Vth, PMOS Vth, length, width, mobility).
+     - The sensitivity table in the study report. Not built yet.
+   * - R13. The flip bench's CI budget has no margin
+     - ``trnoise`` forces several timepoints per noise sample, so the short form at NT = tau/10 may not finish within its CI budget on two cores.
+     - medium
+     - The cycle is 4 ns or less and NT is tau/5. The time per timepoint is measured on the first extracted cell before the cycle counts are fixed, and the corners are balanced across the cores.
+     - The CI log's timing, quoted in the closing note of the issue that adds the flip bench. Not built yet.
+
+Cases from the second review
+----------------------------
+
+The second review of the design raised the cases below. Each row gives the case's status and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 16 32
+
+   * - Case
+     - Failing case
+     - Status
+     - Covering test or run
+   * - 1. The phase generator cannot make the 4 ns pulse from a 16 MHz clock
+     - Edges of the only system clock are 31.25 ns apart, so a Verilog phase generator cannot end the evaluation pulse after 4 ns or strobe just before. A 31.25 ns pulse raises the hot leakage per cycle from 3.7 fJ to 8.6 fJ by the plan's own leakage figures.
+     - not built yet
+     - The pending row ``release1:digital:phase_generator`` carries the rule that a transistor-level delay line makes the pulse and the strobe from each 16 MHz edge, signed off over the corners.
+   * - 2. A load on QA alone shifts the zero-input flip probability
+     - With one inverter per node, an unloaded QB rises faster than a loaded QA while both nodes sit below the inverters' threshold, and the gate-drain capacitance kicks the nodes apart.
+     - fixed
+     - The cell buffers each node with two identical inverters, so that both nodes see the same load. The project's row ``load_shift`` on the extracted cell holds the offset shift from 10 fF on QA alone within 0.1 mV, and the flip bench will load QA alone.
+   * - 3. One trim setting per column leaves most cells stuck at 0 or 1
+     - After a column's mean offset is nulled, each cell keeps nearly the full cell-to-cell offset sigma, and only about a third of the cells lie close enough to zero for a useful flip probability.
+     - not built yet
+     - The pending row ``release2:cell:array8x8_trimmed`` carries the rule that the array stores a trim code for each cell and counts one row at a time, with each column's DAC loaded with the selected cell's code before the first release.

@@ -1,0 +1,24 @@
+"""Layout build"""
+
+import argparse
+import pathlib
+
+from maglatchlib import pdk
+from maglatchlib.cells import build_latch
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the library's layouts as GDS.")
+    parser.add_argument("folder", type=pathlib.Path, help="output folder, such as build/gds")
+    arguments = parser.parse_args(argv)
+    arguments.folder.mkdir(parents=True, exist_ok=True)
+
+    # Build the latch cell
+    latch = build_latch(pdk.new_layout())
+    path = arguments.folder / "latch.gds"
+    latch.cell.write(str(path))
+    print(f"build: latch {latch.width / 1000:.3f} x {latch.height / 1000:.3f} um = {latch.area_um2:.2f} um2 -> {path}")
+
+
+if __name__ == "__main__":
+    main()

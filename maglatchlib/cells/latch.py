@@ -1,0 +1,266 @@
+"""Sensor latch cell"""
+
+from dataclasses import dataclass, field
+
+from maglatchlib import pdk
+from maglatchlib.pdk import KitError
+from maglatchlib.primitives import cross_pair, guard_ring, precharge_switch
+from maglatchlib.primitives.cross_pair import BAR, PAD_METAL1
+
+PORTS = ["VDD", "VSS", "CLK", "PREA", "PREB", "A", "B", "QA", "QB"]
+
+
+@dataclass
+class LatchSizes:
+    """Device sizes of the latch, as the kit's strings (w and l) and finger counts."""
+
+    pair_n: tuple = ("8.32u", "0.18u", 4)
+    pair_p: tuple = ("2u", "0.2u", 4)
+    foot: tuple = ("3u", "0.13u", 2)
+    precharge: tuple = ("0.5u", "0.13u", 1)
+    buffer_n: tuple = ("0.3u", "0.13u")
+    buffer_p: tuple = ("0.6u", "0.13u")
+    extra: dict = field(default_factory=dict)
+
+
+# Fixed places, in nm: rails, ring width and the spacings that the kit's rules set
+RAIL = 480
+RING = 300
+BAND_BOTTOM = 1100
+LOW_PAD = (160, 460, 180, 530, 355)
+HIGH_PAD = (600, 900, 620, 970, 795)
+RISER_A = 855
+RISER_FAR = 1995
+RISER_NA = 2750
+RISER_QA = 3260
+
+
+class Latch:
+    """The latch cell's layout and the places its parts were put."""
+
+    def __init__(self, layout, cell, width, height, places):
+        self.layout = layout
+        self.cell = cell
+        self.width = width
+        self.height = height
+        self.places = places
+
+    @property
+    def area_um2(self):
+        return self.width * self.height / 1e6
+
+
+def _gate_pad(canvas, x, top, length, pad):
+    """Contact one gate above the active area at one of the two pad heights."""
+    poly_bottom, poly_top, metal_bottom, metal_top, via = pad
+    canvas.rect("GatPoly", x - length / 2, top, x + length / 2, top + poly_top)
+    canvas.rect("GatPoly", x - 150, top + poly_bottom, x + 150, top + poly_top)
+    canvas.box("Cont", x, top + (poly_bottom + poly_top) / 2, 160, 160)
+    canvas.rect("Metal1", x - 130, top + metal_bottom, x + 130, top + metal_top)
+    canvas.box("Via1", x, top + via, 190, 190)
+    return top + via
+
+
+def _strip_stack(canvas, x, y):
+    """Tie a diffusion strip to a Metal3 riser through Via1 and Via2.
+
+    The Metal1 landing reaches further down than up, to keep clear of a gate pad above.
+    """
+    canvas.rect("Metal1", x - 130, y - 235, x + 130, y + 145)
+    canvas.box("Via1", x, y, 190, 190)
+    canvas.box("Metal2", x, y, 290, 500)
+    canvas.box("Via2", x, y, 190, 190)
+    canvas.box("Metal3", x, y, 290, 500)
+
+
+def _riser_tap(canvas, x, y):
+    """Tie a Metal2 wire to a Metal3 riser."""
+    canvas.box("Via2", x, y, 190, 190)
+
+
+def _buffer(canvas, layout, kind, w, l, origin_y, rail_y):
+    """One buffer device row of the left half: stage 2 on the outer finger, stage 1 on the inner.
+
+    Strips from the left are QA, the supply and NA. Returns the y of the strip
+    stacks, the A stub and the NA stub.
+    """
+    finger = pdk.nm(w, "w")
+    device = pdk.mos(kind, pdk.microns(2 * finger), l, 2)
+    centre = -2750
+    canvas.place(pdk.pcell(layout, device), centre - 660, origin_y)
+    top = origin_y + finger
+    strips = {"QA": centre - 510, "supply": centre, "NA": centre + 510}
+
+    # Run the supply strip to its rail
+    canvas.rect("Metal1", strips["supply"] - 80, rail_y, strips["supply"] + 80, origin_y + finger)
+
+    # Stack the QA strip onto its riser and jog the NA strip to its own
+    middle = origin_y + finger // 2
+    _strip_stack(canvas, strips["QA"], middle)
+    canvas.rect("Metal1", strips["NA"] - 130, middle - 235, strips["NA"] + 130, middle + 145)
+    canvas.box("Via1", strips["NA"], middle, 190, 190)
+    canvas.rect("Metal2", -RISER_NA - 145, middle - 190, strips["NA"] + 145, middle + 190)
+    canvas.box("Via2", -RISER_NA, middle, 190, 190)
+    canvas.box("Metal3", -RISER_NA, middle, 290, 380)
+
+    # Contact the two gates at two heights
+    stub_a = _gate_pad(canvas, centre + 255, top, device.length, LOW_PAD)
+    stub_na = _gate_pad(canvas, centre - 255, top, device.length, HIGH_PAD)
+
+    # Run the stubs to the A and NA risers
+    canvas.rect("Metal2", centre + 255 - 145, stub_a - 100, -RISER_A + 145, stub_a + 100)
+    _riser_tap(canvas, -RISER_A, stub_a)
+    canvas.rect("Metal2", centre - 255 - 145, stub_na - 100, centre - 255 - 145 + 720, stub_na + 100)
+    canvas.box("Via2", -RISER_NA, stub_na, 190, 190)
+    return middle, stub_a, stub_na, top + HIGH_PAD[3]
+
+
+def build_latch(layout=None, sizes=None, kit=pdk.KIT):
+    """Draw the latch: one half built once and placed again mirrored about x = 0."""
+    pdk.check_kit(kit)
+    layout = layout or pdk.new_layout()
+    sizes = sizes or LatchSizes()
+    top_cell = layout.create_cell("latch")
+    canvas = pdk.Canvas(layout, top_cell)
+    half_cell = layout.create_cell("latch_half")
+    half = pdk.Canvas(layout, half_cell)
+
+    # Place the foot switch and the NMOS pair
+    foot = pdk.mos("nmos", *sizes.foot)
+    if foot.fingers != 2:
+        raise KitError(f"foot: ng {foot.fingers}; the foot is drawn as two fingers around the F strip")
+    foot_width = foot.finger_width
+    canvas.place(pdk.pcell(layout, foot), -(foot.pitch + 150), BAND_BOTTOM)
+    foot_top = BAND_BOTTOM + foot_width
+    pair_n = cross_pair(layout, "nmos", *sizes.pair_n, near="A", split=RISER_FAR, name="latch_pair_n", kit=kit)
+    pair_n_y = foot_top + 180 - pair_n.bottom + 10
+    canvas.place(pair_n.cell, 0, pair_n_y)
+
+    # Contact the foot gates under the foot on the clock riser
+    for sign in (-1, 1):
+        canvas.rect("GatPoly", sign * foot.pitch / 2 - foot.length / 2, BAND_BOTTOM - 460,
+                    sign * foot.pitch / 2 + foot.length / 2, BAND_BOTTOM)
+        canvas.rect("Metal1", sign * foot.pitch - 80, RAIL, sign * foot.pitch + 80, BAND_BOTTOM + foot_width)
+    canvas.rect("GatPoly", -foot.pitch / 2 - foot.length / 2, BAND_BOTTOM - 460,
+                foot.pitch / 2 + foot.length / 2, BAND_BOTTOM - 160)
+    canvas.box("Cont", 0, BAND_BOTTOM - 310, 160, 160)
+    canvas.rect("Metal1", -240, BAND_BOTTOM - 440, 240, BAND_BOTTOM - 180)
+    clock_bottom = BAND_BOTTOM - 310
+    canvas.box("Via1", 0, clock_bottom, 190, 190)
+    canvas.box("Metal2", 0, clock_bottom, 380, 380)
+    canvas.box("Via2", 0, clock_bottom, 190, 190)
+    canvas.box("Metal3", 0, clock_bottom, 380, 380)
+    canvas.box("Via3", 0, clock_bottom, 190, 190)
+    canvas.box("Metal4", 0, clock_bottom, 380, 380)
+
+    # Tie the foot's drain strip to the pair's source bar
+    canvas.rect("Metal1", -80, foot_top, 80, pair_n_y + BAR[1])
+
+    # Draw the NMOS buffer row of the half
+    buffer_n_strips, buffer_n_a, _, buffer_n_top = _buffer(half, layout, "nmos", *sizes.buffer_n, BAND_BOTTOM, RAIL)
+
+    # Close the p-tap ring round the NMOS region
+    ring_left = 3620
+    pair_n_top = pair_n_y + pair_n.finger_width + PAD_METAL1[1]
+    ring_n_top = pair_n_top + 180
+    ring_n = guard_ring(layout, "ptap", -ring_left, RAIL - 90, ring_left, ring_n_top, RING, name="latch_ring_p", kit=kit)
+    canvas.place(ring_n.cell)
+
+    # Close the n-tap ring round the PMOS region
+    well_bottom = ring_n_top + RING + pdk.RULES["nwell_to_ptap"]
+    ring_p_bottom = well_bottom + pdk.RULES["nwell_over_ntap"] + RING
+
+    # Draw the PMOS buffer row and the precharge switch of the half
+    buffer_p_y = ring_p_bottom + 330
+    buffer_p_strips, buffer_p_a, buffer_p_na, _ = _buffer(half, layout, "pmos", *sizes.buffer_p, buffer_p_y, ring_p_bottom)
+    switch = precharge_switch(layout, *sizes.precharge, name="latch_precharge", kit=kit)
+    switch_y = ring_p_bottom + 180 - (switch.bottom + 20)
+    switch_x = -RISER_A + switch.drain_x[0]
+    half.place(switch.cell, switch_x, switch_y, mirror_x=True)
+    _strip_stack(half, -RISER_A, buffer_p_a)
+    clock_top = switch_y + switch.gate[1]
+
+    # Join both switch gates on Metal1 at the centre riser
+    # The switches sit either side of the centre so that no long clock line runs
+    # parallel to the node links, which lie at two different heights.
+    gate_x = switch_x - switch.gate[0]
+    canvas.rect("Metal1", gate_x - 250, clock_top - 130, -gate_x + 250, clock_top + 130)
+    canvas.box("Via1", 0, clock_top, 190, 190)
+    canvas.box("Metal2", 0, clock_top, 380, 380)
+    canvas.box("Via2", 0, clock_top, 190, 190)
+    canvas.box("Metal3", 0, clock_top, 380, 380)
+    canvas.box("Via3", 0, clock_top, 190, 190)
+    canvas.rect("Metal4", -100, clock_bottom, 100, clock_top + 145)
+
+    # Place the PMOS pair with its pads facing down
+    switch_top = switch_y + switch.top
+    pair_p = cross_pair(layout, "pmos", *sizes.pair_p, near="A", split=RISER_FAR, name="latch_pair_p", kit=kit)
+    pair_p_y = max(switch_top + 180 + pair_p.finger_width + PAD_METAL1[1], buffer_p_a + 100 + 210 + pair_p.top)
+    canvas.place(pair_p.cell, 0, pair_p_y, mirror_y=True)
+
+    # Fill the p+ implant from the ring to the pair
+    # Separate implant regions of the band and the pair would come closer than the notch rule allows.
+    canvas.rect("pSD", -ring_left + 30, ring_p_bottom + 30, ring_left - 30, pair_p_y - pair_p.finger_width)
+    ring_p_top = pair_p_y - pair_p.bottom + 70
+    ring_p = guard_ring(layout, "ntap", -ring_left, ring_p_bottom, ring_left, ring_p_top, RING, name="latch_ring_n", kit=kit)
+    canvas.place(ring_p.cell)
+
+    # Join the PMOS source bar to the ring and the rail
+    height = ring_p_top + RING + pdk.RULES["nwell_over_ntap"]
+    edge = ring_left + RING + pdk.RULES["nwell_over_ntap"]
+    bar_half = pair_p.half_width - 70
+    canvas.rect("Metal1", -bar_half, pair_p_y - BAR[1], bar_half, ring_p_top + RING)
+    canvas.rect("Metal1", -edge, height - RAIL, edge, height)
+    canvas.rect("Metal1", -edge, 0, edge, RAIL)
+
+    # Run the near riser of the half from its lowest stub to the near tracks
+    near_n = pair_n_y + pair_n.tracks["A"]
+    near_p = pair_p_y - pair_p.tracks["A"]
+    far_n = pair_n_y + pair_n.tracks["B"]
+    far_p = pair_p_y - pair_p.tracks["B"]
+    half.rect("Metal3", -RISER_A - 100, buffer_n_a - 145, -RISER_A + 100, near_p + 145)
+    for y in (near_n, near_p):
+        _riser_tap(half, -RISER_A, y)
+
+    # Run the far riser of the half between the far tracks
+    half.rect("Metal3", -RISER_FAR - 100, far_n - 145, -RISER_FAR + 100, far_p + 145)
+    for y in (far_n, far_p):
+        _riser_tap(half, -RISER_FAR, y)
+
+    # Run the NA and QA risers of the half
+    half.rect("Metal3", -RISER_QA - 100, buffer_n_strips, -RISER_QA + 100, buffer_p_strips + 190)
+    half.rect("Metal3", -RISER_NA - 100, buffer_n_strips - 190, -RISER_NA + 100, buffer_p_na + 145)
+
+    # Join each node's near riser to its far riser across the centre line
+    # The two links run over the NMOS pair's active area, where both see the same
+    # strips and cross the clock riser alike. They are the only part of the cell
+    # that is not mirrored, so no clock wire runs parallel to them nearby.
+    middle_n = pair_n_y + pair_n.finger_width // 2
+    links = {"A": (middle_n + 205, -RISER_A, RISER_FAR), "B": (middle_n - 205, -RISER_FAR, RISER_A)}
+    for node, (y, left, right) in links.items():
+        canvas.rect("Metal2", left - 145, y - 100, right + 145, y + 100)
+        for x in (left, right):
+            _riser_tap(canvas, x, y)
+
+    # Place the half twice
+    canvas.place(half_cell)
+    canvas.place(half_cell, mirror_x=True)
+
+    # Label every port on metal
+    middle = (pair_n_y + pair_p_y) // 2
+    canvas.label("Metal1", "VSS", 0, RAIL // 2)
+    canvas.label("Metal1", "VDD", 0, height - RAIL // 2)
+    canvas.label("Metal4", "CLK", 0, middle)
+    canvas.label("Metal3", "A", -RISER_A, middle)
+    canvas.label("Metal3", "B", RISER_A, middle)
+    canvas.label("Metal3", "QA", -RISER_QA, middle)
+    canvas.label("Metal3", "QB", RISER_QA, middle)
+    prea_x = switch_x - switch.source_x[0]
+    canvas.label("Metal1", "PREA", prea_x, switch_y + switch.device.finger_width // 2, 160, 160)
+    canvas.label("Metal1", "PREB", -prea_x, switch_y + switch.device.finger_width // 2, 160, 160)
+
+    # Mark the cell outline
+    canvas.rect("prBoundary", -edge, 0, edge, height)
+    places = {"pair_n_y": pair_n_y, "pair_p_y": pair_p_y, "ring_p_bottom": ring_p_bottom,
+              "switch_y": switch_y, "edge": edge, "clock": (clock_bottom, clock_top)}
+    return Latch(layout, top_cell, 2 * edge, height, places)

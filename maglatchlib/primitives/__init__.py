@@ -1,0 +1,7 @@
+"""Layout primitives"""
+
+from maglatchlib.primitives.cross_pair import cross_pair
+from maglatchlib.primitives.guard_ring import guard_ring
+from maglatchlib.primitives.precharge_switch import precharge_switch
+
+__all__ = ["cross_pair", "guard_ring", "precharge_switch"]

@@ -1,0 +1,158 @@
+"""Cross-coupled device pair"""
+
+from dataclasses import dataclass
+
+from maglatchlib import pdk
+from maglatchlib.pdk import KitError
+
+# Offsets from the active area, in nm (pads above it, straps below it)
+PAD_POLY = (160, 460)
+PAD_CONT = (230, 390)
+PAD_METAL1 = (180, 530)
+PAD_VIA = 355
+TRACK_NEAR = -350
+TRACK_FAR = -960
+DRAIN_BOTTOM = -1110
+BAR = (-1570, -1290)
+BAR_CENTRE = -1430
+MIN_FINGER = 300
+
+# Keep the pad landings narrow so that a riser passes between two pairs
+LANDING = (290, 500)
+
+
+@dataclass
+class CrossPair:
+    """A drawn pair and the places that the cell above it connects to."""
+
+    cell: object
+    device: pdk.Mos
+    tracks: dict          # node name to the centre y of its Metal2 track, in the left half when split
+    track_span: tuple     # left and right x of both tracks
+    pitch: int
+    finger_width: int
+    top: int              # highest shape, the pad landings
+    bottom: int           # lowest shape, the source bar's poly pads
+    half_width: int       # half the active width
+
+
+def pattern(fingers):
+    """Device of each real gate, left to right: pairs of A and B, symmetric under mirror and swap."""
+    return ["A" if (index // 2) % 2 == 0 else "B" for index in range(2 * fingers)]
+
+
+def cross_pair(layout, kind, w, l, ng, near="A", split=None, name=None, kit=pdk.KIT):
+    """Two cross-coupled devices of w, l and ng each, interdigitated in one row with a dummy gate at each end.
+
+    Device A has drain D1 and gate D2, device B drain D2 and gate D1, both sources S.
+    The row is centred on x = 0 with its active area from y = 0 to the finger width.
+    Gate pads sit above it and the node tracks and source bar below it. The node
+    named by near gets the Metal2 track nearer the active area.
+
+    With split set to an x in nm, both tracks are cut at the centre line and run out
+    to that x on each side, and the right half swaps the two nodes, so that the row
+    is its own mirror image with A and B exchanged. The cell above then joins each
+    node's two halves, and D1 and D2 are labelled on the left half only.
+    """
+    device = pdk.mos(kind, w, l, ng, kit)
+    if ng % 2:
+        raise KitError(f"ng: {ng} fingers per device; the mirrored pattern needs an even number")
+    finger = device.finger_width
+    if finger < MIN_FINGER:
+        raise KitError(f"w: a finger of {finger} nm is under the {MIN_FINGER} nm that the row's contacts need")
+    if near not in ("A", "B"):
+        raise KitError(f"near: {near!r} is neither 'A' nor 'B'")
+    if split is not None and (isinstance(split, bool) or not isinstance(split, int) or split % pdk.GRID):
+        raise KitError(f"split: {split!r} is not a whole number of nm on the {pdk.GRID} nm grid")
+
+    # Draw one PCell holding both devices and the two dummies
+    gates = 2 * ng + 2
+    row = pdk.mos(kind, pdk.microns(finger * gates), l, gates, kit)
+    cell = layout.create_cell(name or f"cross_pair_{kind}_w{device.width}_l{device.length}_ng{ng}")
+    canvas = pdk.Canvas(layout, cell)
+    pitch = device.pitch
+    centre_strip = gates // 2
+    offset = -(150 + centre_strip * pitch)
+    canvas.place(pdk.pcell(layout, row), offset, 0)
+
+    def strip_x(index):
+        return (index - centre_strip) * pitch
+
+    def gate_x(index):
+        return strip_x(index) + pitch // 2
+
+    devices = pattern(ng)
+    other = {"A": "B", "B": "A"}
+    tracks = {near: TRACK_NEAR, other[near]: TRACK_FAR}
+
+    def track(node, x):
+        """The y of a node's track at x: the right half of a split row swaps the two."""
+        return tracks[node] if split is None or x < 0 else tracks[other[node]]
+
+    # Draw the source strips down to the source bar
+    sources = [index for index in range(gates + 1) if index % 2 == 1 or index in (0, gates)]
+    for index in sources:
+        canvas.rect("Metal1", strip_x(index) - 80, 0, strip_x(index) + 80, BAR[1])
+    bar_left, bar_right = strip_x(0) - 80, strip_x(gates) + 80
+    canvas.rect("Metal1", bar_left, BAR[0], bar_right, BAR[1])
+
+    # Tie each dummy gate to the source bar
+    for index in (0, gates - 1):
+        x = gate_x(index)
+        canvas.rect("GatPoly", x - device.length / 2, BAR_CENTRE, x + device.length / 2, -180)
+        canvas.box("GatPoly", x, BAR_CENTRE, 300, 300)
+        canvas.box("Cont", x, BAR_CENTRE, 160, 160)
+
+    # Join each pair of gates over its drain and contact it over its inner gate
+    # The pad and its drop sit over a gate of the pad's own node, never over the
+    # other node's drain strip, which would couple the two nodes.
+    taps = []
+    for pair in range(ng):
+        left_gate, strip = 2 * pair + 1, 2 * pair + 2
+        node = devices[2 * pair]
+        x = strip_x(strip)
+        pad = gate_x(left_gate + 1) if x < 0 else gate_x(left_gate)
+        taps += [pad, x]
+        canvas.rect("GatPoly", min(gate_x(left_gate) - device.length / 2, pad - 150), finger + PAD_POLY[0],
+                    max(gate_x(left_gate + 1) + device.length / 2, pad + 150), finger + PAD_POLY[1])
+        for gate in (left_gate, left_gate + 1):
+            canvas.rect("GatPoly", gate_x(gate) - device.length / 2, finger,
+                        gate_x(gate) + device.length / 2, finger + PAD_POLY[1])
+        canvas.rect("Cont", pad - 80, finger + PAD_CONT[0], pad + 80, finger + PAD_CONT[1])
+        canvas.rect("Metal1", pad - 130, finger + PAD_METAL1[0], pad + 130, finger + PAD_METAL1[1])
+
+        # Drop the pad to the other node's track on Metal3
+        canvas.box("Via1", pad, finger + PAD_VIA, 190, 190)
+        canvas.box("Metal2", pad, finger + PAD_VIA, *LANDING)
+        canvas.box("Via2", pad, finger + PAD_VIA, 190, 190)
+        canvas.box("Metal3", pad, finger + PAD_VIA, *LANDING)
+        canvas.rect("Metal3", pad - 100, TRACK_FAR - 145, pad + 100, finger + PAD_VIA)
+        canvas.box("Via2", pad, track(other[node], x), 190, 190)
+
+        # Extend the drain strip and tie it to its own track
+        canvas.rect("Metal1", x - 130, DRAIN_BOTTOM, x + 130, 0)
+        canvas.rect("Metal1", x - 80, 0, x + 80, finger)
+        canvas.box("Via1", x, track(node, x), 190, 190)
+
+    # Run both node tracks over every tap, cut at the centre when split
+    reach = max(abs(x) for x in taps) + 145
+    if split is not None:
+        if split < 105 + 145:
+            raise KitError(f"split: {split} nm leaves no room at the centre cut")
+        reach = max(reach, split + 145)
+    span = (-reach, reach)
+    for y in tracks.values():
+        if split is None:
+            canvas.rect("Metal2", span[0], y - 100, span[1], y + 100)
+        else:
+            canvas.rect("Metal2", span[0], y - 100, -105, y + 100)
+            canvas.rect("Metal2", 105, y - 100, span[1], y + 100)
+
+    # Label the ports
+    canvas.label("Metal2", "D1", span[0] + 150, tracks["A"])
+    canvas.label("Metal2", "D2", span[0] + 150 if split is not None else span[1] - 150, tracks["B"])
+    canvas.label("Metal1", "S", 0, (BAR[0] + BAR[1]) // 2)
+
+    return CrossPair(cell=cell, device=device, tracks=tracks, track_span=span, pitch=pitch,
+                     finger_width=finger, top=finger + PAD_VIA + LANDING[1] // 2, bottom=BAR[0] - 10,
+                     half_width=150 + centre_strip * pitch)

@@ -1,0 +1,83 @@
+"""Latch layout tests"""
+
+import klayout.db as db
+import pytest
+
+from maglatchlib import pdk
+from maglatchlib.cells import LatchSizes, build_latch
+from maglatchlib.cells.latch import PORTS
+from maglatchlib.pdk import KitError
+
+
+@pytest.fixture(scope="module")
+def latch():
+    return build_latch(pdk.new_layout())
+
+
+def region(latch, name):
+    layout = latch.layout
+    return db.Region(latch.cell.begin_shapes_rec(layout.layer(*pdk.LAYERS[name]))).merged()
+
+
+def mirrored(shapes):
+    return shapes.transformed(db.Trans(db.Trans.M90, 0, 0)).merged()
+
+
+@pytest.mark.parametrize("name", ["Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "Via1", "Metal3"])
+def test_layer_is_its_own_mirror_image(latch, name):
+    print(f"latch: {name} must equal its mirror image about x = 0")
+    shapes = region(latch, name)
+    assert not shapes.is_empty()
+    assert (shapes ^ mirrored(shapes)).is_empty()
+
+
+def test_only_the_links_break_the_mirror(latch):
+    print("latch: Metal2 differs from its mirror image only in the two links")
+    shapes = region(latch, "Metal2")
+    difference = (shapes ^ mirrored(shapes)).merged()
+    heights = sorted({box.center().y for box in (polygon.bbox() for polygon in difference.each())})
+    assert len(heights) == 2
+    assert heights[1] - heights[0] == 410
+
+
+def test_every_port_is_labelled_on_metal(latch):
+    print("latch: each port has one text on a metal layer of the top cell")
+    found = {}
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
+        number, _ = pdk.LAYERS[f"{metal}.text"]
+        for shape in latch.cell.shapes(latch.layout.layer(number, 25)).each():
+            found.setdefault(shape.text.string, []).append(metal)
+    assert sorted(found) == sorted(PORTS)
+    assert all(len(metals) == 1 for metals in found.values())
+
+
+def test_rails_run_along_the_edges(latch):
+    print("latch: VSS and VDD Metal1 rails span the cell's width at its bottom and top")
+    metal = region(latch, "Metal1")
+    half = latch.width // 2
+    for y in (10, latch.height - 10):
+        assert metal.interacting(db.Region(db.Box(-half, y - 5, half, y + 5))).bbox().width() == latch.width
+
+
+def test_rings_are_closed(latch):
+    print("latch: the p-tap and n-tap rings are each one closed loop")
+    active = region(latch, "Activ")
+    ptap = active & region(latch, "pSD") - region(latch, "NWell")
+    ntap = active & region(latch, "NWell") - region(latch, "pSD")
+    for ring in (ptap, ntap):
+        loops = [polygon for polygon in ring.each() if polygon.holes() == 1]
+        assert len(loops) == 1
+
+
+def test_area_is_reported(latch):
+    print(f"latch: {latch.width} x {latch.height} nm")
+    assert latch.area_um2 == pytest.approx(latch.width * latch.height / 1e6)
+    assert latch.area_um2 > 50
+
+
+def test_sizes_are_parameters():
+    print("latch: a wider NMOS pair makes a wider cell, and a three-finger foot is refused")
+    wide = build_latch(pdk.new_layout(), LatchSizes(pair_n=("12.48u", "0.18u", 4)))
+    assert wide.height > build_latch(pdk.new_layout()).height
+    with pytest.raises(KitError, match="^foot:"):
+        build_latch(pdk.new_layout(), LatchSizes(foot=("3u", "0.13u", 3)))

@@ -1,0 +1,37 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Primitive library sheet} -360 -280 0 0 0.5 0.5 {}
+T {One instance of each primitive. Its netlist holds the primitives' subcircuits with their parameters.} -360 -240 0 0 0.3 0.3 {}
+C {cross_pair_nmos.sym} -200 -100 0 0 {name=x1
+w=1u
+l=0.13u
+ng=1
+}
+C {lab_pin.sym} -280 -120 0 0 {name=l1 lab=n_d1}
+C {lab_pin.sym} -120 -120 2 0 {name=l2 lab=n_d2}
+C {lab_pin.sym} -200 -40 0 0 {name=l3 lab=n_s}
+C {lab_pin.sym} -200 -160 0 0 {name=l4 lab=n_b}
+C {cross_pair_pmos.sym} 200 -100 0 0 {name=x2
+w=1u
+l=0.13u
+ng=1
+}
+C {lab_pin.sym} 120 -120 0 0 {name=l5 lab=p_d1}
+C {lab_pin.sym} 280 -120 2 0 {name=l6 lab=p_d2}
+C {lab_pin.sym} 200 -40 0 0 {name=l7 lab=p_s}
+C {lab_pin.sym} 200 -160 0 0 {name=l8 lab=p_b}
+C {precharge_switch.sym} -200 120 0 0 {name=x3
+w=0.5u
+l=0.13u
+ng=1
+}
+C {ipin.sym} -260 120 0 0 {name=p1 lab=sw_g}
+C {lab_pin.sym} -180 170 2 0 {name=l9 lab=sw_d}
+C {lab_pin.sym} -180 70 2 0 {name=l10 lab=sw_s}
+C {lab_pin.sym} -140 120 2 0 {name=l11 lab=sw_b}
+C {guard_ring.sym} 200 100 0 0 {name=x4}
+C {lab_pin.sym} 200 150 2 0 {name=l12 lab=ring}

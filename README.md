@@ -1,0 +1,65 @@
+# maglatchlib
+
+maglatchlib is a library of layout primitives for the IHP SG13G2 process and the cells built from them. Each primitive is a Python generator that draws the kit's `SG13_dev` PCells and its own wiring through `klayout.db`, so you get a layout cell with named pins from a few sizes and options. The first cell built from them is `latch`, a precharged cross-coupled sensor latch whose flip probability over many clock cycles measures a small imbalance between its two nodes.
+
+## Primitives
+
+| Primitive | What it draws |
+|---|---|
+| `cross_pair` | two NMOS or two PMOS devices, cross-coupled and interdigitated, with a dummy gate at each end and symmetric wiring |
+| `precharge_switch` | a PMOS (or NMOS) switch with its gate on a clock line |
+| `guard_ring` | a closed p-tap or n-tap ring around a given box, with contacts and Metal1 |
+
+## The latch cell
+
+The latch is a StrongARM-style regenerative core without an input pair. While CLK is low, A and B are precharged to PREA and PREB and the foot switch is off. When CLK rises, the precharge switches open, the foot switch turns on and the cross-coupled pairs regenerate the difference between A and B into a full decision, which two identical inverters per node buffer onto QA and QB.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V core supply and ground |
+| CLK | input | high to evaluate, low to precharge |
+| PREA, PREB | supply | precharge rails for A and B, tied to VDD in normal use |
+| A, B | inout | latch nodes, where the sensor connects |
+| QA, QB | output | buffered decision, QA high when A won |
+
+## Where the sources live
+
+| Path | Contents |
+|---|---|
+| `maglatchlib/` | the Python package with the kit set-up, the primitives and the cells |
+| `xschem/` | symbols and schematics of primitives and cells |
+| `benches/` | ngspice decks for the specification rows |
+| `signoff/` | one sign-off configuration per block, the locked limits and the list of open items |
+| `doc/` | reStructuredText documents, among them the design review table |
+| `tests/` | pytest tests |
+
+Everything generated lands in `build/`, which is never committed. Netlists go to `build/netlist/NAME.spice` and layouts to `build/gds/NAME.gds`.
+
+## Tools
+
+The flow uses these tools. They are installed on the machine, not in this repository.
+
+| Tool | Used for |
+|---|---|
+| xschem | schematics, netlisted in batch mode with the kit's xschemrc |
+| ngspice | the benches, with the kit's models |
+| KLayout | layout generation in Python with the kit's PCells |
+| `signoff` | DRC with the kit's KLayout deck, LVS and extraction with Magic and Netgen, and the specification rows on the extracted netlists |
+
+`PDK_ROOT` must point to the folder that holds the `ihp-sg13g2` kit, and `PYTHON_EXE` to a Python 3.11 or newer that has `klayout` and `numpy`.
+
+## Building and signing off
+
+To build every netlist and layout from source and run `signoff run` on every configuration in `signoff/`, type
+
+    make
+
+To run the tests, type
+
+    make test
+
+Either command first makes a Python environment in `build/venv` with pytest and the package installed. `make test` also netlists the schematics, since some tests read the netlists. Each sign-off run writes its output to `build/signoff-NAME.txt`.
+
+## Reading the verdict
+
+A configuration is signed off only when the last line of its run is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, the list of open items, with the reason it is still open. `make` runs every configuration and then fails if any run ended in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
