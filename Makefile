@@ -18,10 +18,10 @@ PIP := $(VENV)/bin/pip --disable-pip-version-check
 # Set xschem's batch options
 # xschem writes the top as a .subckt only with top_is_subckt set. Runs that
 # start together need the undo buffer in memory, or some exit with no netlist.
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEMRC := xschem/xschemrc
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 
-SCHEMATICS ?=
+SCHEMATICS ?= xschem/primitives.sch
 TOP_SCHEMATICS := $(sort xschem/latch.sch $(SCHEMATICS))
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(TOP_SCHEMATICS))
 
