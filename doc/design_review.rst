@@ -3,7 +3,7 @@ Design review table
 
 This table follows the findings of *Design review of the plan*, one row for each. A row gives the case in which the plan as first written would fail, the severity the review gave it, the fix that the plan now carries, and the test or run that shows the fix. A covering test marked "not built yet" comes with a later part of the library.
 
-So far the library builds the latch cell (its schematic, its layout, and DRC, LVS and extraction through ``signoff``) and the regen bench.
+So far the library builds the latch cell (its schematic, its layout, and DRC, LVS and extraction through ``signoff``), the regen bench and the load_shift bench.
 
 Findings of the first review
 ----------------------------
@@ -96,15 +96,15 @@ The second review of the design raised the cases below. Each row gives the case'
      - Failing case
      - Status
      - Covering test or run
-   * - 1. The phase generator cannot make the 4 ns pulse from a 16 MHz clock
-     - Edges of the only system clock are 31.25 ns apart, so a Verilog phase generator cannot end the evaluation pulse after 4 ns or strobe just before. A 31.25 ns pulse raises the hot leakage per cycle from 3.7 fJ to 8.6 fJ by the plan's own leakage figures.
+   * - Case 1
+     - The phase generator cannot make the 4 ns pulse from a 16 MHz clock. Edges of the only system clock are 31.25 ns apart, so a Verilog phase generator cannot end the evaluation pulse after 4 ns or strobe just before. A 31.25 ns pulse raises the hot leakage per cycle from 3.7 fJ to 8.6 fJ by the plan's own leakage figures.
      - not built yet
      - The pending row ``release1:digital:phase_generator`` carries the rule that a transistor-level delay line makes the pulse and the strobe from each 16 MHz edge, signed off over the corners.
-   * - 2. A load on QA alone shifts the zero-input flip probability
-     - With one inverter per node, an unloaded QB rises faster than a loaded QA while both nodes sit below the inverters' threshold, and the gate-drain capacitance kicks the nodes apart.
+   * - Case 2
+     - A load on QA alone shifts the zero-input flip probability. With one inverter per node, an unloaded QB rises faster than a loaded QA while both nodes sit below the inverters' threshold, and the gate-drain capacitance kicks the nodes apart.
      - fixed
      - The cell buffers each node with two identical inverters, so that both nodes see the same load. The project's row ``load_shift`` on the extracted cell holds the offset shift from 10 fF on QA alone within 0.1 mV, and the flip bench will load QA alone.
-   * - 3. One trim setting per column leaves most cells stuck at 0 or 1
-     - After a column's mean offset is nulled, each cell keeps nearly the full cell-to-cell offset sigma, and only about a third of the cells lie close enough to zero for a useful flip probability.
+   * - Case 3
+     - One trim setting per column leaves most cells stuck at 0 or 1. After a column's mean offset is nulled, each cell keeps nearly the full cell-to-cell offset sigma, and only about a third of the cells lie close enough to zero for a useful flip probability.
      - not built yet
      - The pending row ``release2:cell:array8x8_trimmed`` carries the rule that the array stores a trim code for each cell and counts one row at a time, with each column's DAC loaded with the selected cell's code before the first release.

@@ -81,3 +81,46 @@ def test_sizes_are_parameters():
     assert wide.height > build_latch(pdk.new_layout()).height
     with pytest.raises(KitError, match="^foot:"):
         build_latch(pdk.new_layout(), LatchSizes(foot=("3u", "0.13u", 3)))
+
+
+def node_shapes(latch):
+    """Shapes of A and B on each conductor layer, from KLayout's own net extraction."""
+    layout = latch.layout
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, latch.cell, []))
+    layers = {}
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"):
+        layers[name] = extractor.make_layer(layout.layer(*pdk.LAYERS[name]), name)
+    diffusion = layers["Activ"] - layers["GatPoly"]
+    extractor.register(diffusion, "diffusion")
+    stack = [diffusion, layers["Cont"], layers["Metal1"], layers["Via1"], layers["Metal2"],
+             layers["Via2"], layers["Metal3"], layers["Via3"], layers["Metal4"]]
+    for layer in stack + [layers["GatPoly"]]:
+        extractor.connect(layer)
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(lower, upper)
+    extractor.connect(layers["GatPoly"], layers["Cont"])
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
+        number, _ = pdk.LAYERS[f"{metal}.text"]
+        extractor.connect(layers[metal], extractor.make_text_layer(layout.layer(number, 25), f"{metal}.text"))
+    extractor.extract_netlist()
+    circuit = extractor.netlist().circuit_by_name(latch.cell.name)
+    shapes = {}
+    for node in ("A", "B"):
+        net = circuit.net_by_name(node)
+        assert net is not None, f"no net {node} in the layout"
+        shapes[node] = {name: extractor.shapes_of_net(net, layer, True) for name, layer in layers.items()
+                        if name not in ("Activ", "Cont")}
+    return shapes
+
+
+def test_each_node_has_the_same_wiring_on_each_layer(latch):
+    print("latch: A and B have equal area on each conductor and equal via counts")
+    shapes = node_shapes(latch)
+    for name in shapes["A"]:
+        a, b = shapes["A"][name].merged(), shapes["B"][name].merged()
+        print(f"latch: {name} A {a.area() / 1e6:.4f} um2, B {b.area() / 1e6:.4f} um2")
+        if name.startswith("Via"):
+            assert a.count() == b.count()
+        assert a.area() == b.area()
+    for name in ("GatPoly", "Metal1", "Via1", "Metal2", "Via2", "Metal3"):
+        assert not shapes["A"][name].is_empty()
