@@ -68,7 +68,7 @@ Devices
 Layout
 ------
 
-The cell is 8.32 µm wide and 13.21 µm tall. From the bottom edge up it holds these bands.
+The cell is 8.32 µm wide and 13.19 µm tall. From the bottom edge up it holds these bands.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +131,7 @@ These figures come from ``signoff run signoff/latch.toml`` on the extracted cell
      - 33.0 ps
      - 60 ps
 
-The area is 109.91 µm² against a limit of 120 µm². DRC, LVS and extraction pass. The tau row misses at both slow corners, because the extracted wiring adds 41 to 46 % to tau where the plan expected 10 to 25 %. About half of each node's wiring capacitance is coupling between A and B, which counts twice in the differential mode. The row stays on the pending list until the latch study sizes the cell.
+The area is 109.74 µm² against a limit of 120 µm². DRC, LVS and extraction pass. The tau row misses at both slow corners, because the extracted wiring adds 41 to 46 % to tau where the plan expected 10 to 25 %. About half of each node's wiring capacitance is coupling between A and B, which counts twice in the differential mode. The row stays on the pending list until the latch study sizes the cell.
 
 The project's own row ``load_shift`` holds the offset shift that 10 fF on QA alone causes. Its bench, ``benches/load_shift.sp``, finds the input-referred offset by a noise-free bisection with QA loaded and with both outputs unloaded.
 

@@ -213,17 +213,6 @@ class Canvas:
         """A rectangle of the given size centred on (x, y)."""
         self.rect(name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
-    def via1(self, x, y, m1=(290, 230), m2=(290, 380)):
-        """Via1 with Metal1 and Metal2 landings sized for the endcap and area rules."""
-        self.box("Via1", x, y, RULES["via"], RULES["via"])
-        self.box("Metal1", x, y, *m1)
-        self.box("Metal2", x, y, *m2)
-
-    def via2(self, x, y, m2=(290, 380), m3=(290, 380)):
-        self.box("Via2", x, y, RULES["via"], RULES["via"])
-        self.box("Metal2", x, y, *m2)
-        self.box("Metal3", x, y, *m3)
-
     def contacts(self, left, bottom, right, top, layer="Metal1"):
         """A row or column of contacts filling a strip, centred in it."""
         size, space = RULES["cont"], RULES["cont_space"]

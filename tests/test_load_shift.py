@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from test_regen import read_figures, run_ngspice
+from spice import read_figures, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "load_shift.sp"

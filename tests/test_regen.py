@@ -1,70 +1,17 @@
 """Regen bench tests"""
 
 import math
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from spice import read_figures, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "regen.sp"
 SYNTHETIC = ROOT / "tests" / "cases" / "regen_synthetic.sp"
 NETLIST = ROOT / "build" / "netlist" / "latch.spice"
 FIGURES = ("tau_ps", "winner", "cm_start_v")
-
-# A failed measure prints an error line of its own, which is an outcome here, not a fault.
-MEASURE_FAILED = re.compile(r"^\s*Error: measure\b")
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small", re.I)
-
-
-def run_ngspice(folder, deck, params=None, netlist=None):
-    """Run a deck at tt, 27 C and 1.2 V in folder, and return what ngspice printed."""
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # Write the kit's start-up file and the header
-    init = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    lines = [f"* {deck.stem} at tt", ".lib cornerMOSlv.lib mos_tt", ".param vdd=1.2", ".temp 27"]
-    if netlist is not None:
-        lines.append(f'.include "{netlist}"')
-    lines.append(f'.include "{deck}"')
-
-    # Override the deck's defaults, since the last .param wins
-    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
-    (folder / "run.sp").write_text("\n".join(lines + [".end", ""]))
-
-    # Run ngspice and fail on any error but a failed measure
-    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).splitlines() if ERROR.search(line) and not MEASURE_FAILED.match(line)]
-    assert done.returncode == 0 and not errors, f"ngspice failed in {folder}: exit {done.returncode}, {errors[:3]}"
-    return done.stdout
-
-
-def read_figures(text, required, optional=()):
-    """The figures printed as 'name = number'. A missing required figure or a garbled line fails."""
-    figures = {}
-    for line in text.splitlines():
-        name = re.match(r"\s*(\w+)", line)
-        if not name or name[1] not in (*required, *optional):
-            continue
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        try:
-            value = float(match[2])
-        except (TypeError, ValueError):
-            value = math.nan
-        if not math.isfinite(value) or name[1] in figures:
-            raise AssertionError(f"garbled figure line: {line!r}")
-        figures[name[1]] = value
-    missing = [name for name in required if name not in figures]
-    if missing:
-        raise AssertionError(f"no {', '.join(missing)} in the output")
-    return figures
-
 
 # Waveforms that the window measures must time: (name, deck parameters, tau0 in ps, winner)
 COMPLETE = [
@@ -135,7 +82,7 @@ def test_parser_reads_ngspice_print_lines():
     assert figures == {"tau_ps": 40.25345, "cm_start_v": 0.4767618, "winner": -1.0}
 
 
-def reversed(tmp_path_factory, loads):
+def run_both_signs(tmp_path_factory, loads):
     """The bench on the latch netlist at tt with PREA - PREB = +0.1 mV and -0.1 mV."""
     assert NETLIST.exists(), "build/netlist/latch.spice is missing: make it with `make build`"
     runs = {}
@@ -149,12 +96,12 @@ def reversed(tmp_path_factory, loads):
 
 @pytest.fixture(scope="module")
 def reversed_runs(tmp_path_factory):
-    return reversed(tmp_path_factory, {})
+    return run_both_signs(tmp_path_factory, {})
 
 
 @pytest.fixture(scope="module")
 def one_sided_runs(tmp_path_factory):
-    return reversed(tmp_path_factory, {"cqa": "5f", "cqb": "1e-18"})
+    return run_both_signs(tmp_path_factory, {"cqa": "5f", "cqb": "1e-18"})
 
 
 def test_reversed_input_gives_the_same_tau(reversed_runs):

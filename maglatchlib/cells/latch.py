@@ -1,10 +1,11 @@
 """Sensor latch cell"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from maglatchlib import pdk
 from maglatchlib.pdk import KitError
 from maglatchlib.primitives import cross_pair, guard_ring, precharge_switch
+from maglatchlib.primitives.precharge_switch import PAD_METAL1 as SWITCH_PAD_METAL1
 from maglatchlib.primitives.cross_pair import BAR, PAD_METAL1
 
 PORTS = ["VDD", "VSS", "CLK", "PREA", "PREB", "A", "B", "QA", "QB"]
@@ -20,13 +21,15 @@ class LatchSizes:
     precharge: tuple = ("0.5u", "0.13u", 1)
     buffer_n: tuple = ("0.3u", "0.13u")
     buffer_p: tuple = ("0.6u", "0.13u")
-    extra: dict = field(default_factory=dict)
 
 
 # Fixed places, in nm: rails, ring width and the spacings that the kit's rules set
 RAIL = 480
 RING = 300
 BAND_BOTTOM = 1100
+METAL1_SPACE = pdk.RULES["m1_space"]
+
+# Buffer gate pads above the active area: poly from and to, Metal1 from and to, via
 LOW_PAD = (160, 460, 180, 530, 355)
 HIGH_PAD = (600, 900, 620, 970, 795)
 RISER_A = 855
@@ -82,7 +85,7 @@ def _buffer(canvas, layout, kind, w, l, origin_y, rail_y):
     """One buffer device row of the left half: stage 2 on the outer finger, stage 1 on the inner.
 
     Strips from the left are QA, the supply and NA. Returns the y of the strip
-    stacks, the A stub and the NA stub.
+    stacks, of the A stub and of the NA stub.
     """
     finger = pdk.nm(w, "w")
     device = pdk.mos(kind, pdk.microns(2 * finger), l, 2)
@@ -112,7 +115,7 @@ def _buffer(canvas, layout, kind, w, l, origin_y, rail_y):
     _riser_tap(canvas, -RISER_A, stub_a)
     canvas.rect("Metal2", centre - 255 - 145, stub_na - 100, centre - 255 - 145 + 720, stub_na + 100)
     canvas.box("Via2", -RISER_NA, stub_na, 190, 190)
-    return middle, stub_a, stub_na, top + HIGH_PAD[3]
+    return middle, stub_a, stub_na
 
 
 def build_latch(layout=None, sizes=None, kit=pdk.KIT):
@@ -133,7 +136,7 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     canvas.place(pdk.pcell(layout, foot), -(foot.pitch + 150), BAND_BOTTOM)
     foot_top = BAND_BOTTOM + foot_width
     pair_n = cross_pair(layout, "nmos", *sizes.pair_n, near="A", split=RISER_FAR, name="latch_pair_n", kit=kit)
-    pair_n_y = foot_top + 180 - pair_n.bottom + 10
+    pair_n_y = foot_top + METAL1_SPACE - BAR[0]
     canvas.place(pair_n.cell, 0, pair_n_y)
 
     # Contact the foot gates under the foot on the clock riser
@@ -157,12 +160,12 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     canvas.rect("Metal1", -80, foot_top, 80, pair_n_y + BAR[1])
 
     # Draw the NMOS buffer row of the half
-    buffer_n_strips, buffer_n_a, _, buffer_n_top = _buffer(half, layout, "nmos", *sizes.buffer_n, BAND_BOTTOM, RAIL)
+    buffer_n_strips, buffer_n_a, _ = _buffer(half, layout, "nmos", *sizes.buffer_n, BAND_BOTTOM, RAIL)
 
     # Close the p-tap ring round the NMOS region
     ring_left = 3620
     pair_n_top = pair_n_y + pair_n.finger_width + PAD_METAL1[1]
-    ring_n_top = pair_n_top + 180
+    ring_n_top = pair_n_top + METAL1_SPACE
     ring_n = guard_ring(layout, "ptap", -ring_left, RAIL - 90, ring_left, ring_n_top, RING, name="latch_ring_p", kit=kit)
     canvas.place(ring_n.cell)
 
@@ -172,9 +175,9 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
 
     # Draw the PMOS buffer row and the precharge switch of the half
     buffer_p_y = ring_p_bottom + 330
-    buffer_p_strips, buffer_p_a, buffer_p_na, _ = _buffer(half, layout, "pmos", *sizes.buffer_p, buffer_p_y, ring_p_bottom)
+    buffer_p_strips, buffer_p_a, buffer_p_na = _buffer(half, layout, "pmos", *sizes.buffer_p, buffer_p_y, ring_p_bottom)
     switch = precharge_switch(layout, *sizes.precharge, name="latch_precharge", kit=kit)
-    switch_y = ring_p_bottom + 180 - (switch.bottom + 20)
+    switch_y = ring_p_bottom + METAL1_SPACE - SWITCH_PAD_METAL1[0]
     switch_x = -RISER_A + switch.drain_x[0]
     half.place(switch.cell, switch_x, switch_y, mirror_x=True)
     _strip_stack(half, -RISER_A, buffer_p_a)
@@ -195,7 +198,8 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     # Place the PMOS pair with its pads facing down
     switch_top = switch_y + switch.top
     pair_p = cross_pair(layout, "pmos", *sizes.pair_p, near="A", split=RISER_FAR, name="latch_pair_p", kit=kit)
-    pair_p_y = max(switch_top + 180 + pair_p.finger_width + PAD_METAL1[1], buffer_p_a + 100 + 210 + pair_p.top)
+    pair_p_y = max(switch_top + METAL1_SPACE + pair_p.finger_width + PAD_METAL1[1],
+                   buffer_p_a + 100 + pdk.RULES["m2_space"] + pair_p.top)
     canvas.place(pair_p.cell, 0, pair_p_y, mirror_y=True)
 
     # Fill the p+ implant from the ring to the pair
