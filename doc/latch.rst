@@ -111,27 +111,27 @@ These figures come from ``signoff run signoff/latch.toml`` on the extracted cell
      - tau, schematic
      - Limit
    * - tt, 27 °C
-     - 55.8 ps
+     - 56.6 ps
      - 39.5 ps
      - 60 ps
    * - ss, -40 °C
-     - 79.3 ps
+     - 80.4 ps
      - 55.0 ps
      - 60 ps
    * - ss, 125 °C
-     - 70.2 ps
+     - 71.3 ps
      - 48.3 ps
      - 60 ps
    * - ff, -40 °C
-     - 42.7 ps
+     - 43.3 ps
      - 31.2 ps
      - 60 ps
    * - ff, 125 °C
-     - 45.8 ps
+     - 46.5 ps
      - 33.0 ps
      - 60 ps
 
-The area is 109.74 µm² against a limit of 120 µm². DRC, LVS and extraction pass. The tau row misses at both slow corners, because the extracted wiring adds 41 to 46 % to tau where the plan expected 10 to 25 %. About half of each node's wiring capacitance is coupling between A and B, which counts twice in the differential mode. The row stays on the pending list until the latch study sizes the cell.
+The area is 109.74 µm² against a limit of 120 µm². DRC, LVS and extraction pass. The tau row misses at both slow corners, because the extracted wiring adds 39 to 48 % to tau where the plan expected 10 to 25 %. About half of each node's wiring capacitance is coupling between A and B, which counts twice in the differential mode. The row stays on the pending list until the latch study sizes the cell.
 
 The project's own row ``load_shift`` holds the offset shift that 10 fF on QA alone causes. Its bench, ``benches/load_shift.sp``, finds the input-referred offset by a noise-free bisection with QA loaded and with both outputs unloaded.
 
@@ -146,7 +146,7 @@ The project's own row ``load_shift`` holds the offset shift that 10 fF on QA alo
      - +0.009 mV
      - ±0.1 mV
    * - ``offset_unloaded_mv``
-     - -0.375 mV
+     - -0.148 mV
      - none yet
 
-The unloaded offset is the layout's own systematic offset, with A favoured. It comes from the two links, the only part that is not mirrored, and lies well above the design target of 0.1 mV that keeps p_zero within 50 ± 4 %. The extracted netlist gives A 0.003 fF more capacitance to CLK, 0.008 fF more to VDD and 0.009 fF more to VSS than B, and 0.006 fF less to F. Removing it is work for the latch study, together with the p_zero row.
+The unloaded offset is the layout's own systematic offset, with A favoured. It comes from the two links, the only part that is not mirrored, and lies above the design target of 0.1 mV that keeps p_zero within 50 ± 4 %. The extracted netlist gives A 0.0016 fF more capacitance to CLK, 0.0059 fF more to VDD, 0.0025 fF more to VSS and 0.0020 fF more to F than B. Of the link heights tried, the lowest in the active area gave the smallest offset. Removing the rest is work for the latch study, together with the p_zero row.

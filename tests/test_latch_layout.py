@@ -76,11 +76,18 @@ def test_area_is_reported(latch):
 
 
 def test_sizes_are_parameters():
-    print("latch: a wider NMOS pair makes a wider cell, and a three-finger foot is refused")
+    print("latch: a wider NMOS pair makes a taller cell, and a three-finger foot is refused")
     wide = build_latch(pdk.new_layout(), LatchSizes(pair_n=("12.48u", "0.18u", 4)))
     assert wide.height > build_latch(pdk.new_layout()).height
     with pytest.raises(KitError, match="^foot:"):
         build_latch(pdk.new_layout(), LatchSizes(foot=("3u", "0.13u", 3)))
+
+
+def test_nmos_fingers_must_carry_the_links():
+    print("latch: a 700 nm NMOS finger carries the node links and a 680 nm finger is refused")
+    assert build_latch(pdk.new_layout(), LatchSizes(pair_n=("2.8u", "0.18u", 4))).area_um2 > 0
+    with pytest.raises(KitError, match="^pair_n:"):
+        build_latch(pdk.new_layout(), LatchSizes(pair_n=("2.72u", "0.18u", 4)))
 
 
 def node_shapes(latch):

@@ -6,7 +6,7 @@ from maglatchlib import pdk
 from maglatchlib.pdk import KitError
 from maglatchlib.primitives import cross_pair, guard_ring, precharge_switch
 from maglatchlib.primitives.precharge_switch import PAD_METAL1 as SWITCH_PAD_METAL1
-from maglatchlib.primitives.cross_pair import BAR, PAD_METAL1
+from maglatchlib.primitives.cross_pair import BAR, LANDING, PAD_METAL1, PAD_VIA
 
 PORTS = ["VDD", "VSS", "CLK", "PREA", "PREB", "A", "B", "QA", "QB"]
 
@@ -36,6 +36,11 @@ RISER_A = 855
 RISER_FAR = 1995
 RISER_NA = 2750
 RISER_QA = 3260
+
+# Node links over the NMOS pair, in nm above the bottom of its active area
+# The lower one keeps 235 nm from the near node track below it.
+LINK_LOW = 85
+LINK_HIGH = LINK_LOW + 410
 
 
 class Latch:
@@ -236,11 +241,13 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     half.rect("Metal3", -RISER_NA - 100, buffer_n_strips - 190, -RISER_NA + 100, buffer_p_na + 145)
 
     # Join each node's near riser to its far riser across the centre line
-    # The two links run over the NMOS pair's active area, where both see the same
-    # strips and cross the clock riser alike. They are the only part of the cell
-    # that is not mirrored, so no clock wire runs parallel to them nearby.
-    middle_n = pair_n_y + pair_n.finger_width // 2
-    links = {"A": (middle_n + 205, -RISER_A, RISER_FAR), "B": (middle_n - 205, -RISER_FAR, RISER_A)}
+    # The two links run low over the NMOS pair's active area, where both see the
+    # same strips and cross the clock riser alike. They are the only part of the cell
+    # that is not mirrored. Placed here, extraction gives A and B the closest
+    # capacitances to the rails, the clock and F of the heights tried.
+    if pair_n.finger_width + PAD_VIA - LANDING[1] // 2 < LINK_HIGH + 100 + pdk.RULES["m2_space"]:
+        raise KitError(f"pair_n: a finger of {pair_n.finger_width} nm is too short to carry the node links")
+    links = {"A": (pair_n_y + LINK_HIGH, -RISER_A, RISER_FAR), "B": (pair_n_y + LINK_LOW, -RISER_FAR, RISER_A)}
     for node, (y, left, right) in links.items():
         canvas.rect("Metal2", left - 145, y - 100, right + 145, y + 100)
         for x in (left, right):

@@ -30,7 +30,7 @@ The latch is a StrongARM-style regenerative core without an input pair. While CL
 | `xschem/` | symbols and schematics of primitives and cells |
 | `benches/` | ngspice decks for the specification rows |
 | `signoff/` | one sign-off configuration per block, the locked limits and the list of open items |
-| `doc/` | reStructuredText documents: the latch cell's guide (`latch.rst`) and the design review table |
+| `doc/` | reStructuredText documents, among them the latch cell's guide `latch.rst` and the design review table |
 | `tests/` | pytest tests |
 
 Everything generated lands in `build/`, which is never committed. Netlists go to `build/netlist/NAME.spice` and layouts to `build/gds/NAME.gds`.
