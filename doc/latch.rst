@@ -91,9 +91,9 @@ The cell is 8.32 µm wide and 13.19 µm tall. From the bottom edge up it holds t
    * - VDD rail
      - Metal1 across the full width
 
-The generator builds the left half of the cell once and places it a second time mirrored about the vertical centre line. That half holds the buffer devices, the precharge switch, and the risers of A, NA and QA and of the far track. The two pair rows, the foot switch and the rings are single pieces drawn symmetric about the centre line. Every dummy gate has all its terminals on the row's source net.
+The generator builds the left half of the cell once and places it a second time mirrored about the vertical centre line. That half holds the buffer devices, the precharge switch, and the Metal3 risers of A, B, NA and QA. The two pair rows, the foot switch and the rings are single pieces drawn symmetric about the centre line. Every dummy gate has all its terminals on the row's source net.
 
-Each pair row carries two Metal2 node tracks under its active area. The tracks are cut at the centre line, and the right half swaps the two nodes, so that each row is its own mirror image with A and B exchanged. A gate pad and its Metal3 drop sit over a gate of the pad's own node, never over the other node's drain strip. Two Metal2 links over the NMOS pair's active area join each node's left and right halves and cross the centre line. They are the only part of the cell that is not mirrored. Each node has the same wiring area on each layer, which ``tests/test_latch_layout.py`` checks together with the mirror image of every layer. The clock runs on Metal4 along the centre line.
+Each pair row carries two Metal2 node tracks under its active area. The tracks are cut at the centre line, and the right half swaps the two nodes, so that each row is its own mirror image with A and B exchanged. A gate pad and its Metal3 drop sit over a gate of the pad's own node, never over the other node's drain strip. In each half the drops of one node stand in one column in both rows, and that node's riser runs along the column from row to row, so that the generator places the risers from the pads it finds. This needs four fingers per device in each pair, and pads of the two rows within 200 nm of each other. Two Metal2 links low over the NMOS pair's active area join each node's left and right halves and cross the centre line. They are the only part of the cell that is not mirrored. Each node has the same wiring area on each layer, which ``tests/test_latch_layout.py`` checks together with the mirror image of every layer. The clock runs on Metal4 along the centre line.
 
 The NMOS region lies inside a closed p-tap ring on VSS, and the PMOS region inside a closed n-tap ring on VDD in the n-well. Every port is labelled in the top cell on the metal that carries it.
 
@@ -111,27 +111,27 @@ These figures come from ``signoff run signoff/latch.toml`` on the extracted cell
      - tau, schematic
      - Limit
    * - tt, 27 °C
-     - 56.6 ps
+     - 56.2 ps
      - 39.5 ps
      - 60 ps
    * - ss, -40 °C
-     - 80.4 ps
+     - 79.8 ps
      - 55.0 ps
      - 60 ps
    * - ss, 125 °C
-     - 71.3 ps
+     - 70.8 ps
      - 48.3 ps
      - 60 ps
    * - ff, -40 °C
-     - 43.3 ps
+     - 43.0 ps
      - 31.2 ps
      - 60 ps
    * - ff, 125 °C
-     - 46.5 ps
+     - 46.0 ps
      - 33.0 ps
      - 60 ps
 
-The area is 109.74 µm² against a limit of 120 µm². DRC, LVS and extraction pass. The tau row misses at both slow corners, because the extracted wiring adds 39 to 48 % to tau where the plan expected 10 to 25 %. About half of each node's wiring capacitance is coupling between A and B, which counts twice in the differential mode. The row stays on the pending list until the latch study sizes the cell.
+The area is 109.74 µm² against a limit of 120 µm². DRC, LVS and extraction pass. The tau row misses at both slow corners, because the extracted wiring adds 38 to 47 % to tau where the plan expected 10 to 25 %. About half of each node's wiring capacitance is coupling between A and B, which counts twice in the differential mode. The row stays on the pending list until the latch study sizes the cell.
 
 The project's own row ``load_shift`` holds the offset shift that 10 fF on QA alone causes. Its bench, ``benches/load_shift.sp``, finds the input-referred offset by a noise-free bisection with QA loaded and with both outputs unloaded.
 
@@ -143,10 +143,10 @@ The project's own row ``load_shift`` holds the offset shift that 10 fF on QA alo
      - Value
      - Limit
    * - ``load_shift_mv``
-     - +0.009 mV
+     - +0.018 mV
      - ±0.1 mV
    * - ``offset_unloaded_mv``
-     - -0.148 mV
+     - -0.194 mV
      - none yet
 
-The unloaded offset is the layout's own systematic offset, with A favoured. It comes from the two links, the only part that is not mirrored, and lies above the design target of 0.1 mV that keeps p_zero within 50 ± 4 %. The extracted netlist gives A 0.0016 fF more capacitance to CLK, 0.0059 fF more to VDD, 0.0025 fF more to VSS and 0.0020 fF more to F than B. Of the link heights tried, the lowest in the active area gave the smallest offset. Removing the rest is work for the latch study, together with the p_zero row.
+The unloaded offset is the layout's own systematic offset, with A favoured. It comes from the two links, the only part that is not mirrored, and lies above the design target of 0.1 mV that keeps p_zero within 50 ± 4 %. The extracted netlist gives A 0.0030 fF more capacitance to CLK, 0.0049 fF more to VDD, 0.0021 fF more to VSS and 0.0022 fF more to F than B. Of the link heights tried, the lowest in the active area gave the smallest offset. Removing the rest is work for the latch study, together with the p_zero row.

@@ -83,6 +83,25 @@ def test_sizes_are_parameters():
         build_latch(pdk.new_layout(), LatchSizes(foot=("3u", "0.13u", 3)))
 
 
+def test_pairs_other_than_four_fingers_are_refused():
+    print("latch: two or six fingers per device are refused for either pair")
+    for sizes in (LatchSizes(pair_n=("12.48u", "0.18u", 6)), LatchSizes(pair_p=("2u", "0.2u", 2))):
+        with pytest.raises(KitError, match="^pair_[np]: ng [26];"):
+            build_latch(pdk.new_layout(), sizes)
+
+
+def test_rows_must_stay_clear_of_the_buffer_columns():
+    print("latch: long channels widen the rows into the buffer columns and are refused")
+    with pytest.raises(KitError, match="^pair_n: the row reaches"):
+        build_latch(pdk.new_layout(), LatchSizes(pair_n=("8.32u", "0.5u", 4), pair_p=("2u", "0.5u", 4)))
+
+
+def test_rows_whose_pads_miss_one_riser_are_refused():
+    print("latch: a PMOS channel far longer than the NMOS one moves its pads off the riser")
+    with pytest.raises(KitError, match="^pair_n, pair_p:"):
+        build_latch(pdk.new_layout(), LatchSizes(pair_p=("2u", "0.5u", 4)))
+
+
 def test_nmos_fingers_must_carry_the_links():
     print("latch: a 700 nm NMOS finger carries the node links and a 680 nm finger is refused")
     assert build_latch(pdk.new_layout(), LatchSizes(pair_n=("2.8u", "0.18u", 4))).area_um2 > 0

@@ -101,14 +101,22 @@ def test_cross_pair_smallest_finger_is_drawn(layout):
 
 
 def test_cross_pair_split_tracks_reach_every_tap(layout):
-    print("cross_pair: split tracks reach the outer taps and the split, and a split at the cut is refused")
-    for split, reach in ((1500, 1825), (2500, 2645)):
-        pair = cross_pair(layout, "nmos", "8.32u", "0.18u", 4, split=split, name=f"split_{split}")
-        tracks = region(layout, pair.cell, "Metal2") & db.Region(db.Box(-5000, -1100, 5000, -200))
-        assert tracks.bbox().left == -reach and tracks.bbox().right == reach
-        assert (tracks & db.Region(db.Box(-100, -1100, 100, -200))).is_empty()
+    print("cross_pair: split tracks reach the outer taps and are cut at the centre")
+    pair = cross_pair(layout, "nmos", "8.32u", "0.18u", 4, split=True)
+    tracks = region(layout, pair.cell, "Metal2") & db.Region(db.Box(-5000, -1100, 5000, -200))
+    reach = max(abs(x) for drops in pair.drops.values() for x in drops) + 145
+    assert tracks.bbox().left <= -reach and tracks.bbox().right >= reach
+    assert tracks.bbox().right == -tracks.bbox().left
+    assert (tracks & db.Region(db.Box(-100, -1100, 100, -200))).is_empty()
     with pytest.raises(KitError, match="^split:"):
-        cross_pair(layout, "nmos", "8.32u", "0.18u", 4, split=200)
+        cross_pair(layout, "nmos", "8.32u", "0.18u", 4, split=1500)
+
+
+def test_cross_pair_split_row_is_its_own_mirror_with_nodes_swapped(layout):
+    print("cross_pair: in a split row each pad of A has a pad of B at its mirror place")
+    pair = cross_pair(layout, "nmos", "8.32u", "0.18u", 4, split=True)
+    assert sorted(pair.drops["A"]) == sorted(-x for x in pair.drops["B"])
+    assert len(pair.drops["A"]) == len(pair.drops["B"]) == 2
 
 
 def test_precharge_switch_is_one_finger(layout):

@@ -32,10 +32,9 @@ METAL1_SPACE = pdk.RULES["m1_space"]
 # Buffer gate pads above the active area: poly from and to, Metal1 from and to, via
 LOW_PAD = (160, 460, 180, 530, 355)
 HIGH_PAD = (600, 900, 620, 970, 795)
-RISER_A = 855
-RISER_FAR = 1995
 RISER_NA = 2750
 RISER_QA = 3260
+RING_INNER = 3620
 
 # Node links over the NMOS pair, in nm above the bottom of its active area
 # The lower one keeps 235 nm from the near node track below it.
@@ -86,7 +85,16 @@ def _riser_tap(canvas, x, y):
     canvas.box("Via2", x, y, 190, 190)
 
 
-def _buffer(canvas, layout, kind, w, l, origin_y, rail_y):
+def _riser_span(pair_n, pair_p, node):
+    """The x range of a node's riser in the left half, over its pad drops in both pair rows."""
+    drops = {pad for pair in (pair_n, pair_p) for pad in pair.drops[node] if pad < 0}
+    if max(drops) - min(drops) > 200:
+        raise KitError(f"pair_n, pair_p: the {node} pads of the two rows lie {max(drops) - min(drops)} nm apart, "
+                       "too far for one riser")
+    return min(drops) - 100, max(drops) + 100
+
+
+def _buffer(canvas, layout, kind, w, l, origin_y, rail_y, riser_a):
     """One buffer device row of the left half: stage 2 on the outer finger, stage 1 on the inner.
 
     Strips from the left are QA, the supply and NA. Returns the y of the strip
@@ -116,8 +124,8 @@ def _buffer(canvas, layout, kind, w, l, origin_y, rail_y):
     stub_na = _gate_pad(canvas, centre - 255, top, device.length, HIGH_PAD)
 
     # Run the stubs to the A and NA risers
-    canvas.rect("Metal2", centre + 255 - 145, stub_a - 100, -RISER_A + 145, stub_a + 100)
-    _riser_tap(canvas, -RISER_A, stub_a)
+    canvas.rect("Metal2", centre + 255 - 145, stub_a - 100, riser_a + 145, stub_a + 100)
+    _riser_tap(canvas, riser_a, stub_a)
     canvas.rect("Metal2", centre - 255 - 145, stub_na - 100, centre - 255 - 145 + 720, stub_na + 100)
     canvas.box("Via2", -RISER_NA, stub_na, 190, 190)
     return middle, stub_a, stub_na
@@ -133,6 +141,24 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     half_cell = layout.create_cell("latch_half")
     half = pdk.Canvas(layout, half_cell)
 
+    # Draw both pairs and find the risers over their pads
+    # Each riser stands over the one pad of its node that each half of a row holds,
+    # which the pair's pattern gives at four fingers per device.
+    for name, size in (("pair_n", sizes.pair_n), ("pair_p", sizes.pair_p)):
+        if size[2] != 4:
+            raise KitError(f"{name}: ng {size[2]}; the latch's risers need four fingers per device")
+    pair_n = cross_pair(layout, "nmos", *sizes.pair_n, near="A", split=True, name="latch_pair_n", kit=kit)
+    pair_p = cross_pair(layout, "pmos", *sizes.pair_p, near="A", split=True, name="latch_pair_p", kit=kit)
+    riser = {node: _riser_span(pair_n, pair_p, node) for node in ("A", "B")}
+    riser_a, riser_b = (sum(riser["A"]) // 2, sum(riser["B"]) // 2)
+
+    # Refuse rows that reach the buffer columns or the rings
+    # The buffers, their risers and the rings stand at fixed places outside the rows.
+    for name, pair in (("pair_n", pair_n), ("pair_p", pair_p)):
+        if pair.track_span[1] + 210 > RISER_NA - 100 or pair.half_width + 330 > RING_INNER:
+            raise KitError(f"{name}: the row reaches {pair.half_width} nm from the centre line, "
+                           "into the buffer columns; add fewer fingers")
+
     # Place the foot switch and the NMOS pair
     foot = pdk.mos("nmos", *sizes.foot)
     if foot.fingers != 2:
@@ -140,7 +166,6 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     foot_width = foot.finger_width
     canvas.place(pdk.pcell(layout, foot), -(foot.pitch + 150), BAND_BOTTOM)
     foot_top = BAND_BOTTOM + foot_width
-    pair_n = cross_pair(layout, "nmos", *sizes.pair_n, near="A", split=RISER_FAR, name="latch_pair_n", kit=kit)
     pair_n_y = foot_top + METAL1_SPACE - BAR[0]
     canvas.place(pair_n.cell, 0, pair_n_y)
 
@@ -165,10 +190,10 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     canvas.rect("Metal1", -80, foot_top, 80, pair_n_y + BAR[1])
 
     # Draw the NMOS buffer row of the half
-    buffer_n_strips, buffer_n_a, _ = _buffer(half, layout, "nmos", *sizes.buffer_n, BAND_BOTTOM, RAIL)
+    buffer_n_strips, buffer_n_a, _ = _buffer(half, layout, "nmos", *sizes.buffer_n, BAND_BOTTOM, RAIL, riser_a)
 
     # Close the p-tap ring round the NMOS region
-    ring_left = 3620
+    ring_left = RING_INNER
     pair_n_top = pair_n_y + pair_n.finger_width + PAD_METAL1[1]
     ring_n_top = pair_n_top + METAL1_SPACE
     ring_n = guard_ring(layout, "ptap", -ring_left, RAIL - 90, ring_left, ring_n_top, RING, name="latch_ring_p", kit=kit)
@@ -180,12 +205,13 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
 
     # Draw the PMOS buffer row and the precharge switch of the half
     buffer_p_y = ring_p_bottom + 330
-    buffer_p_strips, buffer_p_a, buffer_p_na = _buffer(half, layout, "pmos", *sizes.buffer_p, buffer_p_y, ring_p_bottom)
+    buffer_p_strips, buffer_p_a, buffer_p_na = _buffer(half, layout, "pmos", *sizes.buffer_p, buffer_p_y, ring_p_bottom, riser_a)
     switch = precharge_switch(layout, *sizes.precharge, name="latch_precharge", kit=kit)
     switch_y = ring_p_bottom + METAL1_SPACE - SWITCH_PAD_METAL1[0]
-    switch_x = -RISER_A + switch.drain_x[0]
+    switch_x = riser_a + switch.drain_x[0]
     half.place(switch.cell, switch_x, switch_y, mirror_x=True)
-    _strip_stack(half, -RISER_A, buffer_p_a)
+    half.rect("Metal1", riser_a - 130, buffer_p_a - 145, riser_a + 130, buffer_p_a + 145)
+    half.box("Via1", riser_a, buffer_p_a, 190, 190)
     clock_top = switch_y + switch.gate[1]
 
     # Join both switch gates on Metal1 at the centre riser
@@ -202,7 +228,6 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
 
     # Place the PMOS pair with its pads facing down
     switch_top = switch_y + switch.top
-    pair_p = cross_pair(layout, "pmos", *sizes.pair_p, near="A", split=RISER_FAR, name="latch_pair_p", kit=kit)
     pair_p_y = max(switch_top + METAL1_SPACE + pair_p.finger_width + PAD_METAL1[1],
                    buffer_p_a + 100 + pdk.RULES["m2_space"] + pair_p.top)
     canvas.place(pair_p.cell, 0, pair_p_y, mirror_y=True)
@@ -223,18 +248,17 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     canvas.rect("Metal1", -edge, 0, edge, RAIL)
 
     # Run the near riser of the half from its lowest stub to the near tracks
+    # Each riser also carries the drops of its node's pads in both pair rows, whose
+    # gates sit a little apart in the two rows, so it is wider than the drops.
     near_n = pair_n_y + pair_n.tracks["A"]
     near_p = pair_p_y - pair_p.tracks["A"]
     far_n = pair_n_y + pair_n.tracks["B"]
     far_p = pair_p_y - pair_p.tracks["B"]
-    half.rect("Metal3", -RISER_A - 100, buffer_n_a - 145, -RISER_A + 100, near_p + 145)
-    for y in (near_n, near_p):
-        _riser_tap(half, -RISER_A, y)
+    # The drops already tie each riser to its node's tracks.
+    half.rect("Metal3", riser["A"][0], buffer_n_a - 145, riser["A"][1], near_p + 145)
 
     # Run the far riser of the half between the far tracks
-    half.rect("Metal3", -RISER_FAR - 100, far_n - 145, -RISER_FAR + 100, far_p + 145)
-    for y in (far_n, far_p):
-        _riser_tap(half, -RISER_FAR, y)
+    half.rect("Metal3", riser["B"][0], far_n - 145, riser["B"][1], far_p + 145)
 
     # Run the NA and QA risers of the half
     half.rect("Metal3", -RISER_QA - 100, buffer_n_strips, -RISER_QA + 100, buffer_p_strips + 190)
@@ -247,7 +271,7 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     # capacitances to the rails, the clock and F of the heights tried.
     if pair_n.finger_width + PAD_VIA - LANDING[1] // 2 < LINK_HIGH + 100 + pdk.RULES["m2_space"]:
         raise KitError(f"pair_n: a finger of {pair_n.finger_width} nm is too short to carry the node links")
-    links = {"A": (pair_n_y + LINK_HIGH, -RISER_A, RISER_FAR), "B": (pair_n_y + LINK_LOW, -RISER_FAR, RISER_A)}
+    links = {"A": (pair_n_y + LINK_HIGH, riser_a, -riser_b), "B": (pair_n_y + LINK_LOW, riser_b, -riser_a)}
     for node, (y, left, right) in links.items():
         canvas.rect("Metal2", left - 145, y - 100, right + 145, y + 100)
         for x in (left, right):
@@ -262,8 +286,8 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     canvas.label("Metal1", "VSS", 0, RAIL // 2)
     canvas.label("Metal1", "VDD", 0, height - RAIL // 2)
     canvas.label("Metal4", "CLK", 0, middle)
-    canvas.label("Metal3", "A", -RISER_A, middle)
-    canvas.label("Metal3", "B", RISER_A, middle)
+    canvas.label("Metal3", "A", riser_a, middle)
+    canvas.label("Metal3", "B", -riser_a, middle)
     canvas.label("Metal3", "QA", -RISER_QA, middle)
     canvas.label("Metal3", "QB", RISER_QA, middle)
     prea_x = switch_x - switch.source_x[0]

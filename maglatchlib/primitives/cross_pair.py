@@ -29,6 +29,7 @@ class CrossPair:
     device: pdk.Mos
     tracks: dict          # node name to the centre y of its Metal2 track, in the left half when split
     track_span: tuple     # left and right x of both tracks
+    drops: dict           # node name to the x of each of its gate pads and their Metal3 drops
     pitch: int
     finger_width: int
     top: int              # highest shape, the pad landings
@@ -41,7 +42,7 @@ def pattern(fingers):
     return ["A" if (index // 2) % 2 == 0 else "B" for index in range(2 * fingers)]
 
 
-def cross_pair(layout, kind, w, l, ng, near="A", split=None, name=None, kit=pdk.KIT):
+def cross_pair(layout, kind, w, l, ng, near="A", split=False, name=None, kit=pdk.KIT):
     """Two cross-coupled devices of w, l and ng each, interdigitated in one row with a dummy gate at each end.
 
     Device A has drain D1 and gate D2, device B drain D2 and gate D1, both sources S.
@@ -49,10 +50,10 @@ def cross_pair(layout, kind, w, l, ng, near="A", split=None, name=None, kit=pdk.
     Gate pads sit above it and the node tracks and source bar below it. The node
     named by near gets the Metal2 track nearer the active area.
 
-    With split set to an x in nm, both tracks are cut at the centre line and run out
-    to that x on each side, and the right half swaps the two nodes, so that the row
-    is its own mirror image with A and B exchanged. The cell above then joins each
-    node's two halves, and D1 and D2 are labelled on the left half only.
+    With split set, both tracks are cut at the centre line and the right half swaps
+    the two nodes, so that the row is its own mirror image with A and B exchanged.
+    The cell above then joins each node's two halves, and D1 and D2 are labelled on
+    the left half only.
     """
     device = pdk.mos(kind, w, l, ng, kit)
     if ng % 2:
@@ -62,8 +63,8 @@ def cross_pair(layout, kind, w, l, ng, near="A", split=None, name=None, kit=pdk.
         raise KitError(f"w: a finger of {finger} nm is under the {MIN_FINGER} nm that the row's contacts need")
     if near not in ("A", "B"):
         raise KitError(f"near: {near!r} is neither 'A' nor 'B'")
-    if split is not None and (isinstance(split, bool) or not isinstance(split, int) or split % pdk.GRID):
-        raise KitError(f"split: {split!r} is not a whole number of nm on the {pdk.GRID} nm grid")
+    if not isinstance(split, bool):
+        raise KitError(f"split: {split!r} is neither True nor False")
 
     # Draw one PCell holding both devices and the two dummies
     gates = 2 * ng + 2
@@ -87,7 +88,7 @@ def cross_pair(layout, kind, w, l, ng, near="A", split=None, name=None, kit=pdk.
 
     def track(node, x):
         """The y of a node's track at x: the right half of a split row swaps the two."""
-        return tracks[node] if split is None or x < 0 else tracks[other[node]]
+        return tracks[node] if not split or x < 0 else tracks[other[node]]
 
     # Draw the source strips down to the source bar
     sources = [index for index in range(gates + 1) if index % 2 == 1 or index in (0, gates)]
@@ -103,16 +104,22 @@ def cross_pair(layout, kind, w, l, ng, near="A", split=None, name=None, kit=pdk.
         canvas.box("GatPoly", x, BAR_CENTRE, 300, 300)
         canvas.box("Cont", x, BAR_CENTRE, 160, 160)
 
-    # Join each pair of gates over its drain and contact it over its inner gate
+    # Join each pair of gates over its drain and contact it over one of its gates
     # The pad and its drop sit over a gate of the pad's own node, never over the
-    # other node's drain strip, which would couple the two nodes.
+    # other node's drain strip. In the left half, pairs of device A take the inner
+    # gate and pairs of device B the outer one, and the right half mirrors that, so
+    # that each node's drops stand in as few columns as the pattern allows.
     taps = []
+    drops = {"A": [], "B": []}
     for pair in range(ng):
         left_gate, strip = 2 * pair + 1, 2 * pair + 2
         node = devices[2 * pair]
         x = strip_x(strip)
-        pad = gate_x(left_gate + 1) if x < 0 else gate_x(left_gate)
+        inner = gate_x(left_gate + 1) if x < 0 else gate_x(left_gate)
+        outer = gate_x(left_gate) if x < 0 else gate_x(left_gate + 1)
+        pad = inner if (node == "A") == (x < 0) else outer
         taps += [pad, x]
+        drops[other[node]].append(pad)
         canvas.rect("GatPoly", min(gate_x(left_gate) - device.length / 2, pad - 150), finger + PAD_POLY[0],
                     max(gate_x(left_gate + 1) + device.length / 2, pad + 150), finger + PAD_POLY[1])
         for gate in (left_gate, left_gate + 1):
@@ -136,23 +143,19 @@ def cross_pair(layout, kind, w, l, ng, near="A", split=None, name=None, kit=pdk.
 
     # Run both node tracks over every tap, cut at the centre when split
     reach = max(abs(x) for x in taps) + 145
-    if split is not None:
-        if split < 105 + 145:
-            raise KitError(f"split: {split} nm leaves no room at the centre cut")
-        reach = max(reach, split + 145)
     span = (-reach, reach)
     for y in tracks.values():
-        if split is None:
-            canvas.rect("Metal2", span[0], y - 100, span[1], y + 100)
-        else:
+        if split:
             canvas.rect("Metal2", span[0], y - 100, -105, y + 100)
             canvas.rect("Metal2", 105, y - 100, span[1], y + 100)
+        else:
+            canvas.rect("Metal2", span[0], y - 100, span[1], y + 100)
 
     # Label the ports
     canvas.label("Metal2", "D1", span[0] + 150, tracks["A"])
-    canvas.label("Metal2", "D2", span[0] + 150 if split is not None else span[1] - 150, tracks["B"])
+    canvas.label("Metal2", "D2", span[0] + 150 if split else span[1] - 150, tracks["B"])
     canvas.label("Metal1", "S", 0, (BAR[0] + BAR[1]) // 2)
 
-    return CrossPair(cell=cell, device=device, tracks=tracks, track_span=span, pitch=pitch,
+    return CrossPair(cell=cell, device=device, tracks=tracks, track_span=span, drops=drops, pitch=pitch,
                      finger_width=finger, top=finger + PAD_VIA + LANDING[1] // 2, bottom=BAR[0] - 10,
                      half_width=150 + centre_strip * pitch)
