@@ -181,6 +181,13 @@ def mos(kind, w, l, ng, kit=KIT):
     return Mos(kind, width, length, ng)
 
 
+def centred_gates(device, name="l"):
+    """Refuse a length whose gate centres fall between grid points, where drawn gate pads would meet the PCell's gates off grid."""
+    if device.length % (2 * GRID):
+        raise KitError(f"{name}: {device.length} nm puts the gate centres off the {GRID} nm grid; use a multiple of {2 * GRID} nm")
+    return device
+
+
 def pcell(layout, device):
     """The kit's PCell for a checked MOS size."""
     load_library()

@@ -94,6 +94,15 @@ def test_cross_pair_refuses_rows_it_cannot_wire(layout, size, words):
         cross_pair(layout, *size)
 
 
+def test_lengths_off_the_gate_grid_are_refused(layout):
+    print("cross_pair, precharge_switch: 0.185 um puts gate centres off grid and is refused, 0.19 um is drawn")
+    with pytest.raises(KitError, match="^l: 185 nm"):
+        cross_pair(layout, "nmos", "8.32u", "0.185u", 4)
+    with pytest.raises(KitError, match="^l: 135 nm"):
+        precharge_switch(layout, "0.5u", "0.135u")
+    assert gates(layout, cross_pair(layout, "nmos", "8.32u", "0.19u", 4).cell).count() == 10
+
+
 def test_cross_pair_smallest_finger_is_drawn(layout):
     print("cross_pair: a 300 nm finger is the smallest the row wires")
     pair = cross_pair(layout, "pmos", "1.2u", "0.13u", 4)

@@ -101,7 +101,7 @@ def _buffer(canvas, layout, kind, w, l, origin_y, rail_y, riser_a):
     stacks, of the A stub and of the NA stub.
     """
     finger = pdk.nm(w, "w")
-    device = pdk.mos(kind, pdk.microns(2 * finger), l, 2)
+    device = pdk.centred_gates(pdk.mos(kind, pdk.microns(2 * finger), l, 2), f"buffer_{kind[0]}")
     centre = -2750
     canvas.place(pdk.pcell(layout, device), centre - 660, origin_y)
     top = origin_y + finger
@@ -157,10 +157,10 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     for name, pair in (("pair_n", pair_n), ("pair_p", pair_p)):
         if pair.track_span[1] + 210 > RISER_NA - 100 or pair.half_width + 330 > RING_INNER:
             raise KitError(f"{name}: the row reaches {pair.half_width} nm from the centre line, "
-                           "into the buffer columns; add fewer fingers")
+                           "into the buffer columns or the rings")
 
     # Place the foot switch and the NMOS pair
-    foot = pdk.mos("nmos", *sizes.foot)
+    foot = pdk.centred_gates(pdk.mos("nmos", *sizes.foot), "foot")
     if foot.fingers != 2:
         raise KitError(f"foot: ng {foot.fingers}; the foot is drawn as two fingers around the F strip")
     foot_width = foot.finger_width
@@ -248,16 +248,15 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     canvas.rect("Metal1", -edge, 0, edge, RAIL)
 
     # Run the near riser of the half from its lowest stub to the near tracks
-    # Each riser also carries the drops of its node's pads in both pair rows, whose
-    # gates sit a little apart in the two rows, so it is wider than the drops.
-    near_n = pair_n_y + pair_n.tracks["A"]
+    # Each riser runs along the drops of its node's pads in both pair rows, which
+    # tie it to the node's tracks. The pads of the two rows sit a little apart, so
+    # the riser is wider than a drop.
     near_p = pair_p_y - pair_p.tracks["A"]
-    far_n = pair_n_y + pair_n.tracks["B"]
-    far_p = pair_p_y - pair_p.tracks["B"]
-    # The drops already tie each riser to its node's tracks.
     half.rect("Metal3", riser["A"][0], buffer_n_a - 145, riser["A"][1], near_p + 145)
 
     # Run the far riser of the half between the far tracks
+    far_n = pair_n_y + pair_n.tracks["B"]
+    far_p = pair_p_y - pair_p.tracks["B"]
     half.rect("Metal3", riser["B"][0], far_n - 145, riser["B"][1], far_p + 145)
 
     # Run the NA and QA risers of the half

@@ -55,7 +55,7 @@ def cross_pair(layout, kind, w, l, ng, near="A", split=False, name=None, kit=pdk
     The cell above then joins each node's two halves, and D1 and D2 are labelled on
     the left half only.
     """
-    device = pdk.mos(kind, w, l, ng, kit)
+    device = pdk.centred_gates(pdk.mos(kind, w, l, ng, kit))
     if ng % 2:
         raise KitError(f"ng: {ng} fingers per device; the mirrored pattern needs an even number")
     finger = device.finger_width

@@ -34,7 +34,7 @@ def precharge_switch(layout, w, l, ng=1, kind="pmos", name=None, kit=pdk.KIT):
     above the active area for its own connection. The row is centred on x = 0 with its active area
     from y = 0 to the finger width.
     """
-    device = pdk.mos(kind, w, l, ng, kit)
+    device = pdk.centred_gates(pdk.mos(kind, w, l, ng, kit))
     if ng != 1:
         raise KitError(f"ng: {ng} fingers; the switch is drawn as one finger, so widen w or repeat the instance")
     cell = layout.create_cell(name or f"precharge_switch_{kind}_w{device.width}_l{device.length}_ng{ng}")
