@@ -68,13 +68,18 @@ def _gate_pad(canvas, x, top, length, pad):
     return top + via
 
 
-def _strip_stack(canvas, x, y):
-    """Tie a diffusion strip to a Metal3 riser through Via1 and Via2.
+def _strip_via(canvas, x, y, below=235):
+    """Tie a diffusion strip to Metal2 through Via1.
 
     The Metal1 landing reaches further down than up, to keep clear of a gate pad above.
     """
-    canvas.rect("Metal1", x - 130, y - 235, x + 130, y + 145)
+    canvas.rect("Metal1", x - 130, y - below, x + 130, y + 145)
     canvas.box("Via1", x, y, 190, 190)
+
+
+def _strip_stack(canvas, x, y):
+    """Tie a diffusion strip to a Metal3 riser through Via1 and Via2."""
+    _strip_via(canvas, x, y)
     canvas.box("Metal2", x, y, 290, 500)
     canvas.box("Via2", x, y, 190, 190)
     canvas.box("Metal3", x, y, 290, 500)
@@ -83,6 +88,15 @@ def _strip_stack(canvas, x, y):
 def _riser_tap(canvas, x, y):
     """Tie a Metal2 wire to a Metal3 riser."""
     canvas.box("Via2", x, y, 190, 190)
+
+
+def _clock_stack(canvas, y):
+    """Tie the clock's Metal1 at the centre line to its Metal4 riser."""
+    canvas.box("Via1", 0, y, 190, 190)
+    canvas.box("Metal2", 0, y, 380, 380)
+    canvas.box("Via2", 0, y, 190, 190)
+    canvas.box("Metal3", 0, y, 380, 380)
+    canvas.box("Via3", 0, y, 190, 190)
 
 
 def _riser_span(pair_n, pair_p, node):
@@ -113,10 +127,9 @@ def _buffer(canvas, layout, kind, w, l, origin_y, rail_y, riser_a):
     # Stack the QA strip onto its riser and jog the NA strip to its own
     middle = origin_y + finger // 2
     _strip_stack(canvas, strips["QA"], middle)
-    canvas.rect("Metal1", strips["NA"] - 130, middle - 235, strips["NA"] + 130, middle + 145)
-    canvas.box("Via1", strips["NA"], middle, 190, 190)
+    _strip_via(canvas, strips["NA"], middle)
     canvas.rect("Metal2", -RISER_NA - 145, middle - 190, strips["NA"] + 145, middle + 190)
-    canvas.box("Via2", -RISER_NA, middle, 190, 190)
+    _riser_tap(canvas, -RISER_NA, middle)
     canvas.box("Metal3", -RISER_NA, middle, 290, 380)
 
     # Contact the two gates at two heights
@@ -127,7 +140,7 @@ def _buffer(canvas, layout, kind, w, l, origin_y, rail_y, riser_a):
     canvas.rect("Metal2", centre + 255 - 145, stub_a - 100, riser_a + 145, stub_a + 100)
     _riser_tap(canvas, riser_a, stub_a)
     canvas.rect("Metal2", centre - 255 - 145, stub_na - 100, centre - 255 - 145 + 720, stub_na + 100)
-    canvas.box("Via2", -RISER_NA, stub_na, 190, 190)
+    _riser_tap(canvas, -RISER_NA, stub_na)
     return middle, stub_a, stub_na
 
 
@@ -179,11 +192,7 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     canvas.box("Cont", 0, BAND_BOTTOM - 310, 160, 160)
     canvas.rect("Metal1", -240, BAND_BOTTOM - 440, 240, BAND_BOTTOM - 180)
     clock_bottom = BAND_BOTTOM - 310
-    canvas.box("Via1", 0, clock_bottom, 190, 190)
-    canvas.box("Metal2", 0, clock_bottom, 380, 380)
-    canvas.box("Via2", 0, clock_bottom, 190, 190)
-    canvas.box("Metal3", 0, clock_bottom, 380, 380)
-    canvas.box("Via3", 0, clock_bottom, 190, 190)
+    _clock_stack(canvas, clock_bottom)
     canvas.box("Metal4", 0, clock_bottom, 380, 380)
 
     # Tie the foot's drain strip to the pair's source bar
@@ -210,8 +219,7 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     switch_y = ring_p_bottom + METAL1_SPACE - SWITCH_PAD_METAL1[0]
     switch_x = riser_a + switch.drain_x[0]
     half.place(switch.cell, switch_x, switch_y, mirror_x=True)
-    half.rect("Metal1", riser_a - 130, buffer_p_a - 145, riser_a + 130, buffer_p_a + 145)
-    half.box("Via1", riser_a, buffer_p_a, 190, 190)
+    _strip_via(half, riser_a, buffer_p_a, below=145)
     clock_top = switch_y + switch.gate[1]
 
     # Join both switch gates on Metal1 at the centre riser
@@ -219,11 +227,7 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     # parallel to the node links, which lie at two different heights.
     gate_x = switch_x - switch.gate[0]
     canvas.rect("Metal1", gate_x - 250, clock_top - 130, -gate_x + 250, clock_top + 130)
-    canvas.box("Via1", 0, clock_top, 190, 190)
-    canvas.box("Metal2", 0, clock_top, 380, 380)
-    canvas.box("Via2", 0, clock_top, 190, 190)
-    canvas.box("Metal3", 0, clock_top, 380, 380)
-    canvas.box("Via3", 0, clock_top, 190, 190)
+    _clock_stack(canvas, clock_top)
     canvas.rect("Metal4", -100, clock_bottom, 100, clock_top + 145)
 
     # Place the PMOS pair with its pads facing down
