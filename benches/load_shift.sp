@@ -24,46 +24,18 @@ xdut VDD VSS CLK PREA PREB A B QA QB latch
 Cqa QA 0 {loaded * cload + 1e-21}
 
 .control
-* Set the window, the step count and the printed digits
+* Set the window, the step count, the decision time and step, and the printed digits
 let span = 5m
 let steps = 20
+let decide_stop = 6.025n
+let decide_step = 2p
 set numdgt=10
 
 * Search with QA loaded, then with neither output loaded
 foreach qa_loaded 1 0
   alterparam loaded = $qa_loaded
 
-  * Decide at both window ends
-  let mid = -span
-  .include load_shift_decide.inc
-  set low_end = $winner
-  let mid = span
-  .include load_shift_decide.inc
-  set high_end = $winner
-  echo qa_loaded $qa_loaded gives winners $low_end and $high_end at the window ends
-
-  * Bisect only between opposite winners
-  set found = 0
-  if $low_end < 0
-    if $high_end > 0
-      set found = 1
-      let lo = -span
-      let hi = span
-      repeat $&steps
-        let mid = (lo + hi) / 2
-        .include load_shift_decide.inc
-        if $winner > 0
-          let hi = mid
-        end
-        if $winner < 0
-          let lo = mid
-        end
-        if $winner = 0
-          set found = 0
-        end
-      end
-    end
-  end
+  .include bisect.inc
 
   * Print the offset of a complete search
   if $found > 0

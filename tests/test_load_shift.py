@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from spice import read_figures, run_ngspice
+from spice import SpiceError, read_figures, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "load_shift.sp"
@@ -23,13 +23,13 @@ def read_run(text):
     """The bench's figures. The unloaded offset must be there, and the shift comes with the loaded offset or not at all."""
     figures = read_figures(text, ("offset_unloaded_mv",), ("offset_loaded_mv", "load_shift_mv"))
     if ("offset_loaded_mv" in figures) != ("load_shift_mv" in figures):
-        raise AssertionError(f"offset_loaded_mv and load_shift_mv must come together, got {sorted(figures)}")
+        raise SpiceError(f"offset_loaded_mv and load_shift_mv must come together, got {sorted(figures)}")
 
     # Check the shift against the two offsets, each printed to ten digits
     if "load_shift_mv" in figures:
         loaded, unloaded, shift = figures["offset_loaded_mv"], figures["offset_unloaded_mv"], figures["load_shift_mv"]
         if abs(shift - (loaded - unloaded)) > 1e-8 * (abs(loaded) + abs(unloaded) + abs(shift)):
-            raise AssertionError(f"load_shift_mv = {shift} is not offset_loaded_mv - offset_unloaded_mv = {loaded - unloaded}")
+            raise SpiceError(f"load_shift_mv = {shift} is not offset_loaded_mv - offset_unloaded_mv = {loaded - unloaded}")
     return figures
 
 
@@ -141,7 +141,7 @@ def test_parser_reads_ngspice_print_lines():
 def test_parser_rejects_a_garbled_line(old, new):
     text = GOOD.replace(old, new)
     print(f"parser: garbled {old!r} as {new!r}")
-    with pytest.raises(AssertionError, match="garbled"):
+    with pytest.raises(SpiceError, match="garbled"):
         read_run(text)
 
 
@@ -154,5 +154,5 @@ def test_parser_rejects_a_garbled_line(old, new):
 ], ids=["empty_log", "no_unloaded", "no_loaded", "no_shift", "shift_off"])
 def test_parser_rejects_a_missing_or_inconsistent_line(text, message):
     print(f"parser: expecting {message!r}")
-    with pytest.raises(AssertionError, match=message):
+    with pytest.raises(SpiceError, match=message):
         read_run(text)

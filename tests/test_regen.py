@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from spice import read_figures, run_ngspice
+from spice import SpiceError, read_figures, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "regen.sp"
@@ -65,7 +65,7 @@ def test_window_prints_nothing_without_a_decision(tmp_path, name, params):
 ], ids=["trailing_junk", "nan", "colon", "empty", "unit", "twice"])
 def test_parser_rejects_a_garbled_line(text):
     print(f"parser: garbled {text.splitlines()[0]!r}")
-    with pytest.raises(AssertionError, match="garbled"):
+    with pytest.raises(SpiceError, match="garbled"):
         read_figures(text, FIGURES)
 
 
@@ -73,7 +73,7 @@ def test_parser_rejects_a_garbled_line(text):
                          ids=["empty_log", "no_tau", "other_name"])
 def test_parser_rejects_a_missing_figure(text):
     print("parser: missing tau_ps")
-    with pytest.raises(AssertionError, match="no tau_ps"):
+    with pytest.raises(SpiceError, match="no tau_ps"):
         read_figures(text, FIGURES)
 
 

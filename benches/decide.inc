@@ -1,4 +1,4 @@
-* Load shift decision at one input
+* Latch decision at one input
 
 * Apply the input mid
 * ngspice hands a number to a parameter with six digits only, so d takes those and dfine the rest.
@@ -8,8 +8,8 @@ alterparam d = $coarse
 alterparam dfine = $&rest
 reset
 
-* Simulate 4 ns of evaluation at 2 ps maximum step
-tran 1p 6.025n 0 2p
+* Simulate to decide_stop at the deck's maximum step
+tran 1p $&decide_stop 0 $&decide_step
 
 * Read the winner at the end
 * QA - QB beyond half the supply either way is a decision, and anything less is none.
