@@ -11,7 +11,7 @@ set low_end = $winner
 let mid = span
 .include decide.inc
 set high_end = $winner
-echo search: winners $low_end and $high_end at -+$&span V
+echo window ends give winners $low_end and $high_end
 
 * Bisect only between opposite winners
 set found = 0

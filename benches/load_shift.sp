@@ -36,6 +36,7 @@ foreach qa_loaded 1 0
   alterparam loaded = $qa_loaded
 
   .include bisect.inc
+  echo qa_loaded $qa_loaded gives winners $low_end and $high_end at the window ends
 
   * Print the offset of a complete search
   if $found > 0
