@@ -42,10 +42,11 @@ def header(process="tt", temp=27, vdd=1.2, seed=None, params=None):
     return lines
 
 
-def run_deck(folder, deck, netlist=None, params=None, process="tt", temp=27, vdd=1.2, seed=None):
+def run_deck(folder, deck, netlist=None, params=None, process="tt", temp=27, vdd=1.2, seed=None, model_params=None):
     """Run a bench deck in folder on one thread, and return what ngspice printed.
 
     The deck's own .param lines come before params, so params override them.
+    model_params override the kit's parameters, such as its mismatch constants.
     """
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -56,7 +57,7 @@ def run_deck(folder, deck, netlist=None, params=None, process="tt", temp=27, vdd
     # Write the kit's start-up file and the deck
     init = (Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    lines = header(process, temp, vdd, seed)
+    lines = header(process, temp, vdd, seed, model_params)
     if netlist is not None:
         lines.append(f'.include "{Path(netlist).resolve()}"')
     lines.append(f'.include "{Path(deck).resolve()}"')

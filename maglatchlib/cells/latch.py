@@ -179,7 +179,12 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     foot_width = foot.finger_width
     canvas.place(pdk.pcell(layout, foot), -(foot.pitch + 150), BAND_BOTTOM)
     foot_top = BAND_BOTTOM + foot_width
-    pair_n_y = foot_top + METAL1_SPACE - BAR[0]
+
+    # Keep the pair row above the NMOS buffer pads
+    # The pair's source bar and far track reach over the buffer columns, whose gate pads
+    # stand higher than a foot of under about 2.6 um.
+    buffer_top = BAND_BOTTOM + pdk.nm(sizes.buffer_n[0], "buffer_n") + HIGH_PAD[3]
+    pair_n_y = max(foot_top + METAL1_SPACE - BAR[0], buffer_top + pdk.RULES["m2_space"] - pair_n.bottom)
     canvas.place(pair_n.cell, 0, pair_n_y)
 
     # Contact the foot gates under the foot on the clock riser
