@@ -40,7 +40,10 @@ def kit_constants(path=None):
     for line in path.read_text().splitlines():
         match = re.fullmatch(r"\s*\.param\s+(\w+)\s*=\s*(\S+)\s*", line, re.I)
         if match:
-            constants[match[1]] = float(match[2])
+            try:
+                constants[match[1]] = float(match[2])
+            except ValueError:
+                raise SpiceError(f"{path.name}: garbled line {line!r}") from None
     names = [name for group in GROUPS.values() for name in group]
     missing = [name for name in names if name not in constants]
     if missing:
