@@ -100,12 +100,26 @@ def _clock_stack(canvas, y):
 
 
 def _riser_span(pair_n, pair_p, node):
-    """The x range of a node's riser in the left half, over its pad drops in both pair rows."""
-    drops = {pad for pair in (pair_n, pair_p) for pad in pair.drops[node] if pad < 0}
+    """The x range of a node's riser in the left half, between its pad drops in both pair rows.
+
+    The riser is one Metal3 width, centred on the grid between the two rows' drops, so
+    that it overlaps each drop column by at least half a width.
+    """
+    rows = (pair_n, pair_p)
+    drops = {pad for pair in rows for pad in pair.drops[node] if pad < 0}
     if max(drops) - min(drops) > 200:
         raise KitError(f"pair_n, pair_p: the {node} pads of the two rows lie {max(drops) - min(drops)} nm apart, "
                        "too far for one riser")
-    return min(drops) - 100, max(drops) + 100
+    centre = (min(drops) + max(drops)) // 2 // pdk.GRID * pdk.GRID
+
+    # Keep the riser clear of the other node's pad landings
+    other = "B" if node == "A" else "A"
+    landings = [pad for pair in rows for pad in pair.drops[other] if pad < 0]
+    gap = min(abs(centre - pad) for pad in landings) - 100 - LANDING[0] // 2
+    if gap < pdk.RULES["m3_space"]:
+        raise KitError(f"pair_n, pair_p: the {node} riser passes {gap} nm from a {other} pad landing, "
+                       f"under the {pdk.RULES['m3_space']} nm that Metal3 needs")
+    return centre - 100, centre + 100
 
 
 def _buffer(canvas, layout, kind, w, l, origin_y, rail_y, riser_a):
