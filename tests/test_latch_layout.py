@@ -150,3 +150,33 @@ def test_each_node_has_the_same_wiring_on_each_layer(latch):
         assert a.area() == b.area()
     for name in ("GatPoly", "Metal1", "Via1", "Metal2", "Via2", "Metal3"):
         assert not shapes["A"][name].is_empty()
+
+
+@pytest.mark.parametrize("foot", ["1u", "0.6u"])
+def test_small_feet_keep_the_nodes_apart(foot):
+    print(f"latch: a {foot} foot lowers the band, and A and B must stay separate nets")
+    shapes = node_shapes(build_latch(pdk.new_layout(), LatchSizes(foot=(foot, "0.13u", 2))))
+    for name in ("Metal1", "Metal2", "Metal3"):
+        assert (shapes["A"][name] & shapes["B"][name]).is_empty()
+
+
+def test_riser_keeps_clear_of_the_other_nodes_landings():
+    print("latch: NMOS at 0.22 um with PMOS at 0.13 um puts the A riser 195 nm from a B landing; 0.14 um clears it")
+    with pytest.raises(KitError, match="^pair_n, pair_p: the A riser passes 195 nm"):
+        build_latch(pdk.new_layout(), LatchSizes(pair_n=("6.4u", "0.22u", 4), pair_p=("4u", "0.13u", 4)))
+    assert build_latch(pdk.new_layout(), LatchSizes(pair_n=("6.4u", "0.22u", 4), pair_p=("4u", "0.14u", 4))).area_um2 > 0
+
+
+@pytest.mark.parametrize("sizes", [
+    LatchSizes(),
+    LatchSizes(pair_n=("8.32u", "0.18u", 4), pair_p=("2u", "0.2u", 4)),
+    LatchSizes(pair_n=("6.4u", "0.18u", 4), pair_p=("4.4u", "0.13u", 4)),
+], ids=["default", "first_cell_pairs", "pmos_at_0.13um"])
+def test_every_shape_lies_on_the_grid(sizes):
+    print(f"latch: every corner of every drawn shape on the {pdk.GRID} nm grid for {sizes}")
+    latch = build_latch(pdk.new_layout(), sizes)
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"):
+        shapes = db.Region(latch.cell.begin_shapes_rec(latch.layout.layer(*pdk.LAYERS[name])))
+        off = [point for polygon in shapes.each() for point in polygon.each_point_hull()
+               if point.x % pdk.GRID or point.y % pdk.GRID]
+        assert not off, f"{name}: {len(off)} corners off the grid, first at {off[0]}"
