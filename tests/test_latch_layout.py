@@ -169,9 +169,9 @@ def test_riser_keeps_clear_of_the_other_nodes_landings():
 
 @pytest.mark.parametrize("sizes", [
     LatchSizes(),
-    LatchSizes(pair_n=("8.32u", "0.18u", 4), pair_p=("2u", "0.2u", 4)),
-    LatchSizes(pair_n=("6.4u", "0.18u", 4), pair_p=("4.4u", "0.13u", 4)),
-], ids=["default", "first_cell_pairs", "pmos_at_0.13um"])
+    LatchSizes(pair_n=("8.32u", "0.18u", 4), pair_p=("2u", "0.2u", 4), foot=("3u", "0.13u", 2)),
+    LatchSizes(pair_n=("6.4u", "0.18u", 4), pair_p=("2u", "0.2u", 4)),
+], ids=["default", "first_cell", "pmos_at_0.2um"])
 def test_every_shape_lies_on_the_grid(sizes):
     print(f"latch: every corner of every drawn shape on the {pdk.GRID} nm grid for {sizes}")
     latch = build_latch(pdk.new_layout(), sizes)

@@ -91,8 +91,8 @@ N 600 0 600 30 {lab=VSS}
 N -260 -160 -260 -130 {lab=PREA}
 N 260 -160 260 -130 {lab=PREB}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 -100 0 1 {name=MP1
-l=0.2u
-w=2u
+l=0.13u
+w=4.4u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -100,15 +100,15 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 0 0 1 {name=MN1
 l=0.18u
-w=8.32u
+w=6.4u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -100 0 0 {name=MP2
-l=0.2u
-w=2u
+l=0.13u
+w=4.4u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -116,7 +116,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=MN2
 l=0.18u
-w=8.32u
+w=6.4u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -124,7 +124,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 90 0 0 {name=MF
 l=0.13u
-w=3u
+w=2u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -148,7 +148,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -420 -100 0 1 {name=MPA1
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -164,7 +164,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -580 -100 0 1 {name=MPA2
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -180,7 +180,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -100 0 0 {name=MPB1
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -196,7 +196,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -100 0 0 {name=MPB2
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
