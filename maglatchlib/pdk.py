@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+import tempfile
 from dataclasses import dataclass
 from decimal import Decimal
 
@@ -106,7 +107,17 @@ def load_library():
     for folder in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
         if folder not in sys.path:
             sys.path.insert(0, folder)
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+
+    # Load the kit in a private temporary folder
+    # While it loads, the kit writes and deletes one fixed file in the temporary
+    # folder, so two builds that load it at once can delete each other's file.
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="maglatchlib-kit-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        finally:
+            tempfile.tempdir = saved
 
     if db.Library.library_by_name(LIBRARY) is None:
         raise KitError(f"kit: the PCell library {LIBRARY} did not load")
