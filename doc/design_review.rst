@@ -3,7 +3,7 @@ Design review table
 
 This table follows the findings of *Design review of the plan*, one row for each. A row gives the case in which the plan as first written would fail, the severity the review gave it, the fix that the plan now carries, and the test or run that shows the fix. A covering test marked "not built yet" comes with a later part of the library.
 
-So far the library builds the latch cell (its schematic, its layout, and DRC, LVS and extraction through ``signoff``), the regen bench and the load_shift bench.
+So far the library builds the latch cell (its schematic, its layout, and DRC, LVS and extraction through ``signoff``), the regen, offset, energy and load_shift benches, the latch study in ``doc/latch_study.rst`` and two planted faults.
 
 Findings of the first review
 ----------------------------
@@ -31,7 +31,7 @@ Findings of the first review
      - A large alternating input shortens the crowbar plateau, so the bench reads about 10 fJ per decision below what the cell uses near zero input.
      - medium
      - The input alternates between +1 mV and -1 mV, about one noise sigma.
-     - A study run at zero input with the flip bench's noise sources, compared once with the CI figure. Not built yet.
+     - The energy bench alternates at ±1 mV (``benches/energy.sp``). The study run at zero input with the flip bench's noise sources, compared once with the CI figure, is not built yet.
    * - R4. The hand model's dV(0) is not the precharge-rail difference
      - The thesis equations assume that all four devices conduct from release, while this cell first falls through the NMOS pair alone and grows dV several times before regeneration starts.
      - medium
@@ -46,12 +46,12 @@ Findings of the first review
      - A halved MN1 gives a systematic offset near the edge of the old ±40 mV search, so samples print the clamp value and the fault catches nothing.
      - high
      - The bisection takes 20 steps within ±300 mV, and prints no ``offset_mv`` where both ends of the window give the same winner.
-     - A test of the offset bench with a stimulus just past its window, and the fault's own ``[[fault]]`` entry. Not built yet.
+     - ``tests/test_offset.py`` runs the offset bench with a behavioural latch 0.1 mV past its window at either end and gets no value. The ``missized_cross_device`` fault in ``signoff/latch.toml`` reads a mean ± 3 sigma of -60.3 to -31.3 mV, inside the ±300 mV window, and fails offset_3sigma.
    * - R7. A fault whose target row fails has no legal pending row
      - While offset_3sigma fails on the clean design, ``signoff`` asks for a pending row for the fault that the project may not add, so CI cannot pass.
      - high
      - The locked pending list holds ``latch:faults:NAME`` for each of the four faults, and the project keeps a row only while its target does not pass.
-     - The faults check of ``signoff run`` in CI. Not built yet.
+     - The faults check of ``signoff run`` in CI, which catches both faults planted so far. Their target rows pass on the clean design, so their locked rows are off the project's pending list.
    * - R8. p_zero on a 400-cycle draw sits too close to its band
      - A systematic offset that the plan allowed puts the true p_zero near the band's edge, so the row fails in about half of all runs.
      - high
@@ -66,17 +66,17 @@ Findings of the first review
      - The product sigma² × E has a lower bound set by the NMOS gates, and the starting size after extraction already sits near the most that both rows allow.
      - high
      - The study sizes for the energy row at ff, 125 °C after extraction first and takes the lowest offset that leaves. The evaluation phase is 4 ns of each 62.5 ns cycle. The study reports sigma² × E at every corner and keeps a record of attempts for each row that misses.
-     - The energy and offset rows in CI, and the study report. Not built yet.
+     - The energy and offset rows in CI, and ``doc/latch_study.rst``, which records five sizes with sigma² × E at every corner. The offset rows are met. The energy row misses at every corner (152.1 fJ at ff, 125 °C) and stays on the pending list with the study's analysis.
    * - R11. tau at ss, -40 °C fails after extraction at the starting size
      - Wiring capacitance takes tau at the cold slow corner past its 60 ps limit.
      - medium
      - The latch schematic draws the NMOS pair at L = 0.18 µm with W·L kept, and the regen window runs from 5 mV to 50 mV.
-     - The tau row at ss_cold in CI. It still misses after extraction and stays on the pending list until the latch study sizes the cell.
+     - The tau row at ss_cold in CI, met at 55.4 ps after extraction. The latch study found the PMOS pair's width at its shortest length to be the lever at that corner.
    * - R12. The offset model leaves out terms that do not scale with the NMOS area
      - PMOS threshold mismatch and the kit's length mismatch add offset that does not shrink as the NMOS pair grows, so widening the pair costs energy for little gain.
      - medium
      - Before sizing, the noise-free offset bench runs with one mismatch group at a time (NMOS Vth, PMOS Vth, length, width, mobility).
-     - The sensitivity table in the study report. Not built yet.
+     - The sensitivity table in ``doc/latch_study.rst``, made by ``python -m maglatchlib.offset_split``. The NMOS threshold carries most of the offset, and the PMOS pair little.
    * - R13. The flip bench's CI budget has no margin
      - ``trnoise`` forces several timepoints per noise sample, so the short form at NT = tau/10 may not finish within its CI budget on two cores.
      - medium
@@ -108,3 +108,31 @@ The second review of the design raised the cases below. Each row gives the case'
      - One trim setting per column leaves most cells stuck at 0 or 1. After a column's mean offset is nulled, each cell keeps nearly the full cell-to-cell offset sigma, and only about a third of the cells lie close enough to zero for a useful flip probability.
      - not built yet
      - The pending row ``release2:cell:array8x8_trimmed`` carries the rule that the array stores a trim code for each cell and counts one row at a time, with each column's DAC loaded with the selected cell's code before the first release.
+
+Findings of the review of the changed plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R14. tau at ss, -40 °C cannot reach 60 ps through the A-B coupling alone
+     - The first extracted cell reads 79.8 ps at ss, -40 °C, and removing all coupling between A and B would still leave about 61 ps.
+     - high
+     - tau at ss, -40 °C after extraction is a sizing constraint of equal rank with the energy at ff, 125 °C, and each attempt is extracted before its Monte Carlo.
+     - The tau row at every corner in CI, met at 55.4 ps at ss, -40 °C, and the five attempts of ``doc/latch_study.rst``.
+   * - R15. EN changes on the same clock edge that fires the pulse
+     - With ngspice's default bridge delays, EN reaches mid-rail about 1.5 ns after the edge that also fires CLK, so a window's first pulse is a runt and its last is cut short.
+     - high
+     - EN and the counter's clear and enable change on the falling CK edge, the pulse generator retimes EN while CK is low and gates STB with it, and the mixed-signal bench sets its bridge delays.
+     - Tests of 1, 2 and 50 programmed cycles giving exactly that many full pulses and strobes at every corner. Not built yet.
+   * - R16. Both output chains switch in every cycle
+     - A symmetric first buffer stage switches above the common mode at which both nodes sit through the fall, so both chains switch and the winner's switches back.
+     - medium
+     - The first buffer stage is skewed so that its threshold lies below the latch's lowest common mode at every corner.
+     - The buffers are now 0.3 / 0.13 µm for both devices, which lowers the threshold. On the schematic at tt the winner's first-stage output peaks at 0.14 V during a decision (``tests/test_energy.py``). A skewed first stage drawn apart from the second, and a study run at every corner with sf and fs, are not built yet.

@@ -34,7 +34,7 @@ Ports
 Devices
 -------
 
-``LatchSizes`` holds every size, so that the latch study can resize the cell without touching the generator.
+``LatchSizes`` holds every size, so that you can resize the cell without touching the generator. The sizes below come from the latch study, ``doc/latch_study.rst``, which also records the sizes it tried.
 
 .. list-table::
    :header-rows: 1
@@ -45,15 +45,15 @@ Devices
      - Fingers
      - Connection
    * - MN1, MN2
-     - 8.32 / 0.18
+     - 6.4 / 0.18
      - 4 each
      - cross-coupled NMOS, sources on F
    * - MP1, MP2
-     - 2 / 0.2
+     - 4.4 / 0.13
      - 4 each
      - cross-coupled PMOS, sources on VDD
    * - MF
-     - 3 / 0.13
+     - 2 / 0.13
      - 2
      - foot switch, F to VSS
    * - MPA, MPB
@@ -61,14 +61,14 @@ Devices
      - 1
      - precharge switches, A to PREA and B to PREB
    * - buffer inverters
-     - 0.6 / 0.13 p, 0.3 / 0.13 n
+     - 0.3 / 0.13 p, 0.3 / 0.13 n
      - 1
      - A to NA to QA and B to NB to QB
 
 Layout
 ------
 
-The cell is 8.32 µm wide and 13.19 µm tall. From the bottom edge up it holds these bands.
+The cell is 8.32 µm wide and 13.12 µm tall. From the bottom edge up it holds these bands.
 
 .. list-table::
    :header-rows: 1
@@ -100,53 +100,66 @@ The NMOS region lies inside a closed p-tap ring on VSS, and the PMOS region insi
 Results
 -------
 
-These figures come from ``signoff run signoff/latch.toml`` on the extracted cell, and the schematic column from ``signoff sim signoff/latch.toml regen --schematic`` at each corner.
+These figures come from ``signoff run signoff/latch.toml`` on the extracted cell at the sizes above. The schematic column comes from ``signoff sim signoff/latch.toml regen --schematic`` at each corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20 30
+   :widths: 22 18 18 20 22
 
    * - Corner
      - tau, extracted
      - tau, schematic
-     - Limit
+     - Energy per decision
+     - Limits
    * - tt, 27 °C
-     - 56.2 ps
-     - 39.5 ps
-     - 60 ps
+     - 35.7 ps
+     - 25.2 ps
+     - 127.3 fJ
+     - 60 ps, 100 fJ
    * - ss, -40 °C
-     - 79.8 ps
-     - 55.0 ps
-     - 60 ps
+     - 55.4 ps
+     - 38.1 ps
+     - 111.9 fJ
+     - 60 ps, 100 fJ
    * - ss, 125 °C
-     - 70.8 ps
-     - 48.3 ps
-     - 60 ps
+     - 45.7 ps
+     - 31.4 ps
+     - 132.0 fJ
+     - 60 ps, 100 fJ
    * - ff, -40 °C
-     - 43.0 ps
-     - 31.2 ps
-     - 60 ps
+     - 27.7 ps
+     - 20.1 ps
+     - 127.3 fJ
+     - 60 ps, 100 fJ
    * - ff, 125 °C
-     - 46.0 ps
-     - 33.0 ps
-     - 60 ps
-
-The area is 109.74 µm² against a limit of 120 µm². DRC, LVS and extraction pass. The tau row misses at both slow corners, because the extracted wiring adds 38 to 47 % to tau where the plan expected 10 to 25 %. About half of each node's wiring capacitance is coupling between A and B, which counts twice in the differential mode. The row stays on the pending list until the latch study sizes the cell.
-
-The project's own row ``load_shift`` holds the offset shift that 10 fF on QA alone causes. Its bench, ``benches/load_shift.sp``, finds the input-referred offset by a noise-free bisection with QA loaded and with both outputs unloaded.
+     - 29.0 ps
+     - 20.8 ps
+     - 152.1 fJ
+     - 60 ps, 100 fJ
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 40 30 30
 
    * - Figure at tt, 27 °C
      - Value
      - Limit
+   * - offset sigma, seeds 1 to 30
+     - 3.75 mV
+     - 5 mV
+   * - offset mean ± 3 sigma, seeds 1 to 30
+     - -11.11 to 11.42 mV
+     - ±15 mV
    * - ``load_shift_mv``
      - +0.018 mV
      - ±0.1 mV
    * - ``offset_unloaded_mv``
-     - -0.194 mV
+     - -0.270 mV
      - none yet
+   * - area
+     - 109.16 µm²
+     - 120 µm²
 
-The unloaded offset is the layout's own systematic offset, with A favoured. It comes from the two links, the only part that is not mirrored, and lies above the design target of 0.1 mV that keeps p_zero within 50 ± 4 %. The extracted netlist gives A 0.0030 fF more capacitance to CLK, 0.0049 fF more to VDD, 0.0021 fF more to VSS and 0.0022 fF more to F than B. Of the link heights tried, the lowest in the active area gave the smallest offset. Removing the rest is work for the latch study, together with the p_zero row.
+DRC, LVS and extraction pass. tau, both offset rows, the area and ``load_shift`` are met. The energy row misses at every corner and stays on the pending list. The latch study explains why sizing alone cannot meet it and names the levers that remain, less wiring on A and B and a skewed first buffer stage.
+
+The project's own row ``load_shift`` holds the offset shift that 10 fF on QA alone causes. Its bench, ``benches/load_shift.sp``, finds the input-referred offset by the offset bench's bisection with QA loaded and with both outputs unloaded. The unloaded offset is the layout's own systematic offset, with A favoured. The schematic's offset lies within one search step of zero (``tests/test_offset.py``), so this one comes from the two node links, the only part of the cell that is not mirrored. It lies above the design target of 0.1 mV that keeps p_zero within 50 ± 4 %.

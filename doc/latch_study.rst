@@ -1,0 +1,312 @@
+Latch study
+===========
+
+This study sizes the latch cell against the rows that pull against each other: the offset sigma and its 3 sigma band, the energy per decision and tau. Every figure comes from the extracted cell unless a table says otherwise, and each table names the run that made it. The benches are the ones that ``signoff/latch.toml`` runs in CI.
+
+Benches
+-------
+
+The ``offset`` bench (``benches/offset.sp``) finds the input-referred offset by a noise-free bisection on PREA - PREB. It decides at both ends of a ±300 mV window, then halves the window 20 times, which leaves a step of 0.57 µV. Each decision releases the latch after 200 ps of precharge and reads QA - QB at the end of a 4 ns evaluation. The whole search runs in one ngspice run with ``alterparam`` and ``reset``, so a Monte Carlo sample keeps its mismatch. Where both window ends give the same winner, or a step gives no decision, the bench prints no ``offset_mv``, and that sample has no value. ``benches/load_shift.sp`` uses the same search.
+
+The ``energy`` bench (``benches/energy.sp``) runs 16 cycles of 62.5 ns with CLK high for 4 ns in each and the input alternating between +1 mV and -1 mV. It integrates the power from VDD and from the two precharge rails over the whole cycles, adds the charge that flows into CLK from the start of each rising edge to the start of its fall times VDD, and divides by the 16 decisions. It prints the three parts and their sum.
+
+.. list-table:: Checks of the benches, from ``make test``
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Test
+     - What it holds
+   * - ``tests/test_offset.py``
+     - A behavioural latch with a known offset of either sign, and one just inside the window, is found within half a step. Offsets 0.1 mV past the window, and undecided steps, give no value. On the schematic at tt, an extra 20 mV in series with PREA moves the offset by -20 mV within 0.01 mV, in both signs.
+   * - ``tests/test_energy.py``
+     - A network of one capacitor and three resistors in place of the latch reads back C·VDD² and VDD²/R·62.5 ns within 1 %, and five faults planted in a copy of the bench (a doubled part, a swapped sign, a wrong clock window, half the cycles, a wrong divisor) each fail.
+   * - ``tests/test_energy.py``, hand count
+     - At tt on the schematic, the capacitances that switch in a decision are measured by a separate deck and the switched energy is counted by hand. It gives 66.8 fJ against the bench's 83.9 fJ, a ratio of 0.80. The rest is crowbar current, which the hand count leaves out. The test holds the ratio between 0.55 and 1.0, which a bench figure doubled or halved would leave.
+
+The tau figures come from the ``regen`` bench of the first cell, described in ``doc/latch.rst``.
+
+Offset by mismatch group
+------------------------
+
+``python -m maglatchlib.offset_split NETLIST --samples N`` runs the offset bench on seeds 1 to N with the kit's mismatch constants, once with all of them and once with each group alone, the others set to zero. The groups are the threshold of the NMOS devices, the threshold of the PMOS devices, the length and the width of both, and the mobility of both. A group's share is its variance over the variance of the full run. The group runs draw their own samples, so the shares add up to 100 % only within the sampling error, which is about ±26 % of each variance at 30 samples.
+
+.. list-table:: Offset sigma by group, tt, extracted netlists, ``python -m maglatchlib.offset_split``
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Group
+     - First cell, 30 samples
+     - Share
+     - Chosen size, 100 samples
+     - Share
+   * - all groups
+     - 4.08 mV
+     - 100 %
+     - SPLIT_ALL
+     - 100 %
+   * - NMOS threshold
+     - 3.50 mV
+     - 74 %
+     - SPLIT_NVTH
+     - SPLIT_NVTH_SHARE
+   * - PMOS threshold
+     - 0.56 mV
+     - 2 %
+     - SPLIT_PVTH
+     - SPLIT_PVTH_SHARE
+   * - length
+     - 0.82 mV
+     - 4 %
+     - SPLIT_LEN
+     - SPLIT_LEN_SHARE
+   * - width
+     - 0.19 mV
+     - 0.2 %
+     - SPLIT_WID
+     - SPLIT_WID_SHARE
+   * - mobility
+     - 0.50 mV
+     - 1.5 %
+     - SPLIT_MOB
+     - SPLIT_MOB_SHARE
+   * - sum of shares
+     -
+     - 81 %
+     -
+     - SPLIT_SUM
+
+The NMOS threshold carries nearly all of the offset, and the PMOS pair very little, although its area alone would give 4.9 mV at the first cell's size. The PMOS pair only turns on once the NMOS pair has grown the difference several times over, so its mismatch is divided by that gain. The length term stays near 1 mV because the extracted netlist draws each finger as its own device, so the kit's 2 nm length mismatch per device averages over four fingers. The PMOS pair is therefore free to grow for speed, and the NMOS pair's area sets the offset.
+
+At the first cell's size, the Pelgrom estimate of the NMOS threshold term, 3.9 mV·µm × √2 / √(8.32 µm × 0.18 µm), is 4.5 mV. The bench gives 3.5 mV, so about 0.78 of the pair's threshold difference reaches the input.
+
+Sizing attempts
+---------------
+
+Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the same sizes in ``xschem/latch.sch``, and is then built and signed off whole with ``signoff run signoff/latch.toml``. Attempt 0 is the first cell at commit 843cd90. Attempts 1 to 3 used the generator of commit fb718ab and attempt 4 that of commit 398842f, whose latch generator is the same. The precharge switches stay at 0.5 / 0.13 µm throughout. DRC, LVS and extraction pass in every attempt.
+
+.. list-table:: Sizes, W / L in µm with four fingers per pair device and two in the foot
+   :header-rows: 1
+   :widths: 12 18 18 14 18 20
+
+   * - Attempt
+     - NMOS pair
+     - PMOS pair
+     - Foot
+     - Buffers, n and p
+     - Aim
+   * - 0
+     - 8.32 / 0.18
+     - 2 / 0.2
+     - 3 / 0.13
+     - 0.3 and 0.6 / 0.13
+     - the first cell
+   * - 1
+     - 8.32 / 0.18
+     - 2 / 0.13
+     - 1 / 0.13
+     - 0.3 and 0.6 / 0.13
+     - energy first: a small foot, paid back by a shorter PMOS
+   * - 2
+     - 6.4 / 0.18
+     - 4 / 0.13
+     - 2 / 0.13
+     - 0.3 and 0.6 / 0.13
+     - tau at ss_cold through the PMOS pair, less NMOS area
+   * - 3
+     - 6.4 / 0.18
+     - 4.4 / 0.13
+     - 2 / 0.13
+     - 0.3 and 0.3 / 0.13
+     - more PMOS margin, weaker buffer PMOS
+   * - 4
+     - 5.6 / 0.18
+     - 4.4 / 0.13
+     - 1.6 / 0.13
+     - 0.3 and 0.3 / 0.13
+     - energy toward the offset limit
+
+.. list-table:: tau in ps at each corner (limit 60 ps)
+   :header-rows: 1
+   :widths: 12 18 18 18 18 16
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 0
+     - 56.2
+     - 79.8
+     - 70.8
+     - 43.0
+     - 46.0
+   * - 1
+     - 53.7
+     - 82.5
+     - 69.0
+     - 41.4
+     - 44.0
+   * - 2
+     - 37.0
+     - 57.6
+     - 47.3
+     - 28.6
+     - 29.8
+   * - 3
+     - 35.7
+     - 55.4
+     - 45.7
+     - 27.7
+     - 29.0
+   * - 4
+     - 37.2
+     - 57.4
+     - 47.7
+     - 28.9
+     - 30.4
+
+.. list-table:: Energy per decision in fJ at each corner (limit 100 fJ)
+   :header-rows: 1
+   :widths: 12 18 18 18 18 16
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 0
+     - 147.9
+     - 125.5
+     - 155.5
+     - 148.6
+     - 190.5
+   * - 1
+     - 127.7
+     - 112.1
+     - 133.4
+     - 127.4
+     - 156.2
+   * - 2
+     - 129.1
+     - 113.1
+     - 134.1
+     - 129.1
+     - 156.3
+   * - 3
+     - 127.3
+     - 111.9
+     - 132.0
+     - 127.3
+     - 152.1
+   * - 4
+     - 119.1
+     - 105.3
+     - 123.7
+     - 119.0
+     - 141.9
+
+.. list-table:: Offset at tt over seeds 1 to 30, area, and sigma² × E
+   :header-rows: 1
+   :widths: 12 14 14 16 14 30
+
+   * - Attempt
+     - Sigma (limit 5 mV)
+     - Mean
+     - Mean ± 3 sigma (limit ±15 mV)
+     - Area (limit 120 µm²)
+     - sigma² × E in fJ·mV², tt, ss_cold, ss_hot, ff_cold, ff_hot
+   * - 0
+     - 4.08 mV
+     - +0.03 mV
+     - -12.20 to 12.26 mV
+     - 109.74 µm²
+     - 2459, 2087, 2586, 2472, 3168
+   * - 1
+     - 4.42 mV
+     - -0.28 mV
+     - -13.53 to 12.98 mV
+     - 108.16 µm²
+     - 2493, 2188, 2604, 2486, 3049
+   * - 2
+     - 3.81 mV
+     - +0.16 mV
+     - -11.28 to 11.60 mV
+     - 108.33 µm²
+     - 1878, 1645, 1951, 1878, 2274
+   * - 3
+     - 3.75 mV
+     - +0.16 mV
+     - -11.11 to 11.42 mV
+     - 109.16 µm²
+     - 1793, 1577, 1861, 1794, 2143
+   * - 4
+     - 4.60 mV
+     - +1.04 mV
+     - -12.76 to 14.84 mV
+     - 107.49 µm²
+     - 2520, 2228, 2618, 2518, 3002
+
+Meeting both the offset and the energy rows needs sigma² × E of at most 2500 fJ·mV². Attempt 3 stays below that at every corner but ff_hot, where its energy alone is half again the limit.
+
+Attempt 1 cut the energy at ff_hot by 34 fJ with the smaller foot and the shorter PMOS pair together, but tau at ss_cold grew to 82.5 ps. Attempt 2 doubled the PMOS width at the shortest length and took tau at ss_cold to 57.6 ps, while its smaller NMOS pair kept the energy at 156 fJ. This fits the slow cold corner, where the PMOS threshold is highest and the pair conducts little at the common mode of about 0.5 V at which regeneration starts, so the PMOS pair's gm sets the pace there. The offset sigma fell rather than rose with the smaller NMOS pair. This study did not separate why; a PMOS pair that joins the regeneration sooner leaves the NMOS threshold difference less time to act, which would explain it. Attempt 3 adds PMOS width for margin on tau and halves the buffer PMOS, which saves 4 fJ at ff_hot and lowers the buffers' threshold towards the latch's common mode. Attempt 4 pushed towards the offset limit. It saved 10 fJ at ff_hot, but the mean and 3 sigma of its 30 samples reached 14.8 mV against the ±15 mV limit.
+
+The chosen size is attempt 3. It meets tau, the offset rows and the area at every corner, and it is the lowest energy of the attempts that keep the offset well inside its limits. A run of the same bench over seeds 1 to 100 (``signoff sim signoff/latch.toml offset --samples 100``) gives a sigma of 3.79 mV and a mean of -0.48 mV, so the 30-sample figure of 3.75 mV is not a lucky draw. A 30-sample sigma lies within 0.74 to 1.26 of the true value 95 % of the time, so with a true sigma of 3.79 mV a fresh draw reads at most 4.8 mV in 95 % of cases. That margin matters, because any change to the layout reorders the devices in the extracted netlist and so redraws the samples.
+
+Why the energy row stays open
+-----------------------------
+
+The energy row misses at every corner in every attempt. At ff_hot the chosen size reads 152.1 fJ, of which 85.4 fJ come from VDD, 56.6 fJ from the precharge rails and 10.0 fJ from the clock pin (the bench's own parts, from the same run).
+
+.. list-table:: Energy of the chosen size in fJ, schematic netlist against extracted netlist
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Netlist
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - schematic, no wiring (``signoff sim signoff/latch.toml energy --schematic``)
+     - 83.9
+     - 72.5
+     - 85.3
+     - 86.9
+     - 104.1
+   * - extracted (``signoff run signoff/latch.toml``)
+     - 127.3
+     - 111.9
+     - 132.0
+     - 127.3
+     - 152.1
+
+Three facts make the row unreachable by sizing in this layout.
+
+* The wiring adds 39 to 48 fJ at every corner. In the chosen size's extracted netlist each node carries 11.8 fF of wiring, 6.3 fF of it between A and B, which counts twice in the differential mode. Sizing does not move it, since attempts 0 to 4 all have 27.4 to 27.9 fF of wiring in all.
+* Without any wiring, the chosen size still reads 104.1 fJ at ff_hot. The loser's node is recharged from its rail and the winner's climbs back from the common mode, so each decision charges the node capacitance about 1.6 times through VDD, and the node's device capacitance alone is 20.1 fF at tt (the hand count of ``tests/test_energy.py``).
+* The NMOS pair's area is the only large device capacitance left to trade, and it trades against the offset. From attempt 3 to attempt 4, 0.8 µm less NMOS width saved 10 fJ at ff_hot and raised the 30-sample sigma from 3.75 to 4.60 mV. Closing the remaining 52 fJ that way would take about 4 µm from a 6.4 µm device, where the offset sigma, scaled from 3.79 mV as one over the square root of the area, would reach about 6 mV.
+
+The levers that remain are in the layout and the buffer topology, not the sizes: less wiring on A and B with no A-B coupling, and a skewed first buffer stage drawn apart from the second. Even with no wiring, the chosen size misses at ff_hot, so those levers together must also take about 5 % from the devices. The energy row therefore stays on the pending list with its figures above. The plan gives the offset row precedence where the two cannot both hold, since the offset sets the sensor's range without trim.
+
+Planted faults
+--------------
+
+Two faults in ``signoff/latch.toml`` show that the rows and LVS catch the errors they are meant to. Each is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project, rebuilds with ``make build`` and runs against its target. ``tests/test_faults.py`` checks that each patch still applies to the tree without fuzz.
+
+.. list-table:: Faults, from ``signoff run signoff/latch.toml`` at the chosen size
+   :header-rows: 1
+   :widths: 26 34 40
+
+   * - Fault
+     - Planted as
+     - Caught by
+   * - ``missized_cross_device``
+     - MN1 at half width, 3.2 / 0.18 µm with two fingers, in the schematic and the layout, where one of its finger pairs is drawn as a shorted dummy pair
+     - offset_3sigma, with a mean ± 3 sigma of -60.3 to -31.3 mV
+   * - ``precharge_drain_open``
+     - the drain of MPA left unconnected in the layout only
+     - LVS, which finds node A one PMOS source or drain short
+
+The clean design passes both targets, so the locked rows ``latch:faults:missized_cross_device`` and ``latch:faults:precharge_drain_open`` are not on the project's pending list.
