@@ -116,10 +116,6 @@ def test_reversed_input_gives_opposite_winners(reversed_runs):
     assert winners == [1, -1]
 
 
-@pytest.mark.xfail(strict=False, reason=(
-    "With 5 fF on QA and none on QB, both output buffers switch during the window, since the common "
-    "mode (0.48 V at tt) lies below their threshold, and the one-sided load unbalances A and B. On the "
-    "netlist of the device table at tt, tau reads 40.3 ps when A wins and 35.5 ps when B wins."))
 def test_reversed_input_gives_the_same_tau_with_the_counter_load_on_qa(one_sided_runs):
     taus = [figures["tau_ps"] for figures in one_sided_runs.values()]
     print(f"regen bench, QA loaded alone: tau {taus[0]:.2f} ps and {taus[1]:.2f} ps")
