@@ -61,7 +61,7 @@ Findings of the first review
      - At ss, -40 °C a small systematic offset towards B outweighs the 0.1 mV input, V(A) - V(B) never reaches the window, and tau has no value.
      - high
      - The window is taken on \|V(A) - V(B)\| from 5 mV to 50 mV, whichever node wins, and the bench prints the winner.
-     - ``tests/test_regen.py``, which runs the regen bench with the input reversed and QA and QB loaded alike. A second case, with the counter's load on QA alone, is a listed miss with its reason given in the test.
+     - ``tests/test_regen.py``, which runs the regen bench with the input reversed and QA and QB loaded alike. A second case loads QA alone with 5 fF, and since the buffers were resized both inputs give 25.2 ps on the schematic at tt.
    * - R10. Energy and offset cannot both be met by sizing alone
      - The product sigma² × E has a lower bound set by the NMOS gates, and the starting size after extraction already sits near the most that both rows allow.
      - high
