@@ -20,8 +20,8 @@ The ``energy`` bench (``benches/energy.sp``) runs 16 cycles of 62.5 ns with CLK 
      - A behavioural latch with a known offset of either sign, and one just inside the window, is found within half a step. Offsets 0.1 mV past the window, and undecided steps, give no value. On the schematic at tt, an extra 20 mV in series with PREA moves the offset by -20 mV within 0.01 mV, in both signs.
    * - ``tests/test_energy.py``
      - A network of one capacitor and three resistors in place of the latch reads back C·VDD² and VDD²/R·62.5 ns within 1 %, and five faults planted in a copy of the bench (a doubled part, a swapped sign, a wrong clock window, half the cycles, a wrong divisor) each fail.
-   * - ``tests/test_energy.py``, hand count
-     - At tt on the schematic, the capacitances that switch in a decision are measured by a separate deck and the switched energy is counted by hand. It gives 66.8 fJ against the bench's 83.9 fJ, a ratio of 0.80. The rest is crowbar current, which the hand count leaves out. The test holds the ratio between 0.55 and 1.0, which a bench figure doubled or halved would leave.
+   * - ``tests/test_energy.py``, hand calculation
+     - At tt on the schematic, a separate deck measures the capacitances that switch in a decision, and the test computes the switched energy from them with the formulas of a hand calculation. It gives 66.8 fJ against the bench's 83.9 fJ, a ratio of 0.80. The rest is mostly crowbar current, which the hand calculation leaves out. The test holds the ratio between 0.55 and 1.0, which a bench figure doubled or halved would leave.
 
 The tau figures come from the ``regen`` bench of the first cell, described in ``doc/latch.rst``.
 
@@ -285,7 +285,7 @@ The energy row misses at every corner in every attempt. At ff_hot the chosen siz
 Three facts make the row unreachable by sizing in this layout.
 
 * The wiring adds 39 to 48 fJ at every corner. In the chosen size's extracted netlist each node carries 11.8 fF of wiring, 6.3 fF of it between A and B, which counts twice in the differential mode. Sizing does not move it, since attempts 0 to 4 all have 27.4 to 27.9 fF of wiring in all.
-* Without any wiring, the chosen size still reads 104.1 fJ at ff_hot. The loser's node is recharged from its rail and the winner's climbs back from the common mode, so each decision charges the node capacitance about 1.6 times through VDD, and the node's device capacitance alone is 20.1 fF at tt (the hand count of ``tests/test_energy.py``).
+* Without any wiring, the chosen size still reads 104.1 fJ at ff_hot. The loser's node is recharged from its rail and the winner's climbs back from the common mode, so each decision charges the node capacitance about 1.6 times through VDD, and the node's device capacitance alone is 20.1 fF at tt (the hand calculation of ``tests/test_energy.py``).
 * The NMOS pair's area is the only large device capacitance left to trade, and it trades against the offset. From attempt 3 to attempt 4, 0.8 µm less NMOS width saved 10 fJ at ff_hot and raised the 30-sample sigma from 3.75 to 4.60 mV. Closing the remaining 52 fJ that way would take about 4 µm from a 6.4 µm device, where the offset sigma, scaled from 3.79 mV as one over the square root of the area, would reach about 6 mV.
 
 The levers that remain are in the layout and the buffer topology, not the sizes: less wiring on A and B with no A-B coupling, and a skewed first buffer stage drawn apart from the second. Even with no wiring, the chosen size misses at ff_hot, so those levers together must also take about 5 % from the devices. The energy row therefore stays on the pending list with its figures above. The plan gives the offset row precedence where the two cannot both hold, since the offset sets the sensor's range without trim.

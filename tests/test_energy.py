@@ -54,7 +54,7 @@ def network_misses(folder, bench, clock_cap, vdd_res, prea_res, preb_res):
     print(f"known network {params}")
     figures = read_run(run_ngspice(folder, bench, params, NETWORK))
     for name in FIGURES:
-        print(f"known network: {name} = {figures[name]:.4f}, by hand {expected[name]:.4f}, ratio {figures[name] / expected[name]:.5f}")
+        print(f"known network: {name} = {figures[name]:.4f}, expected {expected[name]:.4f}, ratio {figures[name] / expected[name]:.5f}")
     return [name for name in FIGURES if abs(figures[name] / expected[name] - 1) > 0.01]
 
 
