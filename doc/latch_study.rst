@@ -42,42 +42,42 @@ Offset by mismatch group
    * - all groups
      - 4.08 mV
      - 100 %
-     - SPLIT_ALL
+     - 3.79 mV
      - 100 %
    * - NMOS threshold
      - 3.50 mV
      - 74 %
-     - SPLIT_NVTH
-     - SPLIT_NVTH_SHARE
+     - 5.05 mV
+     - 177 %
    * - PMOS threshold
      - 0.56 mV
      - 2 %
-     - SPLIT_PVTH
-     - SPLIT_PVTH_SHARE
+     - 0.88 mV
+     - 5.4 %
    * - length
      - 0.82 mV
      - 4 %
-     - SPLIT_LEN
-     - SPLIT_LEN_SHARE
+     - 0.94 mV
+     - 6.2 %
    * - width
      - 0.19 mV
      - 0.2 %
-     - SPLIT_WID
-     - SPLIT_WID_SHARE
+     - 0.16 mV
+     - 0.2 %
    * - mobility
      - 0.50 mV
      - 1.5 %
-     - SPLIT_MOB
-     - SPLIT_MOB_SHARE
+     - 0.60 mV
+     - 2.5 %
    * - sum of shares
      -
      - 81 %
      -
-     - SPLIT_SUM
+     - 191 %
 
-The NMOS threshold carries nearly all of the offset, and the PMOS pair very little, although its area alone would give 4.9 mV at the first cell's size. The PMOS pair only turns on once the NMOS pair has grown the difference several times over, so its mismatch is divided by that gain. The length term stays near 1 mV because the extracted netlist draws each finger as its own device, so the kit's 2 nm length mismatch per device averages over four fingers. The PMOS pair is therefore free to grow for speed, and the NMOS pair's area sets the offset.
+The NMOS threshold carries nearly all of the offset in both cells, and the PMOS pair very little, although its area alone would give 4.9 mV at the first cell's size. The PMOS pair only turns on once the NMOS pair has grown the difference several times over, so its mismatch is divided by that gain. The length term stays near 1 mV because the extracted netlist draws each finger as its own device, so the kit's 2 nm length mismatch per device averages over four fingers. The PMOS pair is therefore free to grow for speed, and the NMOS pair's area sets the offset.
 
-At the first cell's size, the Pelgrom estimate of the NMOS threshold term, 3.9 mV·µm × √2 / √(8.32 µm × 0.18 µm), is 4.5 mV. The bench gives 3.5 mV, so about 0.78 of the pair's threshold difference reaches the input.
+At the chosen size the shares add up to 191 %, and the NMOS threshold alone reads a larger sigma than all groups together. Independent terms that add cannot do that, and the sampling error of 100 samples, about ±14 % of a sigma, covers only part of it. A second simulation checks the response at one point (``tests/test_offset_split.py``). On the schematic at tt, a 5 mV source in series with MN1's gate moves the offset by 4.19 mV with no mismatch, 4.21 mV with all groups and 4.18 mV with the NMOS threshold alone, on seed 3. The response is therefore linear and additive for the pair, and the difference lies in the draws. With that gain of 0.84, the Pelgrom estimate of the pair's threshold term, 3.9 mV·µm × √2 / √(6.4 µm × 0.18 µm) × 0.84, is 4.3 mV, between the two figures. At the first cell's size the same estimate with a gain of 1 is 4.5 mV, against 3.50 mV from its 30 samples. The cause is not found. It matters for the offset row, since a true sigma of 4.3 to 4.5 mV would leave less margin below 5 mV than the full runs suggest.
 
 Sizing attempts
 ---------------

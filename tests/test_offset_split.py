@@ -1,10 +1,12 @@
 """Offset split tests"""
 
+import re
 from pathlib import Path
 
 import pytest
 
-from maglatchlib.offset_split import GROUPS, kit_constants, model_params, sample_offset, shares, spread
+from maglatchlib.ngspice import read_figures, run_deck
+from maglatchlib.offset_split import DECK, GROUPS, kit_constants, model_params, sample_offset, shares, spread
 from spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -99,3 +101,35 @@ def test_no_group_gives_the_plain_offset_and_all_groups_move_it(tmp_path):
     print(f"seed 3: no group {none:+.5f} mV, all groups {full:+.5f} mV; without mismatch {plain:+.5f} mV")
     assert abs(none - plain) <= 1e-3
     assert abs(full - plain) >= 0.1
+
+
+def shifted_netlist(folder):
+    """The latch netlist with a source of value shift in series with MN1's gate."""
+    text = NETLIST.read_text()
+    device = re.search(r"^XMN1 A B F VSS .*$", text, re.M)
+    assert device, "no XMN1 A B F VSS line in the latch netlist"
+    text = text.replace(device[0], device[0].replace("XMN1 A B F", "XMN1 A gate_shift F", 1))
+    text = text.replace(".ends", "Vshift gate_shift B {shift}\n.ends", 1)
+    path = Path(folder) / "latch_shifted.spice"
+    path.write_text(".param shift=0\n" + text)
+    return path
+
+
+def test_a_gate_shift_moves_the_offset_alike_in_every_group(tmp_path):
+    print("gate shift: 5 mV on MN1's gate must move the offset by the same amount with no, all or NMOS threshold mismatch")
+    assert NETLIST.exists(), "build/netlist/latch.spice is missing: make it with `make build`"
+    netlist = shifted_netlist(tmp_path)
+    constants = kit_constants()
+    moves = {}
+    for group, seed in (("none", None), ("all", 3), ("nmos_vth", 3)):
+        offsets = []
+        for shift in (0, 5e-3):
+            text = run_deck(tmp_path / f"{group}_{shift}", DECK, netlist=netlist, seed=seed,
+                            model_params=model_params(group, constants) if seed else None, params={"shift": shift})
+            offsets.append(read_figures(text, ("offset_mv",))["offset_mv"])
+        moves[group] = offsets[1] - offsets[0]
+        print(f"gate shift: {group}, seed {seed}: offset {offsets[0]:+.4f} mV, shifted {offsets[1]:+.4f} mV, move {moves[group]:+.4f} mV")
+
+    # Expect one linear response in every group
+    assert 2.5 <= moves["none"] <= 5.0
+    assert max(moves.values()) - min(moves.values()) <= 0.05
