@@ -21,9 +21,9 @@ The ``energy`` bench (``benches/energy.sp``) runs 16 cycles of 62.5 ns with CLK 
    * - ``tests/test_energy.py``
      - A network of one capacitor and three resistors in place of the latch reads back C·VDD² and VDD²/R·62.5 ns within 1 %, and five faults planted in a copy of the bench (a doubled part, a swapped sign, a wrong clock window, half the cycles, a wrong divisor) each fail.
    * - ``tests/test_energy.py``, hand calculation
-     - At tt on the schematic, a separate deck measures the capacitances that switch in a decision, and the test computes the switched energy from them with the formulas of a hand calculation. It gives 66.8 fJ against the bench's 83.9 fJ, a ratio of 0.80. The rest is mostly crowbar current, which the hand calculation leaves out. The test holds the ratio between 0.55 and 1.0, which a bench figure doubled or halved would leave.
+     - At tt on the schematic, a separate deck measures the capacitances that switch in a decision, and the test computes the switched energy from them with the formulas of a hand calculation. It gives 66.8 fJ against the bench's 83.9 fJ, a ratio of 0.80. The hand calculation leaves out crowbar current and leakage, so it lies below the bench. The test holds the ratio between 0.55 and 1.0, which a bench figure doubled or halved would leave.
 
-The tau figures come from the ``regen`` bench of the first cell, described in ``doc/latch.rst``.
+tau comes from the ``regen`` bench, which ``doc/latch.rst`` describes.
 
 Offset by mismatch group
 ------------------------
