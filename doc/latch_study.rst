@@ -248,7 +248,7 @@ Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the sa
      - 107.49 µm²
      - 2520, 2228, 2618, 2518, 3002
 
-Meeting both the offset and the energy rows needs sigma² × E of at most 2500 fJ·mV². Attempt 3 stays below that at every corner but ff_hot, where its energy alone is half again the limit.
+Meeting both the offset and the energy rows needs sigma² × E of at most 2500 fJ·mV². Attempts 2 and 3 stay below that at every corner, ff_hot included, and still miss the energy row, because their offset lies well under its limit and their energy well over. Trading one for the other along the NMOS pair's area is the move that attempt 4 makes, and it buys little energy.
 
 Attempt 1 cut the energy at ff_hot by 34 fJ with the smaller foot and the shorter PMOS pair together, but tau at ss_cold grew to 82.5 ps. Attempt 2 doubled the PMOS width at the shortest length and took tau at ss_cold to 57.6 ps, while its smaller NMOS pair kept the energy at 156 fJ. This fits the slow cold corner, where the PMOS threshold is highest and the pair conducts little at the common mode of about 0.5 V at which regeneration starts, so the PMOS pair's gm sets the pace there. The offset sigma fell rather than rose with the smaller NMOS pair. This study did not separate why; a PMOS pair that joins the regeneration sooner leaves the NMOS threshold difference less time to act, which would explain it. Attempt 3 adds PMOS width for margin on tau and halves the buffer PMOS, which saves 4 fJ at ff_hot and lowers the buffers' threshold towards the latch's common mode. Attempt 4 pushed towards the offset limit. It saved 10 fJ at ff_hot, but the mean and 3 sigma of its 30 samples reached 14.8 mV against the ±15 mV limit.
 
