@@ -133,9 +133,9 @@ def test_hand_energy_lies_below_the_bench(tmp_path, latch_energy):
     print(f"hand energy {hand:.2f} fJ, bench {bench:.2f} fJ, hand / bench = {hand / bench:.3f}, band {HAND_BAND}")
 
     # Expect the hand figure below the bench's
-    # The hand figure leaves out crowbar current and the winner's buffer chain, which switches up
-    # and back at tt since its first stage's threshold lies above the common mode
-    # (winner_stage_peak_v). A run at tt read 76.3 against 106.5 fJ, hand / bench = 0.717.
+    # The hand figure leaves out crowbar current, leakage, and the winner's buffer chain where it
+    # switches (winner_stage_peak_v). At the sizes of the latch study a run at tt read 66.8
+    # against 83.9 fJ, hand / bench = 0.80.
     assert HAND_BAND[0] <= hand / bench <= HAND_BAND[1]
 
 
