@@ -28,8 +28,8 @@ Cqb QB 0 5f
 
 .control
 * Simulate 16 cycles at 21 ps maximum step
-* A step that divides the period lands the step grid on later clock edges, and 10 ps
-* stopped with "Timestep too small". 21 ps agreed with 5 ps within 0.1 % at tt.
+* At 10 ps ngspice stopped with "Timestep too small" at a clock edge. 20, 21 and 23 ps ran
+* at all five corners, and 21 ps agreed within 0.1 % at tt with a 5 ps run of a smooth clock.
 set numdgt=6
 let cycles = 16
 let stop = 62.5n * cycles

@@ -8,15 +8,6 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 
-# Name the CI corners as the sign-off configuration does: process and temperature in C
-CORNERS = {
-    "tt": ("tt", 27),
-    "ss_cold": ("ss", -40),
-    "ss_hot": ("ss", 125),
-    "ff_cold": ("ff", -40),
-    "ff_hot": ("ff", 125),
-}
-
 # A failed measure prints an error line of its own, which is an outcome here, not a fault.
 MEASURE_FAILED = re.compile(r"^\s*Error: measure\b")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small", re.I)
@@ -26,7 +17,7 @@ class SpiceError(Exception):
     """An ngspice run that failed, or output that cannot be read."""
 
 
-def header(process="tt", temp=27, vdd=1.2, seed=None, params=None):
+def header(process="tt", temp=27, vdd=1.2, seed=None, model_params=None):
     """The deck's first lines: models of the corner, with mismatch when a seed is given."""
     if process not in ("tt", "ss", "ff", "sf", "fs"):
         raise SpiceError(f"process: {process!r} is not a corner of the {KIT} models")
@@ -35,7 +26,7 @@ def header(process="tt", temp=27, vdd=1.2, seed=None, params=None):
              f".lib cornerMOSlv.lib {section}"]
 
     # Put the overrides after the models, since the last .param of a name wins
-    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    lines += [f".param {name}={value}" for name, value in (model_params or {}).items()]
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
     lines += [f".param vdd={vdd}", f".temp {temp}"]

@@ -15,12 +15,12 @@ PORTS = ["VDD", "VSS", "CLK", "PREA", "PREB", "A", "B", "QA", "QB"]
 class LatchSizes:
     """Device sizes of the latch, as the kit's strings (w and l) and finger counts."""
 
-    pair_n: tuple = ('6.4u', '0.18u', 4)
-    pair_p: tuple = ('4.4u', '0.13u', 4)
-    foot: tuple = ('2u', '0.13u', 2)
+    pair_n: tuple = ("6.4u", "0.18u", 4)
+    pair_p: tuple = ("4.4u", "0.13u", 4)
+    foot: tuple = ("2u", "0.13u", 2)
     precharge: tuple = ("0.5u", "0.13u", 1)
-    buffer_n: tuple = ('0.3u', '0.13u')
-    buffer_p: tuple = ('0.3u', '0.13u')
+    buffer_n: tuple = ("0.3u", "0.13u")
+    buffer_p: tuple = ("0.3u", "0.13u")
 
 
 # Fixed places, in nm: rails, ring width and the spacings that the kit's rules set
