@@ -27,7 +27,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(TOP_SCHEMATICS))
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layouts signoff test venv clean
+.PHONY: all build netlists layouts signoff test venv clean hand-model
 
 all: build signoff
 
@@ -86,6 +86,12 @@ test: netlists $(VENV_STAMP)
 	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
 	if [ $$status -eq 5 ]; then echo "test: error: pytest collected no tests" >&2; fi; \
 	exit $$status
+
+# Compare the hand model with the extracted latch
+# The tables go to doc/hand_model_table.rst, which the study report includes.
+hand-model: build
+	signoff extract signoff/latch.toml latch
+	$(PYTHON) -m maglatchlib.hand_compare build/extracted/latch.spice --workers $$(nproc) --folder build/hand_model --table doc/hand_model_table.rst
 
 clean:
 	rm -rf build maglatchlib.egg-info .pytest_cache
