@@ -36,7 +36,7 @@ Findings of the first review
      - The thesis equations assume that all four devices conduct from release, while this cell first falls through the NMOS pair alone and grows dV several times before regeneration starts.
      - medium
      - The comparison starts the model where the simulated common mode crosses VDD - \|Vtp\| and reads dV(0) there from the waveform. The sensor current is switched on at release.
-     - The hand-model comparison table in the study report, and the model's unit tests. Not built yet.
+     - The comparison tables in ``doc/hand_model.rst`` and the tests of the model, the fit and the comparison. Every precharge difference and current meets the 10 % aim on t_r at tt, ss_cold and ss_hot. The six capacitance-ratio cases miss it and are listed there.
    * - R5. The Pierce margin leaves out the crystal's C0
      - Seen through the crystal's shunt capacitance, the amplifier's negative resistance shrinks by (1 + C0/CL)², so the margin is about half of what the amplifier alone gives.
      - medium

@@ -23,7 +23,7 @@ The ``energy`` bench (``benches/energy.sp``) runs 16 cycles of 62.5 ns with CLK 
    * - ``tests/test_energy.py``, hand calculation
      - At tt on the schematic, a separate deck measures the capacitances that switch in a decision, and the test computes the switched energy from them with the formulas of a hand calculation. It gives 66.8 fJ against the bench's 83.9 fJ, a ratio of 0.80. The hand calculation leaves out crowbar current and leakage, so it lies below the bench. The test holds the ratio between 0.55 and 1.0, which a bench figure doubled or halved would leave.
 
-tau comes from the ``regen`` bench, which ``doc/latch.rst`` describes.
+tau comes from the ``regen`` bench, which ``doc/latch.rst`` describes. ``doc/hand_model.rst`` holds the thesis's regeneration model against the extracted cell of the chosen size.
 
 Offset by mismatch group
 ------------------------

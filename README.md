@@ -28,9 +28,9 @@ The latch is a StrongARM-style regenerative core without an input pair. While CL
 |---|---|
 | `maglatchlib/` | the Python package with the kit set-up, the primitives and the cells |
 | `xschem/` | symbols and schematics of primitives and cells |
-| `benches/` | ngspice decks for the specification rows: regen, offset, energy and load_shift |
+| `benches/` | ngspice decks for the specification rows (regen, offset, energy and load_shift) and for the hand model comparison |
 | `signoff/` | one sign-off configuration per block, the locked limits and the list of open items |
-| `doc/` | reStructuredText documents, among them the latch cell's guide `latch.rst`, the latch study `latch_study.rst` and the design review table |
+| `doc/` | reStructuredText documents, among them the latch cell's guide `latch.rst`, the latch study `latch_study.rst`, the hand model `hand_model.rst` and the design review table |
 | `tests/` | pytest tests, and under `tests/faults/` the patches of the planted faults that `signoff run` applies to a copy |
 
 Everything generated lands in `build/`, which is never committed. Netlists go to `build/netlist/NAME.spice` and layouts to `build/gds/NAME.gds`.
@@ -59,6 +59,10 @@ To run the tests, type
     make test
 
 Either command first makes a Python environment in `build/venv` with pytest and the package installed. `make test` also netlists the schematics, since some tests read the netlists. Each sign-off run writes its output to `build/signoff-NAME.txt`.
+
+To compare the hand model of regeneration with the extracted latch and rewrite its tables in `doc/hand_model_table.rst`, type
+
+    make hand-model
 
 ## Reading the verdict
 
