@@ -202,13 +202,17 @@ def difference_a2(t, dv0, g1):
     return dv0 * _growth(g1 * t)
 
 
+def _logarithmic_time(vr, dv0, g1, case):
+    vr = _positive("vr", vr)
+    dv0 = _below_threshold(_nonzero("dv0", dv0, case), vr)
+    g1 = _positive("g1", g1)
+    return _log_ratio(vr, abs(dv0)) / g1
+
+
 def time_a2(vr, dv0, g1):
     """Case A2: time for |dV| to reach vr, ln(vr / |dV(0)|) / G1."""
     # Thesis 3.1.1, eq. 3.19
-    vr = _positive("vr", vr)
-    dv0 = _below_threshold(_nonzero("dv0", dv0, "case A2"), vr)
-    g1 = _positive("g1", g1)
-    return _log_ratio(vr, abs(dv0)) / g1
+    return _logarithmic_time(vr, dv0, g1, "case A2")
 
 
 def difference_a3(t, g1, gamma, u10):
@@ -271,10 +275,7 @@ def difference_b3(t, dv0, g1):
 def time_b3(vr, dv0, g1):
     """Case B3: time for |dV| to reach vr, ln(vr / |dV(0)|) / G1."""
     # Thesis 3.1.2, eq. 3.45
-    vr = _positive("vr", vr)
-    dv0 = _below_threshold(_nonzero("dv0", dv0, "case B3"), vr)
-    g1 = _positive("g1", g1)
-    return _log_ratio(vr, abs(dv0)) / g1
+    return _logarithmic_time(vr, dv0, g1, "case B3")
 
 
 def _common_mode(v10, h2, current, h1):
