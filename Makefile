@@ -27,7 +27,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(TOP_SCHEMATICS))
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layouts signoff test venv clean hand-model
+.PHONY: all build netlists layouts signoff test venv clean hand-model buffer-study
 
 all: build signoff
 
@@ -92,6 +92,12 @@ test: netlists $(VENV_STAMP)
 hand-model: build
 	signoff extract signoff/latch.toml latch
 	$(PYTHON) -m maglatchlib.hand_compare build/extracted/latch.spice --workers $$(nproc) --folder build/hand_model --table doc/hand_model_table.rst
+
+# Study the first buffer stage on the extracted latch
+# The tables go to doc/latch_buffer_study_table.rst, which the study report includes.
+buffer-study: build
+	signoff extract signoff/latch.toml latch
+	$(PYTHON) -m maglatchlib.buffer_study build/extracted/latch.spice --workers $$(nproc) --folder build/buffer_study --table doc/latch_buffer_study_table.rst
 
 clean:
 	rm -rf build maglatchlib.egg-info .pytest_cache
