@@ -103,6 +103,7 @@ class Study:
         self.text = self.netlist.read_text()
         first_stage_lines(self.text)
         self.folder = Path(folder)
+        self.netlists = {}
 
     def run(self, deck, corner, name, netlist=None, params=None):
         process, temp = CORNERS[corner]
@@ -119,10 +120,13 @@ class Study:
         return read_figures(text, ("threshold_v",))["threshold_v"]
 
     def resized(self, size):
-        path = self.folder / ("netlist_" + "_".join(size)) / "latch.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(resize_first_stage(self.text, size))
-        return path
+        # Write each netlist once, since the runs of one size read it at the same time
+        if size not in self.netlists:
+            path = self.folder / ("netlist_" + "_".join(size)) / "latch.spice"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(resize_first_stage(self.text, size))
+            self.netlists[size] = path
+        return self.netlists[size]
 
     def energy(self, size, corner):
         text = self.run("energy.sp", corner, "energy_" + "_".join(size), netlist=self.resized(size))
