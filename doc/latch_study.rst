@@ -254,6 +254,31 @@ Attempt 1 cut the energy at ff_hot by 34 fJ with the smaller foot and the shorte
 
 The chosen size is attempt 3. It meets tau, the offset rows and the area at every corner, and it is the lowest energy of the attempts that keep the offset well inside its limits. A run of the same bench over seeds 1 to 100 (``signoff sim signoff/latch.toml offset --samples 100``) gives a sigma of 3.79 mV and a mean of -0.48 mV, so the 30-sample figure of 3.75 mV is not a lucky draw. A 30-sample sigma lies within 0.74 to 1.26 of the true value 95 % of the time, so with a true sigma of 3.79 mV a fresh draw reads at most 4.8 mV in 95 % of cases. That margin matters, because any change to the layout reorders the devices in the extracted netlist and so redraws the samples.
 
+Where the energy goes
+---------------------
+
+``python -m maglatchlib.energy_split NETLIST --corners CORNER ...`` splits the energy bench's figures by part. For each corner it makes one transient run of ``benches/energy_split.sp``, which is the energy bench with each device's channel current saved, and one AC run of ``benches/energy_node_capacitance.sp`` for the hand comparison below. The command sorts the netlist's devices into the pair, the precharge switches, the foot, the two buffer stages and the dummies by their type and terminals. It stops on a device that fits no class and on a class that has no device.
+
+VDD's energy splits into three parts. The output buffers take the current that flows from VDD through the PMOS devices of both stages on both sides. The PMOS pair takes its own current from VDD. The rest holds leakage and the wells, and also what remains of the currents of the capacitors on VDD, which cancel over whole cycles only to within the integration error of the bench's time step. That error is larger than the leakage, so the rest reads slightly below zero at both corners. A copy of the bench with a maximum step of 23 ps instead of 21 ps, run at tt at the same commit, moved the rest by 0.16 fJ, the buffers by 0.1 % and the pair by 0.4 %. Within the pair, the crowbar is the current that passes straight through into the NMOS pair. For each node it is VDD times the integral of the smaller of the PMOS current into the node and the NMOS current out of it, taken while both flow that way.
+
+The kit's PSP model reports a device's channel current (``ids``) above zero whichever way the netlist draws the device, and gives the direction in ``sdint``. The extracted netlist draws about half of its fingers with drain and source swapped, so the split reads both. As a check, the command works out the precharge rails' energy from the precharge switches' currents, and the VDD and clock parts by an integration of its own. It stops if any of these, or their total, differs by more than 0.5 % from the figures that the energy bench prints in the same run.
+
+``tests/test_energy_split.py`` holds the classification on a made-up netlist, the sign of the saved currents against 0 V sources in series, and the split of a latch whose nodes are held by sources, so that every part is known. That split reads back within 1 %, with the smaller current at one node in the PMOS pair and at the other in the NMOS pair.
+
+The tables come from the extracted netlist of the chosen size, made with ``signoff extract signoff/latch.toml latch`` and run with ``python -m maglatchlib.energy_split build/extracted/latch.spice --corners tt ff_hot --folder build/energy_split --workers 2 --table doc/latch_energy_split_table.rst`` at commit d7c7604. Only tt and ff_hot were run.
+
+.. include:: latch_energy_split_table.rst
+
+The crowbar is the largest part of VDD's energy, narrowly at tt and by far at ff_hot. At ff_hot it takes two thirds of the pair's energy, and it accounts for most of the energy that ff_hot adds over tt. This fits the fast corner's lower PMOS threshold, which turns the pair on earlier in the dip, while the NMOS pair and the foot still conduct. The output buffers take about a sixth of the total at both corners.
+
+The node part is the energy that charges A and B in a decision. In the run it is the precharge rails' energy plus the pair's energy less its crowbar. The hand calculation takes C_A and C_B as the node's wiring plus its device capacitance. The wiring is the sum of the extracted netlist's wiring capacitors on the node, where the capacitor between A and B counts for both. The device capacitance is the mean AC capacitance of the node across its swing, on the netlist without its wiring, with the node's precharge rail and F moving with it. The loser climbs from its lowest level through its rail and the winner from the lowest level of its dip through the PMOS pair, both to 1.2 V, so each decision costs
+
+::
+
+    E = VDD · (C_loser · (VDD - V_loser) + C_winner · (VDD - V_winner))
+
+The lowest levels come from the same run, and each node is weighed by the decisions it won and lost. The hand figure lies below the run at both corners, further at ff_hot. It leaves out node F, which the rails recharge through the NMOS pair to its precharge level in every decision, the device capacitance between the node and its rail or F, which the measurement moves with the node, and leakage from the rails while the latch precharges. It also counts the capacitor between A and B at the full swing of both nodes, while in the run the precharge moves much of its charge from one rail to the other.
+
 Why the energy row stays open
 -----------------------------
 

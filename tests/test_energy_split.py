@@ -103,6 +103,7 @@ def test_a_missing_device_fails_naming_it(names, message):
 
 
 def test_a_netlist_without_the_cell_fails():
+    print("netlist: no .subckt latch")
     with pytest.raises(SplitError, match="no .subckt latch"):
         read_netlist(MADE_UP.replace(".subckt latch", ".subckt nolatch"))
 
@@ -136,17 +137,20 @@ def test_wiring_counts_a_capacitor_between_the_nodes_for_both():
 def test_devices_only_drops_the_capacitors():
     text = devices_only(MADE_UP)
     netlist = read_netlist(text)
+    print(f"devices only: {len(netlist.devices)} devices, {len(netlist.capacitors)} capacitors")
     assert netlist.capacitors == [] and len(netlist.devices) == len(CLASSES)
 
 
 @pytest.mark.parametrize("text, value", [("6.27829e-15", 6.27829e-15), ("57f", 57e-15), ("0.209p", 0.209e-12), ("1.1u", 1.1e-6),
                                          ("2meg", 2e6), ("1e3", 1e3)])
 def test_spice_numbers(text, value):
+    print(f"number: {text} = {spice_number(text):g}")
     assert spice_number(text) == pytest.approx(value)
 
 
 @pytest.mark.parametrize("text", ["", "f", "1..2f", "x1f"])
 def test_a_garbled_number_fails(text):
+    print(f"number: garbled {text!r}")
     with pytest.raises(SplitError, match="garbled number"):
         spice_number(text)
 
@@ -356,6 +360,23 @@ def test_known_case_reads_back_within_one_percent(known_currents, known_split):
     rest = split["split_vdd_fj"] - parts["buffers_fj"] - parts["pair_fj"]
     print(f"known case: VDD {bench['energy_vdd_fj']:.3f} fJ, rest {rest:.4f} fJ")
     assert abs(rest) <= 0.01 * bench["energy_vdd_fj"]
+
+
+@pytest.mark.parametrize("swapped", [False, True], ids=["b_higher", "a_higher"])
+def test_known_case_levels_pick_the_higher_node_as_winner(tmp_path, known_split, swapped):
+    if swapped:
+        netlist = tmp_path / "latch_swapped.spice"
+        text = KNOWN.read_text()
+        netlist.write_text(text.replace("Vhold_a A VSS 0.45", "Vhold_a A VSS 0.75").replace("Vhold_b B VSS 0.75", "Vhold_b B VSS 0.45"))
+        assert netlist.read_text() != text
+        bench, split, parts = run_split(netlist, tmp_path / "run")
+    else:
+        bench, split, parts = known_split
+    print(f"known case levels, A {'above' if swapped else 'below'} B: winner {parts['winner_low_v']:.4f} V, "
+          f"loser {parts['loser_low_v']:.4f} V, A won {parts['a_wins_count']:.0f}")
+    assert parts["winner_low_v"] == pytest.approx(0.75, abs=1e-4)
+    assert parts["loser_low_v"] == pytest.approx(0.45, abs=1e-4)
+    assert parts["a_wins_count"] == (16 if swapped else 0)
 
 
 @pytest.fixture(scope="module")
