@@ -135,4 +135,4 @@ Findings of the review of the changed plan
      - A symmetric first buffer stage switches above the common mode at which both nodes sit through the fall, so both chains switch and the winner's switches back.
      - medium
      - The first buffer stage is skewed so that its threshold lies below the latch's lowest common mode at every corner.
-     - The buffers are now 0.3 / 0.13 µm for both devices, which lowers the threshold. On the schematic at tt the winner's first-stage output peaks at 0.14 V during a decision (``tests/test_energy.py``). A skewed first stage drawn apart from the second, and a study run at every corner with sf and fs, are not built yet.
+     - The buffer study of ``doc/latch_study.rst`` (``make buffer-study``), run at the five corners and at sf and fs. In the extracted cell the winner's first-stage output peaks at 0.095 V at most and its QA stays at 1.19 V, so only the loser's chain switches with the symmetric 0.3/0.13 µm stage. The skewed sizes that keep the threshold below the common mode at every corner add 1.4 to 13.4 fJ at ff_hot, so the cell keeps the symmetric stage. The fix as written, a skewed stage, is not built.

@@ -279,6 +279,21 @@ The node part is the energy that charges A and B in a decision. In the run it is
 
 The lowest levels come from the same run, and each node is weighed by the decisions it won and lost. The hand figure lies below the run at both corners, further at ff_hot. It leaves out node F, which the rails recharge through the NMOS pair to its precharge level in every decision, the device capacitance between the node and its rail or F, which the measurement moves with the node, and leakage from the rails while the latch precharges. It also counts the capacitor between A and B at the full swing of both nodes, while in the run the precharge moves much of its charge from one rail to the other.
 
+First buffer stage
+------------------
+
+A symmetric first buffer stage switches near the common mode at which both nodes sit while they regenerate, so the winner's chain could switch and switch back in every decision. ``python -m maglatchlib.buffer_study NETLIST`` tests that on the extracted cell. ``benches/common_mode.sp`` finds the lowest common mode of A and B before they part by 100 mV, at the five corners of the specification and at sf and fs, cold and hot. ``benches/inverter_threshold.sp`` finds a first stage's switching threshold at the same corners. For each first-stage size, the command puts the size into a copy of the netlist and runs the energy bench at tt and ff_hot, the ``regen`` bench at ss_cold and ``benches/chain.sp`` at tt, ss_cold, ff_hot, sf_cold and fs_cold. The chain bench lets A win by 1 mV and reads the peak of the winner's first-stage output NA, the lowest level of its output QA, and the loser's output delay from the release to QB at half the supply. The resized devices take their junction areas from the kit model rather than the layout, which leaves the present size's figures unchanged to 0.1 fJ.
+
+``tests/test_buffer_study.py`` holds the threshold against the operating point of a self-biased inverter within 2 mV, the lowest common mode against the tied latch's trip voltage within 20 mV, and the chain bench against a planted first stage whose threshold of 0.72 V makes the winner's chain switch.
+
+The tables come from ``make buffer-study`` on the chosen size, as their first line records.
+
+.. include:: latch_buffer_study_table.rst
+
+The winner's chain does not switch in this cell. With the present 0.3/0.13 µm stage its NA peaks at 0.095 V and its QA stays at 1.19 V or above at all five chain corners, although the stage's threshold lies up to 28 mV above the lowest common mode at six of the nine corners. At a 1 mV input the nodes leave the common mode before the first stage can follow.
+
+A skewed first stage therefore has little to save, and its gate capacitance loads A and B. Only the sizes with a long, narrow PMOS and an NMOS of 0.5 µm or more keep the threshold below the common mode at all nine corners, with their least margin at ss_cold. They add 1.4 to 13.4 fJ at ff_hot and 0.9 to 3.0 ps of tau at ss_cold, and they slow the loser's output to between 0.7 and 1.5 ns. The one size that saves energy, 1.5 fJ at ff_hot, misses the threshold condition by 11 mV at ss_cold. The cell keeps its symmetric 0.3/0.13 µm first stage.
+
 Why the energy row stays open
 -----------------------------
 
@@ -310,10 +325,10 @@ The energy row misses at every corner in every attempt. At ff_hot the chosen siz
 Three facts make the row unreachable by sizing in this layout.
 
 * The wiring adds 39 to 48 fJ at every corner. In the chosen size's extracted netlist each node carries 11.8 fF of wiring, 6.3 fF of it between A and B, which counts twice in the differential mode. Sizing does not move it, since attempts 0 to 4 all have 27.4 to 27.9 fF of wiring in all.
-* Without any wiring, the chosen size still reads 104.1 fJ at ff_hot. The loser's node is recharged from its rail and the winner's climbs back from the common mode, so each decision charges the node capacitance about 1.6 times through VDD, and the node's device capacitance alone is 20.1 fF at tt (the hand calculation of ``tests/test_energy.py``).
+* Without any wiring, the chosen size still reads 104.1 fJ at ff_hot. The loser's node is recharged from its precharge rail and the winner's climbs back from the common mode through the PMOS pair, so each decision charges the node capacitance about 1.6 times, and the node's device capacitance alone is 20.1 fF at tt (the hand calculation of ``tests/test_energy.py``).
 * The NMOS pair's area is the only large device capacitance left to trade, and it trades against the offset. From attempt 3 to attempt 4, 0.8 µm less NMOS width saved 10 fJ at ff_hot and raised the 30-sample sigma from 3.75 to 4.60 mV. Closing the remaining 52 fJ that way would take about 4 µm from a 6.4 µm device, where the offset sigma, scaled from 3.79 mV as one over the square root of the area, would reach about 6 mV.
 
-The levers that remain are in the layout and the buffer topology, not the sizes: less wiring on A and B with no A-B coupling, and a skewed first buffer stage drawn apart from the second. Even with no wiring, the chosen size misses at ff_hot, so those levers together must also take about 5 % from the devices. The energy row therefore stays on the pending list with its figures above. The plan gives the offset row precedence where the two cannot both hold, since the offset sets the sensor's range without trim.
+The levers that remain are the wiring and the crowbar, not the sizes. Less wiring on A and B, with no A-B coupling, takes energy from every part of the node charge. The crowbar through the pair is 41.7 fJ at ff_hot (the split above), and no sizing of the pair has moved it far, since it follows the node capacitance and the overdrive at the trip point. A skewed first buffer stage is no lever in this cell (the section above). Even with no wiring, the chosen size misses at ff_hot, so the levers together must also take about 5 % from the devices. The energy row therefore stays on the pending list with its figures above. The plan gives the offset row precedence where the two cannot both hold, since the offset sets the sensor's range without trim.
 
 Planted faults
 --------------
