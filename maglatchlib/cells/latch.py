@@ -32,14 +32,21 @@ METAL1_SPACE = pdk.RULES["m1_space"]
 # Buffer gate pads above the active area: poly from and to, Metal1 from and to, via
 LOW_PAD = (160, 460, 180, 530, 355)
 HIGH_PAD = (600, 900, 620, 970, 795)
-RISER_NA = 2750
-RISER_QA = 3260
+RISER_INVERTED = 2750
+RISER_OUTPUT = 3260
 RING_INNER = 3620
 
-# Node links over the NMOS pair, in nm above the bottom of its active area
-# The lower one keeps 235 nm from the near node track below it.
-LINK_LOW = 85
-LINK_HIGH = LINK_LOW + 410
+# Shift of the precharge switch's drain towards the centre from its node's riser,
+# which keeps its active 210 nm from the PMOS buffer's
+SWITCH_SHIFT = 150
+
+# Node links over the NMOS pair, low and high, in nm above the bottom of its active area
+# The spread pair stands 400 nm apart and 650 nm above the near tracks, where
+# extraction gives A and B capacitances to the rails, the clock and F within 1 % of
+# each other. Fingers too short for it take the tight pair, whose lower link keeps
+# 235 nm from the near track below it.
+LINKS_SPREAD = (400, 1000)
+LINKS_TIGHT = (85, 495)
 
 
 class Latch:
@@ -122,40 +129,41 @@ def _riser_span(pair_n, pair_p, node):
     return centre - 100, centre + 100
 
 
-def _buffer(canvas, layout, kind, w, l, origin_y, rail_y, riser_a):
+def _buffer(canvas, layout, kind, w, l, origin_y, rail_y, riser):
     """One buffer device row of the left half: stage 2 on the outer finger, stage 1 on the inner.
 
-    Strips from the left are QA, the supply and NA. Returns the y of the strip
-    stacks, of the A stub and of the NA stub.
+    Strips from the left are the output, the supply and the inverted node. Returns
+    the y of the strip stacks, of the stub to the node's riser and of the stub to
+    the inverted node.
     """
     finger = pdk.nm(w, "w")
     device = pdk.centred_gates(pdk.mos(kind, pdk.microns(2 * finger), l, 2), f"buffer_{kind[0]}")
     centre = -2750
     canvas.place(pdk.pcell(layout, device), centre - 660, origin_y)
     top = origin_y + finger
-    strips = {"QA": centre - 510, "supply": centre, "NA": centre + 510}
+    strips = {"output": centre - 510, "supply": centre, "inverted": centre + 510}
 
     # Run the supply strip to its rail
     canvas.rect("Metal1", strips["supply"] - 80, rail_y, strips["supply"] + 80, origin_y + finger)
 
-    # Stack the QA strip onto its riser and jog the NA strip to its own
+    # Stack the output strip onto its riser and jog the inverted strip to its own
     middle = origin_y + finger // 2
-    _strip_stack(canvas, strips["QA"], middle)
-    _strip_via(canvas, strips["NA"], middle)
-    canvas.rect("Metal2", -RISER_NA - 145, middle - 190, strips["NA"] + 145, middle + 190)
-    _riser_tap(canvas, -RISER_NA, middle)
-    canvas.box("Metal3", -RISER_NA, middle, 290, 380)
+    _strip_stack(canvas, strips["output"], middle)
+    _strip_via(canvas, strips["inverted"], middle)
+    canvas.rect("Metal2", -RISER_INVERTED - 145, middle - 190, strips["inverted"] + 145, middle + 190)
+    _riser_tap(canvas, -RISER_INVERTED, middle)
+    canvas.box("Metal3", -RISER_INVERTED, middle, 290, 380)
 
     # Contact the two gates at two heights
-    stub_a = _gate_pad(canvas, centre + 255, top, device.length, LOW_PAD)
-    stub_na = _gate_pad(canvas, centre - 255, top, device.length, HIGH_PAD)
+    stub_node = _gate_pad(canvas, centre + 255, top, device.length, LOW_PAD)
+    stub_inverted = _gate_pad(canvas, centre - 255, top, device.length, HIGH_PAD)
 
-    # Run the stubs to the A and NA risers
-    canvas.rect("Metal2", centre + 255 - 145, stub_a - 100, riser_a + 145, stub_a + 100)
-    _riser_tap(canvas, riser_a, stub_a)
-    canvas.rect("Metal2", centre - 255 - 145, stub_na - 100, centre - 255 - 145 + 720, stub_na + 100)
-    _riser_tap(canvas, -RISER_NA, stub_na)
-    return middle, stub_a, stub_na
+    # Run the stubs to the node's riser and the inverted node's riser
+    canvas.rect("Metal2", centre + 255 - 145, stub_node - 100, riser + 145, stub_node + 100)
+    _riser_tap(canvas, riser, stub_node)
+    canvas.rect("Metal2", centre - 255 - 145, stub_inverted - 100, centre - 255 - 145 + 720, stub_inverted + 100)
+    _riser_tap(canvas, -RISER_INVERTED, stub_inverted)
+    return middle, stub_node, stub_inverted
 
 
 def build_latch(layout=None, sizes=None, kit=pdk.KIT):
@@ -170,19 +178,30 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
 
     # Draw both pairs and find the risers over their pads
     # Each riser stands over the one pad of its node that each half of a row holds,
-    # which the pair's pattern gives at four fingers per device.
+    # which the pair's pattern gives at four fingers per device. Outer pads keep the
+    # two risers of a half a pair's width apart, and short tracks keep each node's
+    # track and drain strips clear of the other node's.
     for name, size in (("pair_n", sizes.pair_n), ("pair_p", sizes.pair_p)):
         if size[2] != 4:
             raise KitError(f"{name}: ng {size[2]}; the latch's risers need four fingers per device")
-    pair_n = cross_pair(layout, "nmos", *sizes.pair_n, near="A", split=True, name="latch_pair_n", kit=kit)
-    pair_p = cross_pair(layout, "pmos", *sizes.pair_p, near="A", split=True, name="latch_pair_p", kit=kit)
+    pair_n = cross_pair(layout, "nmos", *sizes.pair_n, near="A", split=True, name="latch_pair_n", kit=kit,
+                        outer_pads=True, short_tracks=True)
+    pair_p = cross_pair(layout, "pmos", *sizes.pair_p, near="A", split=True, name="latch_pair_p", kit=kit,
+                        outer_pads=True, short_tracks=True)
     riser = {node: _riser_span(pair_n, pair_p, node) for node in ("A", "B")}
     riser_a, riser_b = (sum(riser["A"]) // 2, sum(riser["B"]) // 2)
+
+    # Serve the outer node from the half's buffers and switch
+    # The outer riser stands beside the buffer column, so the stubs to it cross no
+    # riser of the other node. The half then drives the outer node's outputs.
+    outer = "A" if riser_a < riser_b else "B"
+    inner = "B" if outer == "A" else "A"
+    riser_outer = min(riser_a, riser_b)
 
     # Refuse rows that reach the buffer columns or the rings
     # The buffers, their risers and the rings stand at fixed places outside the rows.
     for name, pair in (("pair_n", pair_n), ("pair_p", pair_p)):
-        if pair.track_span[1] + 210 > RISER_NA - 100 or pair.half_width + 330 > RING_INNER:
+        if pair.track_span[1] + 210 > RISER_INVERTED - 100 or pair.half_width + 330 > RING_INNER:
             raise KitError(f"{name}: the row reaches {pair.half_width} nm from the centre line, "
                            "into the buffer columns or the rings")
 
@@ -218,7 +237,7 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     canvas.rect("Metal1", -80, foot_top, 80, pair_n_y + BAR[1])
 
     # Draw the NMOS buffer row of the half
-    buffer_n_strips, buffer_n_a, _ = _buffer(half, layout, "nmos", *sizes.buffer_n, BAND_BOTTOM, RAIL, riser_a)
+    buffer_n_strips, buffer_n_node, _ = _buffer(half, layout, "nmos", *sizes.buffer_n, BAND_BOTTOM, RAIL, riser_outer)
 
     # Close the p-tap ring round the NMOS region
     ring_left = RING_INNER
@@ -233,12 +252,16 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
 
     # Draw the PMOS buffer row and the precharge switch of the half
     buffer_p_y = ring_p_bottom + 330
-    buffer_p_strips, buffer_p_a, buffer_p_na = _buffer(half, layout, "pmos", *sizes.buffer_p, buffer_p_y, ring_p_bottom, riser_a)
+    buffer_p_strips, buffer_p_node, buffer_p_inverted = _buffer(half, layout, "pmos", *sizes.buffer_p, buffer_p_y,
+                                                                ring_p_bottom, riser_outer)
     switch = precharge_switch(layout, *sizes.precharge, name="latch_precharge", kit=kit)
     switch_y = ring_p_bottom + METAL1_SPACE - SWITCH_PAD_METAL1[0]
-    switch_x = riser_a + switch.drain_x[0]
+    switch_x = riser_outer + SWITCH_SHIFT + switch.drain_x[0]
     half.place(switch.cell, switch_x, switch_y, mirror_x=True)
-    _strip_via(half, riser_a, buffer_p_a, below=145)
+    _strip_via(half, riser_outer + SWITCH_SHIFT, buffer_p_node, below=145)
+
+    # Reach the switch's drain with the buffer's stub
+    half.rect("Metal2", riser_outer, buffer_p_node - 100, riser_outer + SWITCH_SHIFT + 145, buffer_p_node + 100)
     clock_top = switch_y + switch.gate[1]
 
     # Join both switch gates on Metal1 at the centre riser
@@ -252,7 +275,7 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     # Place the PMOS pair with its pads facing down
     switch_top = switch_y + switch.top
     pair_p_y = max(switch_top + METAL1_SPACE + pair_p.finger_width + PAD_METAL1[1],
-                   buffer_p_a + 100 + pdk.RULES["m2_space"] + pair_p.top)
+                   buffer_p_node + 100 + pdk.RULES["m2_space"] + pair_p.top)
     canvas.place(pair_p.cell, 0, pair_p_y, mirror_y=True)
 
     # Fill the p+ implant from the ring to the pair
@@ -270,30 +293,32 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     canvas.rect("Metal1", -edge, height - RAIL, edge, height)
     canvas.rect("Metal1", -edge, 0, edge, RAIL)
 
-    # Run the near riser of the half from its lowest stub to the near tracks
+    # Run the inner riser of the half between its node's tracks
     # Each riser runs along the drops of its node's pads in both pair rows, which
     # tie it to the node's tracks. The pads of the two rows sit a little apart, so
     # the riser is wider than a drop.
-    near_p = pair_p_y - pair_p.tracks["A"]
-    half.rect("Metal3", riser["A"][0], buffer_n_a - 145, riser["A"][1], near_p + 145)
+    inner_n = pair_n_y + pair_n.tracks[inner]
+    inner_p = pair_p_y - pair_p.tracks[inner]
+    half.rect("Metal3", riser[inner][0], inner_n - 145, riser[inner][1], inner_p + 145)
 
-    # Run the far riser of the half between the far tracks
-    far_n = pair_n_y + pair_n.tracks["B"]
-    far_p = pair_p_y - pair_p.tracks["B"]
-    half.rect("Metal3", riser["B"][0], far_n - 145, riser["B"][1], far_p + 145)
+    # Run the outer riser of the half from its lowest stub to its node's PMOS track
+    outer_p = pair_p_y - pair_p.tracks[outer]
+    half.rect("Metal3", riser[outer][0], buffer_n_node - 145, riser[outer][1], outer_p + 145)
 
-    # Run the NA and QA risers of the half
-    half.rect("Metal3", -RISER_QA - 100, buffer_n_strips, -RISER_QA + 100, buffer_p_strips + 190)
-    half.rect("Metal3", -RISER_NA - 100, buffer_n_strips - 190, -RISER_NA + 100, buffer_p_na + 145)
+    # Run the inverted node's and the output's risers of the half
+    half.rect("Metal3", -RISER_OUTPUT - 100, buffer_n_strips, -RISER_OUTPUT + 100, buffer_p_strips + 190)
+    half.rect("Metal3", -RISER_INVERTED - 100, buffer_n_strips - 190, -RISER_INVERTED + 100, buffer_p_inverted + 145)
 
-    # Join each node's near riser to its far riser across the centre line
-    # The two links run low over the NMOS pair's active area, where both see the
-    # same strips and cross the clock riser alike. They are the only part of the cell
-    # that is not mirrored. Placed here, extraction gives A and B the closest
-    # capacitances to the rails, the clock and F of the heights tried.
-    if pair_n.finger_width + PAD_VIA - LANDING[1] // 2 < LINK_HIGH + 100 + pdk.RULES["m2_space"]:
+    # Join each node's riser in the left half to its riser in the right half
+    # The two links run over the NMOS pair's active area, where both see the same
+    # strips and cross the clock riser alike. They are the only part of the cell that
+    # is not mirrored.
+    room = pair_n.finger_width + PAD_VIA - LANDING[1] // 2 - 100 - pdk.RULES["m2_space"]
+    fitting = [heights for heights in (LINKS_SPREAD, LINKS_TIGHT) if heights[1] <= room]
+    if not fitting:
         raise KitError(f"pair_n: a finger of {pair_n.finger_width} nm is too short to carry the node links")
-    links = {"A": (pair_n_y + LINK_HIGH, riser_a, -riser_b), "B": (pair_n_y + LINK_LOW, riser_b, -riser_a)}
+    link_low, link_high = fitting[0]
+    links = {"A": (pair_n_y + link_high, riser_a, -riser_b), "B": (pair_n_y + link_low, riser_b, -riser_a)}
     for node, (y, left, right) in links.items():
         canvas.rect("Metal2", left - 145, y - 100, right + 145, y + 100)
         for x in (left, right):
@@ -310,11 +335,11 @@ def build_latch(layout=None, sizes=None, kit=pdk.KIT):
     canvas.label("Metal4", "CLK", 0, middle)
     canvas.label("Metal3", "A", riser_a, middle)
     canvas.label("Metal3", "B", -riser_a, middle)
-    canvas.label("Metal3", "QA", -RISER_QA, middle)
-    canvas.label("Metal3", "QB", RISER_QA, middle)
-    prea_x = switch_x - switch.source_x[0]
-    canvas.label("Metal1", "PREA", prea_x, switch_y + switch.device.finger_width // 2, 160, 160)
-    canvas.label("Metal1", "PREB", -prea_x, switch_y + switch.device.finger_width // 2, 160, 160)
+    canvas.label("Metal3", f"Q{outer}", -RISER_OUTPUT, middle)
+    canvas.label("Metal3", f"Q{inner}", RISER_OUTPUT, middle)
+    precharge_x = switch_x - switch.source_x[0]
+    canvas.label("Metal1", f"PRE{outer}", precharge_x, switch_y + switch.device.finger_width // 2, 160, 160)
+    canvas.label("Metal1", f"PRE{inner}", -precharge_x, switch_y + switch.device.finger_width // 2, 160, 160)
 
     # Mark the cell outline
     canvas.rect("prBoundary", -edge, 0, edge, height)

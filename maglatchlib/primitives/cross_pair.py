@@ -42,7 +42,8 @@ def pattern(fingers):
     return ["A" if (index // 2) % 2 == 0 else "B" for index in range(2 * fingers)]
 
 
-def cross_pair(layout, kind, w, l, ng, near="A", split=False, name=None, kit=pdk.KIT):
+def cross_pair(layout, kind, w, l, ng, near="A", split=False, name=None, kit=pdk.KIT, outer_pads=False,
+               short_tracks=False):
     """Two cross-coupled devices of w, l and ng each, interdigitated in one row with a dummy gate at each end.
 
     Device A has drain D1 and gate D2, device B drain D2 and gate D1, both sources S.
@@ -54,6 +55,11 @@ def cross_pair(layout, kind, w, l, ng, near="A", split=False, name=None, kit=pdk
     the two nodes, so that the row is its own mirror image with A and B exchanged.
     The cell above then joins each node's two halves, and D1 and D2 are labelled on
     the left half only.
+
+    With outer_pads set, every pair is contacted over its gate farther from the
+    centre, which puts a pair's width between the drops of the two nodes. With
+    short_tracks set, each track runs only between its own taps and each drain strip
+    stops at its own track, so that neither crosses or runs beside the other node's.
     """
     device = pdk.centred_gates(pdk.mos(kind, w, l, ng, kit))
     if ng % 2:
@@ -63,8 +69,9 @@ def cross_pair(layout, kind, w, l, ng, near="A", split=False, name=None, kit=pdk
         raise KitError(f"w: a finger of {finger} nm is under the {MIN_FINGER} nm that the row's contacts need")
     if near not in ("A", "B"):
         raise KitError(f"near: {near!r} is neither 'A' nor 'B'")
-    if not isinstance(split, bool):
-        raise KitError(f"split: {split!r} is neither True nor False")
+    for option, value in (("split", split), ("outer_pads", outer_pads), ("short_tracks", short_tracks)):
+        if not isinstance(value, bool):
+            raise KitError(f"{option}: {value!r} is neither True nor False")
 
     # Draw one PCell holding both devices and the two dummies
     gates = 2 * ng + 2
@@ -108,8 +115,10 @@ def cross_pair(layout, kind, w, l, ng, near="A", split=False, name=None, kit=pdk
     # The pad and its drop sit over a gate of the pad's own node, never over the
     # other node's drain strip. In the left half, pairs of device A take the inner
     # gate and pairs of device B the outer one, and the right half mirrors that, so
-    # that each node's drops stand in as few columns as the pattern allows.
+    # that each node's drops stand in as few columns as the pattern allows. With
+    # outer_pads every pair takes its outer gate.
     taps = []
+    track_taps = {}
     drops = {"A": [], "B": []}
     for pair in range(ng):
         left_gate, strip = 2 * pair + 1, 2 * pair + 2
@@ -117,7 +126,7 @@ def cross_pair(layout, kind, w, l, ng, near="A", split=False, name=None, kit=pdk
         x = strip_x(strip)
         inner = gate_x(left_gate + 1) if x < 0 else gate_x(left_gate)
         outer = gate_x(left_gate) if x < 0 else gate_x(left_gate + 1)
-        pad = inner if (node == "A") == (x < 0) else outer
+        pad = outer if outer_pads or (node == "A") != (x < 0) else inner
         taps += [pad, x]
         drops[other[node]].append(pad)
         canvas.rect("GatPoly", min(gate_x(left_gate) - device.length / 2, pad - 150), finger + PAD_POLY[0],
@@ -135,16 +144,25 @@ def cross_pair(layout, kind, w, l, ng, near="A", split=False, name=None, kit=pdk
         canvas.box("Metal3", pad, finger + PAD_VIA, *LANDING)
         canvas.rect("Metal3", pad - 100, TRACK_FAR - 145, pad + 100, finger + PAD_VIA)
         canvas.box("Via2", pad, track(other[node], x), 190, 190)
+        track_taps.setdefault((track(other[node], x), split and x < 0), []).append(pad)
 
         # Extend the drain strip and tie it to its own track
-        canvas.rect("Metal1", x - 130, DRAIN_BOTTOM, x + 130, 0)
+        own = track(node, x)
+        canvas.rect("Metal1", x - 130, own - 145 if short_tracks else DRAIN_BOTTOM, x + 130, 0)
         canvas.rect("Metal1", x - 80, 0, x + 80, finger)
-        canvas.box("Via1", x, track(node, x), 190, 190)
+        canvas.box("Via1", x, own, 190, 190)
+        track_taps.setdefault((own, split and x < 0), []).append(x)
 
-    # Run both node tracks over every tap, cut at the centre when split
     reach = max(abs(x) for x in taps) + 145
     span = (-reach, reach)
-    for y in tracks.values():
+
+    # Run each short track between its own taps
+    if short_tracks:
+        for (y, _), xs in track_taps.items():
+            canvas.rect("Metal2", min(xs) - 145, y - 100, max(xs) + 145, y + 100)
+
+    # Run both node tracks over every tap, cut at the centre when split
+    for y in tracks.values() if not short_tracks else ():
         if split:
             canvas.rect("Metal2", span[0], y - 100, -105, y + 100)
             canvas.rect("Metal2", 105, y - 100, span[1], y + 100)
@@ -152,8 +170,14 @@ def cross_pair(layout, kind, w, l, ng, near="A", split=False, name=None, kit=pdk
             canvas.rect("Metal2", span[0], y - 100, span[1], y + 100)
 
     # Label the ports
-    canvas.label("Metal2", "D1", span[0] + 150, tracks["A"])
-    canvas.label("Metal2", "D2", span[0] + 150 if split else span[1] - 150, tracks["B"])
+    # A short track may not reach the row's end, so its label stands on its first tap.
+    ends = {y: min(xs) for (y, left), xs in track_taps.items() if left or not split}
+    if short_tracks:
+        canvas.label("Metal2", "D1", ends[tracks["A"]], tracks["A"])
+        canvas.label("Metal2", "D2", ends[tracks["B"]], tracks["B"])
+    else:
+        canvas.label("Metal2", "D1", span[0] + 150, tracks["A"])
+        canvas.label("Metal2", "D2", span[0] + 150 if split else span[1] - 150, tracks["B"])
     canvas.label("Metal1", "S", 0, (BAR[0] + BAR[1]) // 2)
 
     return CrossPair(cell=cell, device=device, tracks=tracks, track_span=span, drops=drops, pitch=pitch,
