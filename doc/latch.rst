@@ -91,9 +91,9 @@ The cell is 8.32 µm wide and 13.12 µm tall. From the bottom edge up it holds t
    * - VDD rail
      - Metal1 across the full width
 
-The generator builds the left half of the cell once and places it a second time mirrored about the vertical centre line. That half holds the buffer devices, the precharge switch, and the Metal3 risers of A, B, NA and QA. The two pair rows, the foot switch and the rings are single pieces drawn symmetric about the centre line. Every dummy gate has all its terminals on the row's source net.
+The generator builds the left half of the cell once and places it a second time mirrored about the vertical centre line. That half holds the buffer devices and precharge switch of node B, and the Metal3 risers of A, B, NB and QB. The two pair rows, the foot switch and the rings are single pieces drawn symmetric about the centre line. Every dummy gate has all its terminals on the row's source net.
 
-Each pair row carries two Metal2 node tracks under its active area. The tracks are cut at the centre line, and the right half swaps the two nodes, so that each row is its own mirror image with A and B exchanged. A gate pad and its Metal3 drop sit over a gate of the pad's own node, never over the other node's drain strip. In each half the drops of one node stand in one column in both rows, and that node's riser runs along the column from row to row, so that the generator places the risers from the pads it finds. This needs four fingers per device in each pair, and pads of the two rows within 200 nm of each other. Two Metal2 links low over the NMOS pair's active area join each node's left and right halves and cross the centre line. They are the only part of the cell that is not mirrored. Each node has the same wiring area on each layer, which ``tests/test_latch_layout.py`` checks together with the mirror image of every layer. The clock runs on Metal4 along the centre line.
+Each pair row carries two Metal2 node tracks under its active area. The tracks are cut at the centre line, and the right half swaps the two nodes, so that each row is its own mirror image with A and B exchanged. Each track runs only between its own taps, and each drain strip stops at its own track, so that no wire of one node crosses or runs beside the other's there. A gate pad and its Metal3 drop sit over the outer gate of each finger pair, so that a whole finger pair lies between the drops of A and of B in each half. In each half the drops of one node stand in one column in both rows, and that node's riser runs along the column from row to row, so that the generator places the risers from the pads it finds. This needs four fingers per device in each pair, and pads of the two rows within 200 nm of each other. The buffers and the precharge switch of each half tie to the outer riser, so that their stubs do not cross the inner one. Two Metal2 links over the NMOS pair's active area, 400 nm and 1000 nm above its bottom edge, join each node's left and right halves and cross the centre line. They are the only part of the cell that is not mirrored. Each node has the same wiring area on each layer, which ``tests/test_latch_layout.py`` checks together with the mirror image of every layer. The clock runs on Metal4 along the centre line.
 
 The NMOS region lies inside a closed p-tap ring on VSS, and the PMOS region inside a closed n-tap ring on VDD in the n-well. Every port is labelled in the top cell on the metal that carries it.
 
