@@ -66,7 +66,7 @@ Findings of the first review
      - The product sigma² × E has a lower bound set by the NMOS gates, and the starting size after extraction already sits near the most that both rows allow.
      - high
      - The study sizes for the energy row at ff, 125 °C after extraction first and takes the lowest offset that leaves. The evaluation phase is 4 ns of each 62.5 ns cycle. The study reports sigma² × E at every corner and keeps a record of attempts for each row that misses.
-     - The energy and offset rows in CI, and ``doc/latch_study.rst``, which records five sizes with sigma² × E at every corner. The offset rows are met. The energy row misses at every corner (152.1 fJ at ff, 125 °C) and stays on the pending list with the study's analysis.
+     - The energy and offset rows in CI, and ``doc/latch_study.rst``, which records ten sizes in two layouts with sigma² × E at every corner. The offset rows are met. The energy row is met at ss, -40 °C only (127.1 fJ at ff, 125 °C) and stays on the pending list with the study's analysis, which puts the wiring that the row allows at about 2.3 fF per node.
    * - R11. tau at ss, -40 °C fails after extraction at the starting size
      - Wiring capacitance takes tau at the cold slow corner past its 60 ps limit.
      - medium
@@ -125,7 +125,7 @@ Findings of the review of the changed plan
      - The first extracted cell reads 79.8 ps at ss, -40 °C, and removing all coupling between A and B would still leave about 61 ps.
      - high
      - tau at ss, -40 °C after extraction is a sizing constraint of equal rank with the energy at ff, 125 °C, and each attempt is extracted before its Monte Carlo.
-     - The tau row at every corner in CI, met at 55.4 ps at ss, -40 °C, and the five attempts of ``doc/latch_study.rst``.
+     - The tau row at every corner in CI, met at 56.9 ps at ss, -40 °C, and the ten attempts of ``doc/latch_study.rst``. The second round cut the A-B coupling from 6.3 to 3.0 fF, which took tau down by 13 to 14 %, and spent that margin on a smaller foot.
    * - R15. EN changes on the same clock edge that fires the pulse
      - With ngspice's default bridge delays, EN reaches mid-rail about 1.5 ns after the edge that also fires CLK, so a window's first pulse is a runt and its last is cut short.
      - high
@@ -135,4 +135,4 @@ Findings of the review of the changed plan
      - A symmetric first buffer stage switches above the common mode at which both nodes sit through the fall, so both chains switch and the winner's switches back.
      - medium
      - The first buffer stage is skewed so that its threshold lies below the latch's lowest common mode at every corner.
-     - The buffer study of ``doc/latch_study.rst`` (``make buffer-study``), run at the five corners and at sf and fs. In the extracted cell the winner's first-stage output peaks at 0.095 V at most and its QA stays at 1.19 V, so only the loser's chain switches with the symmetric 0.3/0.13 µm stage. The skewed sizes that keep the threshold below the common mode at every corner add 1.4 to 13.4 fJ at ff_hot, so the cell keeps the symmetric stage. The fix as written, a skewed stage, is not built.
+     - The buffer study of ``doc/latch_study.rst`` (``make buffer-study``), run at the five corners and at sf and fs. In the extracted cell the winner's first-stage output peaks at 0.045 V at most and its QA stays at 1.19 V, so only the loser's chain switches with the symmetric 0.3/0.13 µm stage. The two skewed sizes that keep the threshold below the common mode at every corner and save energy save at most 1.4 fJ at ff_hot, with margins of 4 and 10 mV at ss, -40 °C, and need a 0.15 µm PMOS finger that the buffer rows cannot draw. The others add 1.8 to 13.2 fJ. The cell keeps the symmetric stage, and the fix as written, a skewed stage, is not built.

@@ -53,7 +53,7 @@ Devices
      - 4 each
      - cross-coupled PMOS, sources on VDD
    * - MF
-     - 2 / 0.13
+     - 0.7 / 0.13
      - 2
      - foot switch, F to VSS
    * - MPA, MPB
@@ -100,42 +100,44 @@ The NMOS region lies inside a closed p-tap ring on VSS, and the PMOS region insi
 Results
 -------
 
-These figures come from ``signoff run signoff/latch.toml`` on the extracted cell at the sizes above. The schematic column comes from ``signoff sim signoff/latch.toml regen --schematic`` at each corner.
+These figures come from ``signoff run signoff/latch.toml`` on the extracted cell at the sizes above, at commit 3eeeb15. The schematic columns come from ``signoff sim signoff/latch.toml energy regen --schematic`` at each corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 18 20 22
+   :widths: 24 19 19 19 19
 
    * - Corner
      - tau, extracted
      - tau, schematic
-     - Energy per decision
-     - Limits
+     - Energy, extracted
+     - Energy, schematic
    * - tt, 27 °C
-     - 35.7 ps
-     - 25.2 ps
-     - 127.3 fJ
-     - 60 ps, 100 fJ
+     - 40.1 ps
+     - 32.3 ps
+     - 109.4 fJ
+     - 74.5 fJ
    * - ss, -40 °C
-     - 55.4 ps
-     - 38.1 ps
-     - 111.9 fJ
-     - 60 ps, 100 fJ
+     - 56.9 ps
+     - 45.2 ps
+     - 98.7 fJ
+     - 65.2 fJ
    * - ss, 125 °C
-     - 45.7 ps
-     - 31.4 ps
-     - 132.0 fJ
-     - 60 ps, 100 fJ
+     - 52.1 ps
+     - 40.9 ps
+     - 113.2 fJ
+     - 75.5 fJ
    * - ff, -40 °C
-     - 27.7 ps
-     - 20.1 ps
-     - 127.3 fJ
-     - 60 ps, 100 fJ
+     - 31.5 ps
+     - 26.1 ps
+     - 109.0 fJ
+     - 76.5 fJ
    * - ff, 125 °C
-     - 29.0 ps
-     - 20.8 ps
-     - 152.1 fJ
-     - 60 ps, 100 fJ
+     - 35.4 ps
+     - 28.7 ps
+     - 127.1 fJ
+     - 90.0 fJ
+
+The limits are 60 ps for tau and 100 fJ for the energy at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -145,21 +147,21 @@ These figures come from ``signoff run signoff/latch.toml`` on the extracted cell
      - Value
      - Limit
    * - offset sigma, seeds 1 to 30
-     - 3.75 mV
+     - 3.63 mV
      - 5 mV
    * - offset mean ± 3 sigma, seeds 1 to 30
-     - -11.11 to 11.42 mV
+     - -10.75 to 11.03 mV
      - ±15 mV
    * - ``load_shift_mv``
-     - +0.018 mV
+     - +0.010 mV
      - ±0.1 mV
    * - ``offset_unloaded_mv``
-     - -0.270 mV
+     - -0.284 mV
      - none yet
    * - area
      - 109.16 µm²
      - 120 µm²
 
-DRC, LVS and extraction pass. tau, both offset rows, the area and ``load_shift`` are met. The energy row misses at every corner and stays on the pending list. The latch study explains why sizing alone cannot meet it and names the levers that remain, less wiring on A and B and a skewed first buffer stage.
+DRC, LVS and extraction pass. tau, both offset rows, the area and ``load_shift`` are met. The energy row is met at ss_cold only and stays on the pending list. Without wiring the same sizes meet it at every corner, so the row now turns on the wiring of A and B. The latch study gives the attempts and the analysis.
 
 The project's own row ``load_shift`` holds the offset shift that 10 fF on QA alone causes. Its bench, ``benches/load_shift.sp``, finds the input-referred offset by the offset bench's bisection with QA loaded and with both outputs unloaded. The unloaded offset is the layout's own systematic offset, with A favoured. The schematic's offset lies within one search step of zero (``tests/test_offset.py``), so this one comes from the two node links, the only part of the cell that is not mirrored. It lies above the design target of 0.1 mV that keeps p_zero within 50 ± 4 %.

@@ -37,7 +37,7 @@ Offset by mismatch group
    * - Group
      - First cell, 30 samples
      - Share
-     - Chosen size, 100 samples
+     - Attempt 3, 100 samples
      - Share
    * - all groups
      - 4.08 mV
@@ -77,12 +77,104 @@ Offset by mismatch group
 
 The NMOS threshold carries nearly all of the offset in both cells, and the PMOS pair very little, although its area alone would give 4.9 mV at the first cell's size. The PMOS pair only turns on once the NMOS pair has grown the difference several times over, so its mismatch is divided by that gain. The length term stays near 1 mV because the extracted netlist draws each finger as its own device, so the kit's 2 nm length mismatch per device averages over four fingers. The PMOS pair is therefore free to grow for speed, and the NMOS pair's area sets the offset.
 
-At the chosen size the shares add up to 191 %, and the NMOS threshold alone reads a larger sigma than all groups together. Independent terms that add cannot do that, and the sampling error of 100 samples, about ±14 % of a sigma, covers only part of it. A second simulation checks the response at one point (``tests/test_offset_split.py``). On the schematic at tt, a 5 mV source in series with MN1's gate moves the offset by 4.19 mV with no mismatch, 4.21 mV with all groups and 4.18 mV with the NMOS threshold alone, on seed 3. The response is therefore linear and additive for the pair, and the difference lies in the draws. With that gain of 0.84, the Pelgrom estimate of the pair's threshold term, 3.9 mV·µm × √2 / √(6.4 µm × 0.18 µm) × 0.84, is 4.3 mV, between the two figures. At the first cell's size the same estimate with a gain of 1 is 4.5 mV, against 3.50 mV from its 30 samples. The cause is not found. It matters for the offset row, since a true sigma of 4.3 to 4.5 mV would leave less margin below 5 mV than the full runs suggest.
+At attempt 3 the shares add up to 191 %, and the NMOS threshold alone reads a larger sigma than all groups together. Independent terms that add cannot do that, and the sampling error of 100 samples, about ±14 % of a sigma, covers only part of it. A second simulation checks the response at one point (``tests/test_offset_split.py``). On the schematic at tt, a 5 mV source in series with MN1's gate moves the offset by 4.19 mV with no mismatch, 4.21 mV with all groups and 4.18 mV with the NMOS threshold alone, on seed 3. The response is therefore linear and additive for the pair, and the difference lies in the draws. With that gain of 0.84, the Pelgrom estimate of the pair's threshold term, 3.9 mV·µm × √2 / √(6.4 µm × 0.18 µm) × 0.84, is 4.3 mV, between the two figures. At the first cell's size the same estimate with a gain of 1 is 4.5 mV, against 3.50 mV from its 30 samples. The cause is not found. It matters for the offset row, since a true sigma of 4.3 to 4.5 mV would leave less margin below 5 mV than the full runs suggest.
+
+Node wiring
+-----------
+
+The first round left each node with 11.8 fF of wiring, 6.3 fF of it between A and B. A capacitance between the nodes counts twice in the differential mode that regenerates, and the two nodes swing apart in every decision, so it costs energy twice as well. The second round redraws the wiring of the pair rows with the sizes of attempt 3 and no change to the cell's outline.
+
+To find where the coupling came from, a scratch run, not kept in the repository, took a flat copy of the extracted layout, removed its vias and cut 100 nm slots in Metal3, so that each part of A and of B became a net of its own, and ran Magic with signoff's extraction script for the capacitance between each pair of parts. The cut copies read 6.07 and 2.84 fF in all, against 6.28 and 3.00 fF uncut. Magic's sidewall coupling falls off as one over the spacing within an 8 µm halo, so Metal3 columns 0.3 to 1.4 µm apart weigh more than their spacing suggests, and a grounded wire between A and B at these spacings would add more to each node than it takes from the coupling.
+
+.. list-table:: Coupling between A and B by part, in fF
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Part
+     - Before
+     - After
+   * - Metal3 drops and riser columns in both pair rows, with the pad landings
+     - 2.55
+     - 0.93
+   * - Metal3 risers between the rows
+     - 0.76
+     - 0.30
+   * - node tracks of both pair rows
+     - 0.89
+     - 0.51
+   * - the two links, against each other and against the tracks and other parts
+     - 0.85
+     - 0.48
+   * - gate poly and pads of the two nodes
+     - 0.35
+     - 0.23
+   * - drain strips against gates and tracks of the other node
+     - 0.26
+     - 0.27
+   * - the rest
+     - 0.41
+     - 0.12
+
+Four changes to the drawing give the cut.
+
+* Every finger pair of both rows is contacted over its outer gate (``cross_pair(outer_pads=True)``), so that a whole finger pair, 1.12 µm in the NMOS row, stands between the drops of A and B in each half, where they used to stand on neighbouring gates 560 nm apart.
+* Each Metal2 node track runs only between its own taps, and each drain strip stops at its own track (``cross_pair(short_tracks=True)``).
+* The two links over the NMOS pair sit 400 and 1000 nm above its active area, 400 nm apart. Of the heights tried, these left A and B closest in their capacitance to every other net.
+* The buffers and the precharge switch of each half tie to the outer node's riser, so that their stubs no longer cross the inner one. The drawn half now holds B's buffers and switch.
+
+.. list-table:: Wiring capacitance from the extracted netlist, in fF, before (commit b2f0aad) and after (commit 772f147)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Capacitance
+     - A before
+     - B before
+     - A after
+     - B after
+   * - to the other node
+     - 6.28
+     - 6.28
+     - 3.00
+     - 3.00
+   * - to VDD
+     - 2.03
+     - 2.03
+     - 1.83
+     - 1.81
+   * - to F
+     - 1.39
+     - 1.39
+     - 1.21
+     - 1.22
+   * - to VSS
+     - 1.14
+     - 1.13
+     - 1.12
+     - 1.12
+   * - to its own buffer's output
+     - 0.47
+     - 0.47
+     - 0.93
+     - 0.93
+   * - to the other buffer's output
+     - 0.22
+     - 0.22
+     - 0.00
+     - 0.00
+   * - all wiring on the node
+     - 11.83
+     - 11.81
+     - 8.40
+     - 8.39
+
+Neither aim of the round is met: the coupling is 3.0 fF against the aim of under 1 fF, and each node carries 8.4 fF against the aim of under 6 fF. About 0.9 fF of the coupling that remains lies in the Metal3 drop and riser columns through both rows, 0.3 fF in the risers between the rows and 0.5 fF in the two tracks of each row, 410 nm apart. A node's capacitance to its own buffer's output doubled, since the outer riser now runs beside that buffer's output riser. Every capacitance of A lies within 1 % of B's, and the cell's systematic offset (``offset_unloaded_mv`` of the ``load_shift`` bench) moved from -0.270 to -0.297 mV at attempt 5. That stays above the 0.1 mV target, since the links, the only part that is not mirrored, still leave A with 0.011 fF more to VDD and 0.008 fF less to F than B.
+
+With the sizes of attempt 3, the cut takes tau down by 13 to 14 % at every corner, to 47.7 ps at ss_cold, and the energy at ff_hot from 152.1 to 142.3 fJ (attempt 5 below).
 
 Sizing attempts
 ---------------
 
-Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the same sizes in ``xschem/latch.sch``, and is then built and signed off whole with ``signoff run signoff/latch.toml``. Attempt 0 is the first cell at commit 843cd90. Attempts 1 to 3 used the generator of commit fb718ab and attempt 4 that of commit 398842f, whose latch generator is the same. The precharge switches stay at 0.5 / 0.13 µm throughout. DRC, LVS and extraction pass in every attempt.
+Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the same sizes in ``xschem/latch.sch``, and is then built and signed off whole with ``signoff run signoff/latch.toml``. Attempt 0 is the first cell at commit 843cd90. Attempts 1 to 3 used the generator of commit fb718ab and attempt 4 that of commit 398842f, whose latch generator is the same. Attempts 5 to 9 use the generator of commit 772f147, which cuts the node wiring (the section above). Attempt 5 is commit 69c88e0 and attempt 7 commit 3eeeb15, each signed off whole. Attempts 6, 8 and 9 ran the drc, lvs, pex and spec checks (``signoff run signoff/latch.toml --only drc,lvs,pex,spec``) with their sizes applied to that generator and the schematic. The precharge switches stay at 0.5 / 0.13 µm throughout. DRC, LVS and extraction pass in every attempt.
 
 .. list-table:: Sizes, W / L in µm with four fingers per pair device and two in the foot
    :header-rows: 1
@@ -124,6 +216,36 @@ Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the sa
      - 1.6 / 0.13
      - 0.3 and 0.3 / 0.13
      - energy toward the offset limit
+   * - 5
+     - 6.4 / 0.18
+     - 4.4 / 0.13
+     - 2 / 0.13
+     - 0.3 and 0.3 / 0.13
+     - attempt 3 with the cut node wiring
+   * - 6
+     - 6.4 / 0.18
+     - 4.4 / 0.13
+     - 1 / 0.13
+     - 0.3 and 0.3 / 0.13
+     - the margin on tau spent on a smaller foot
+   * - 7
+     - 6.4 / 0.18
+     - 4.4 / 0.13
+     - 0.7 / 0.13
+     - 0.3 and 0.3 / 0.13
+     - a smaller foot still
+   * - 8
+     - 4.8 / 0.18
+     - 4.4 / 0.13
+     - 0.7 / 0.13
+     - 0.3 and 0.3 / 0.13
+     - energy toward the offset limit
+   * - 9
+     - 5.6 / 0.18
+     - 4.4 / 0.13
+     - 0.7 / 0.13
+     - 0.3 and 0.3 / 0.13
+     - between attempts 7 and 8
 
 .. list-table:: tau in ps at each corner (limit 60 ps)
    :header-rows: 1
@@ -165,6 +287,36 @@ Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the sa
      - 47.7
      - 28.9
      - 30.4
+   * - 5
+     - 30.9
+     - 47.7
+     - 39.4
+     - 24.1
+     - 25.2
+   * - 6
+     - 36.1
+     - 52.9
+     - 46.4
+     - 28.4
+     - 30.9
+   * - 7
+     - 40.1
+     - 56.9
+     - 52.1
+     - 31.5
+     - 35.4
+   * - 8
+     - 39.6
+     - 57.7
+     - 51.4
+     - 31.0
+     - 34.3
+   * - 9
+     - 39.5
+     - 56.6
+     - 51.3
+     - 30.9
+     - 34.5
 
 .. list-table:: Energy per decision in fJ at each corner (limit 100 fJ)
    :header-rows: 1
@@ -206,6 +358,36 @@ Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the sa
      - 123.7
      - 119.0
      - 141.9
+   * - 5
+     - 119.7
+     - 106.8
+     - 124.3
+     - 119.6
+     - 142.3
+   * - 6
+     - 112.3
+     - 101.1
+     - 116.6
+     - 111.8
+     - 131.5
+   * - 7
+     - 109.4
+     - 98.7
+     - 113.2
+     - 109.0
+     - 127.1
+   * - 8
+     - 100.4
+     - 90.8
+     - 103.7
+     - 100.1
+     - 116.4
+   * - 9
+     - 104.6
+     - 94.5
+     - 108.2
+     - 104.2
+     - 121.4
 
 .. list-table:: Offset at tt over seeds 1 to 30, area, and sigma² × E
    :header-rows: 1
@@ -247,12 +429,44 @@ Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the sa
      - -12.76 to 14.84 mV
      - 107.49 µm²
      - 2520, 2228, 2618, 2518, 3002
+   * - 5
+     - 3.52 mV
+     - +0.03 mV
+     - -10.52 to 10.58 mV
+     - 109.16 µm²
+     - 1480, 1320, 1537, 1479, 1759
+   * - 6
+     - 3.59 mV
+     - +0.10 mV
+     - -10.67 to 10.87 mV
+     - 109.16 µm²
+     - 1447, 1302, 1502, 1440, 1694
+   * - 7
+     - 3.63 mV
+     - +0.14 mV
+     - -10.75 to 11.03 mV
+     - 109.16 µm²
+     - 1443, 1302, 1493, 1438, 1676
+   * - 8
+     - 4.86 mV
+     - +0.26 mV
+     - -14.33 to 14.84 mV
+     - 105.83 µm²
+     - 2372, 2145, 2450, 2365, 2750
+   * - 9
+     - 4.04 mV
+     - +0.08 mV
+     - -12.05 to 12.21 mV
+     - 107.49 µm²
+     - 1711, 1545, 1769, 1704, 1985
 
 Meeting both the offset and the energy rows needs sigma² × E of at most 2500 fJ·mV². Attempts 2 and 3 stay below that at every corner, ff_hot included, and still miss the energy row, because their offset lies well under its limit and their energy well over. Trading one for the other along the NMOS pair's area is the move that attempt 4 makes, and it buys little energy.
 
 Attempt 1 cut the energy at ff_hot by 34 fJ with the smaller foot and the shorter PMOS pair together, but tau at ss_cold grew to 82.5 ps. Attempt 2 doubled the PMOS width at the shortest length and took tau at ss_cold to 57.6 ps, while its smaller NMOS pair kept the energy at 156 fJ. This fits the slow cold corner, where the PMOS threshold is highest and the pair conducts little at the common mode of about 0.5 V at which regeneration starts, so the PMOS pair's gm sets the pace there. The offset sigma fell rather than rose with the smaller NMOS pair. This study did not separate why; a PMOS pair that joins the regeneration sooner leaves the NMOS threshold difference less time to act, which would explain it. Attempt 3 adds PMOS width for margin on tau and halves the buffer PMOS, which saves 4 fJ at ff_hot and lowers the buffers' threshold towards the latch's common mode. Attempt 4 pushed towards the offset limit. It saved 10 fJ at ff_hot, but the mean and 3 sigma of its 30 samples reached 14.8 mV against the ±15 mV limit.
 
-The chosen size is attempt 3. It meets tau, the offset rows and the area at every corner, and it is the lowest energy of the attempts that keep the offset well inside its limits. A run of the same bench over seeds 1 to 100 (``signoff sim signoff/latch.toml offset --samples 100``) gives a sigma of 3.79 mV and a mean of -0.48 mV, so the 30-sample figure of 3.75 mV is not a lucky draw. A 30-sample sigma lies within 0.74 to 1.26 of the true value 95 % of the time, so with a true sigma of 3.79 mV a fresh draw reads at most 4.8 mV in 95 % of cases. That margin matters, because any change to the layout reorders the devices in the extracted netlist and so redraws the samples.
+The second round starts from attempt 3's sizes in the layout with the cut wiring. That is attempt 5, which meets tau at ss_cold with 12 ps to spare. Attempts 6 and 7 spend the margin on a smaller foot, which limits the current that flows through the pair while both of its halves conduct. The foot of 0.7 µm saves 15 fJ at ff_hot against attempt 5 and takes tau at ss_cold to 56.9 ps. Attempts 8 and 9 then trade the NMOS pair's area for energy, as attempt 4 did. Attempt 8 reads 116.4 fJ at ff_hot, the lowest of all attempts, but its sigma of 4.86 mV and its mean + 3 sigma of 14.84 mV lie at their limits.
+
+The chosen size is attempt 7. It meets tau, the offset rows and the area at every corner, it meets the energy row at ss_cold, and it has the lowest sigma² × E of all the attempts at ff_hot. A run of the same bench over seeds 1 to 100 (``signoff sim signoff/latch.toml offset --samples 100``) gives a sigma of 4.52 mV and a mean of -0.32 mV. The 30-sample figure of 3.63 mV therefore reads a fifth low, which lies within the 0.74 to 1.26 of the true value that a 30-sample sigma reaches 95 % of the time. With a true sigma of 4.5 mV, a fresh draw of 30 samples reads up to 5.7 mV in 95 % of cases, so a change that reorders the devices of the extracted netlist, and so redraws the samples, can fail the offset row. The same 100-sample run of attempt 3 in the first layout gave 3.79 mV, and of attempts 5 and 6 gives 4.36 and 4.47 mV, so most of the rise came with the new layout rather than with the smaller foot. The new layout changes no device, but it redraws every sample. Two 100-sample estimates of one sigma differ by up to about 20 % in 95 % of cases, so this study cannot tell a true change of the offset from a redraw.
 
 Where the energy goes
 ---------------------
@@ -265,11 +479,11 @@ The kit's PSP model reports a device's channel current (``ids``) above zero whic
 
 ``tests/test_energy_split.py`` holds the classification on a made-up netlist, the sign of the saved currents against 0 V sources in series, and the split of a latch whose nodes are held by sources, so that every part is known. That split reads back within 1 %, with the smaller current at one node in the PMOS pair and at the other in the NMOS pair.
 
-The tables come from the extracted netlist of the chosen size, made with ``signoff extract signoff/latch.toml latch`` and run with ``python -m maglatchlib.energy_split build/extracted/latch.spice --corners tt ff_hot --folder build/energy_split --workers 2 --table doc/latch_energy_split_table.rst`` at commit d7c7604. Only tt and ff_hot were run.
+The tables come from the extracted netlist of the chosen size, made with ``signoff extract signoff/latch.toml latch`` and run with ``python -m maglatchlib.energy_split build/extracted/latch.spice --corners tt ff_hot --folder build/energy_split --workers 2 --table doc/latch_energy_split_table.rst`` at commit 7fabc8f. Only tt and ff_hot were run.
 
 .. include:: latch_energy_split_table.rst
 
-The crowbar is the largest part of VDD's energy, narrowly at tt and by far at ff_hot. At ff_hot it takes two thirds of the pair's energy, and it accounts for most of the energy that ff_hot adds over tt. This fits the fast corner's lower PMOS threshold, which turns the pair on earlier in the dip, while the NMOS pair and the foot still conduct. The output buffers take about a sixth of the total at both corners.
+At ff_hot the crowbar is the largest part of VDD's energy. It takes three fifths of the pair's energy there, and two thirds of the energy that ff_hot adds over tt. This fits the fast corner's lower PMOS threshold, which turns the pair on earlier in the dip, while the NMOS pair and the foot still conduct. At tt the output buffers take more than the crowbar. They take about a fifth of the total at both corners. The smaller foot of the chosen size cut the crowbar at ff_hot from 41.7 fJ, the figure of the same command on attempt 3's extracted netlist at commit d7c7604.
 
 The node part is the energy that charges A and B in a decision. In the run it is the precharge rails' energy plus the pair's energy less its crowbar. The hand calculation takes C_A and C_B as the node's wiring plus its device capacitance. The wiring is the sum of the extracted netlist's wiring capacitors on the node, where the capacitor between A and B counts for both. The device capacitance is the mean AC capacitance of the node across its swing, on the netlist without its wiring, with the node's precharge rail and F moving with it. The loser climbs from its lowest level through its rail and the winner from the lowest level of its dip through the PMOS pair, both to 1.2 V, so each decision costs
 
@@ -290,14 +504,14 @@ The tables come from ``make buffer-study`` on the chosen size, as their first li
 
 .. include:: latch_buffer_study_table.rst
 
-The winner's chain does not switch in this cell. With the present 0.3/0.13 µm stage its NA peaks at 0.095 V and its QA stays at 1.19 V or above at all five chain corners, although the stage's threshold lies up to 28 mV above the lowest common mode at six of the nine corners. At a 1 mV input the nodes leave the common mode before the first stage can follow.
+The winner's chain does not switch in this cell. With the present 0.3/0.13 µm stage its NA peaks at 0.045 V and its QA stays at 1.19 V or above at all five chain corners, although the stage's threshold lies 8 mV above the lowest common mode at ss_cold. At a 1 mV input the nodes leave the common mode before the first stage can follow.
 
-A skewed first stage therefore has little to save, and its gate capacitance loads A and B. Only the sizes with a long, narrow PMOS and an NMOS of 0.5 µm or more keep the threshold below the common mode at all nine corners, with their least margin at ss_cold. They add 1.4 to 13.4 fJ at ff_hot and 0.9 to 3.0 ps of tau at ss_cold, and they slow the loser's output to between 0.7 and 1.5 ns. The one size that saves energy, 1.5 fJ at ff_hot, misses the threshold condition by 11 mV at ss_cold. The cell keeps its symmetric 0.3/0.13 µm first stage.
+A skewed first stage therefore has little to save. Two sizes keep the threshold below the common mode at all nine corners and still save energy, a PMOS of 0.15/0.13 µm (1.4 fJ at ff_hot) and one of 0.15/0.5 µm (1.0 fJ), both with the present NMOS. Their least margins, 4 mV and 10 mV at ss_cold, lie well inside the threshold spread of so small a stage. The kit's threshold mismatch constant of 3.9 mV·µm alone gives its NMOS device a sigma of about 20 mV. Both also need a PMOS finger of 0.15 µm, which the buffer rows cannot draw: a build with 0.15/0.13 µm buffer PMOS devices failed DRC in nine rules, since the rows' strip contacts and gate pads assume a finger of 0.3 µm. The sizes with margins of 44 mV and more add 1.8 to 13.2 fJ at ff_hot and up to 3.6 ps of tau at ss_cold, since their gate capacitance loads A and B, and they slow the loser's output to between 0.9 and 1.7 ns. The cell keeps its symmetric 0.3/0.13 µm first stage.
 
 Why the energy row stays open
 -----------------------------
 
-The energy row misses at every corner in every attempt. At ff_hot the chosen size reads 152.1 fJ, of which 85.4 fJ come from VDD, 56.6 fJ from the precharge rails and 10.0 fJ from the clock pin (the bench's own parts, from the same run).
+The energy row misses at four or five of the five corners in every attempt, and the chosen size meets it at ss_cold only. At ff_hot the chosen size reads 127.1 fJ, of which 67.7 fJ come from VDD, 51.9 fJ from the precharge rails and 7.5 fJ from the clock pin (the split above).
 
 .. list-table:: Energy of the chosen size in fJ, schematic netlist against extracted netlist
    :header-rows: 1
@@ -309,26 +523,24 @@ The energy row misses at every corner in every attempt. At ff_hot the chosen siz
      - ss_hot
      - ff_cold
      - ff_hot
-   * - schematic, no wiring (``signoff sim signoff/latch.toml energy --schematic``)
-     - 83.9
-     - 72.5
-     - 85.3
-     - 86.9
-     - 104.1
-   * - extracted (``signoff run signoff/latch.toml``)
-     - 127.3
-     - 111.9
-     - 132.0
-     - 127.3
-     - 152.1
+   * - schematic, no wiring (``signoff sim signoff/latch.toml energy regen --schematic`` at commit 3eeeb15)
+     - 74.5
+     - 65.2
+     - 75.5
+     - 76.5
+     - 90.0
+   * - extracted (``signoff run signoff/latch.toml`` at commit 3eeeb15)
+     - 109.4
+     - 98.7
+     - 113.2
+     - 109.0
+     - 127.1
 
-Three facts make the row unreachable by sizing in this layout.
+Without its wiring the chosen size meets the row at every corner, so the row now turns on the wiring of A and B, which adds 32 to 38 fJ. Each node carries 18.1 fF of device capacitance at ff_hot and 8.4 fF of wiring (the split above). Taken as a straight line through these two points, the energy at ff_hot is about 10 fJ plus 4.4 fJ for each fF on both nodes. The node part alone costs about 2 fJ per fF at 1.2 V, since the loser climbs the whole supply through its rail and the winner climbs back from about 0.7 V through the PMOS pair. In this fit the crowbar and the buffers grow with the same capacitance, which fits a heavier node holding both halves of the pair near the trip voltage for longer. The limit of 100 fJ then allows about 20.4 fF per node, which leaves about 2.3 fF of wiring against the 8.4 fF of this layout and the 6 fF that the second round aimed for.
 
-* The wiring adds 39 to 48 fJ at every corner. In the chosen size's extracted netlist each node carries 11.8 fF of wiring, 6.3 fF of it between A and B, which counts twice in the differential mode. Sizing does not move it, since attempts 0 to 4 all have 27.4 to 27.9 fF of wiring in all.
-* Without any wiring, the chosen size still reads 104.1 fJ at ff_hot. The loser's node is recharged from its precharge rail and the winner's climbs back from the common mode through the PMOS pair, so each decision charges the node capacitance about 1.6 times, and the node's device capacitance alone is 20.1 fF at tt (the hand calculation of ``tests/test_energy.py``).
-* The NMOS pair's area is the only large device capacitance left to trade, and it trades against the offset. From attempt 3 to attempt 4, 0.8 µm less NMOS width saved 10 fJ at ff_hot and raised the 30-sample sigma from 3.75 to 4.60 mV. Closing the remaining 52 fJ that way would take about 4 µm from a 6.4 µm device, where the offset sigma, scaled from 3.79 mV as one over the square root of the area, would reach about 6 mV.
+The offset row sets the device capacitance. The NMOS threshold carries nearly all of the offset, so the NMOS pair's area cannot shrink much: attempt 8, with 25 % less NMOS width, reaches the offset row's limits and saves 10.7 fJ at ff_hot. With no wiring at all the chosen size reads 90.0 fJ at ff_hot, 10 % under the limit, so the floor that the offset row sets at 1.2 V lies 10 to 20 % under the limit, and the wiring has to fit into that. The overheads measured in the split, at ff_hot 26.1 fJ of crowbar, 24.7 fJ in the output buffers and 7.5 fJ at the clock pin, take 58 fJ of the limit in the extracted cell, and the node part the other 69 fJ.
 
-The levers that remain are the wiring and the crowbar, not the sizes. Less wiring on A and B, with no A-B coupling, takes energy from every part of the node charge. The crowbar through the pair is 41.7 fJ at ff_hot (the split above), and no sizing of the pair has moved it far, since it follows the node capacitance and the overdrive at the trip point. A skewed first buffer stage is no lever in this cell (the section above). Even with no wiring, the chosen size misses at ff_hot, so the levers together must also take about 5 % from the devices. The energy row therefore stays on the pending list with its figures above. The plan gives the offset row precedence where the two cannot both hold, since the offset sets the sensor's range without trim.
+The levers that remain lie in the layout. The wiring that is left (the section on node wiring) sits mostly in the Metal3 drop and riser columns through both pair rows and in the two tracks of each row. Two changes that the second round did not try are one riser per node, with A's riser in the left half only and B's in the right, which needs a second pair of links over the PMOS row, and a lower far track in each row, for about 5 % more cell height. Neither reaches 2.3 fF per node by estimate. A skewed first buffer stage is no lever in this cell (the section above). The energy row therefore stays on the pending list with its figure of 127.1 fJ at ff_hot. The plan gives the offset row precedence where the two cannot both hold, since the offset sets the sensor's range without trim.
 
 Planted faults
 --------------
@@ -344,7 +556,7 @@ Two faults in ``signoff/latch.toml`` show that the rows and LVS catch the errors
      - Caught by
    * - ``missized_cross_device``
      - MN1 at half width, 3.2 / 0.18 µm with two fingers, in the schematic and the layout, where one of its finger pairs is drawn as a shorted dummy pair
-     - offset_3sigma, with a mean ± 3 sigma of -60.3 to -31.3 mV
+     - offset_3sigma, with a mean ± 3 sigma of -51.1 to -16.8 mV
    * - ``precharge_drain_open``
      - the drain of MPA left unconnected in the layout only
      - LVS, which finds node A one PMOS source or drain short
