@@ -64,6 +64,10 @@ To compare the hand model of regeneration with the extracted latch and rewrite i
 
     make hand-model
 
+To rerun the study of the first buffer stage and rewrite its tables in `doc/latch_buffer_study_table.rst`, type
+
+    make buffer-study
+
 ## Reading the verdict
 
 A configuration is signed off only when the last line of its run is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, the list of open items, with the reason it is still open. `make` runs every configuration and then fails if any run ended in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
