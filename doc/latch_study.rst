@@ -498,7 +498,7 @@ First buffer stage
 
 A symmetric first buffer stage switches near the common mode at which both nodes sit while they regenerate, so the winner's chain could switch and switch back in every decision. ``python -m maglatchlib.buffer_study NETLIST`` tests that on the extracted cell. ``benches/common_mode.sp`` finds the lowest common mode of A and B before they part by 100 mV, at the five corners of the specification and at sf and fs, cold and hot. ``benches/inverter_threshold.sp`` finds a first stage's switching threshold at the same corners. For each first-stage size, the command puts the size into a copy of the netlist and runs the energy bench at tt and ff_hot, the ``regen`` bench at ss_cold and ``benches/chain.sp`` at tt, ss_cold, ff_hot, sf_cold and fs_cold. The chain bench lets A win by 1 mV and reads the peak of the winner's first-stage output NA, the lowest level of its output QA, and the loser's output delay from the release to QB at half the supply. The resized devices take their junction areas from the kit model rather than the layout, which leaves the present size's figures unchanged to 0.1 fJ.
 
-``tests/test_buffer_study.py`` holds the threshold against the operating point of a self-biased inverter within 2 mV, the lowest common mode against the tied latch's trip voltage within 20 mV, and the chain bench against a planted first stage whose threshold of 0.72 V makes the winner's chain switch.
+``tests/test_buffer_study.py`` holds the threshold against the operating point of a self-biased inverter within 2 mV, the lowest common mode against the tied latch's trip voltage within 20 mV, and the chain bench against a planted first stage whose threshold of 0.78 V makes the winner's chain switch.
 
 The tables come from ``make buffer-study`` on the chosen size, as their first line records.
 

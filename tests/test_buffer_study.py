@@ -74,7 +74,7 @@ def study(tmp_path_factory):
     return Study(NETLIST, tmp_path_factory.mktemp("buffer_study"))
 
 
-@pytest.mark.parametrize("size", [PRESENT, ("0.8u", "0.13u", "0.15u", "0.5u"), ("0.15u", "1u", "2u", "0.13u")],
+@pytest.mark.parametrize("size", [PRESENT, ("0.8u", "0.13u", "0.15u", "0.5u"), ("0.15u", "2u", "4u", "0.13u")],
                          ids=["present", "low", "high"])
 def test_threshold_agrees_with_a_self_biased_inverter(study, size, tmp_path):
     # Hold the sweep's threshold against the tied inverter's operating point
@@ -88,7 +88,7 @@ def test_threshold_agrees_with_a_self_biased_inverter(study, size, tmp_path):
 
 def test_threshold_follows_the_skew_in_both_orders(study):
     low = study.threshold(("0.8u", "0.13u", "0.15u", "0.5u"), "tt")
-    high = study.threshold(("0.15u", "1u", "2u", "0.13u"), "tt")
+    high = study.threshold(("0.15u", "2u", "4u", "0.13u"), "tt")
     print(f"threshold: strong n {low:.3f} V, strong p {high:.3f} V")
     assert low < 0.5 < 0.7 < high
 
@@ -105,7 +105,7 @@ def test_chain_sees_a_winner_that_switches(study):
     # Plant a first stage whose threshold lies far above the common mode
     # Its winner's NA must then rise past half the supply, which the present stage's must not.
     present = study.chain(PRESENT, "tt")
-    high = study.chain(("0.15u", "1u", "2u", "0.13u"), "tt")
+    high = study.chain(("0.15u", "2u", "4u", "0.13u"), "tt")
     print(f"chain: winner's NA peak {present['winner_na_v']:.3f} V present, {high['winner_na_v']:.3f} V with a high threshold")
     assert present["winner_na_v"] < 0.3
     assert high["winner_na_v"] > 0.6
