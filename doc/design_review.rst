@@ -61,7 +61,7 @@ Findings of the first review
      - At ss, -40 °C a small systematic offset towards B outweighs the 0.1 mV input, V(A) - V(B) never reaches the window, and tau has no value.
      - high
      - The window is taken on \|V(A) - V(B)\| from 5 mV to 50 mV, whichever node wins, and the bench prints the winner.
-     - ``tests/test_regen.py``, which runs the regen bench with the input reversed and QA and QB loaded alike. A second case loads QA alone with 5 fF, and since the buffers were resized both inputs give 25.2 ps on the schematic at tt.
+     - ``tests/test_regen.py``, which runs the regen bench with the input reversed and QA and QB loaded alike. A second case loads QA alone with 5 fF, and both inputs give 32.3 ps on the schematic at tt at the present sizes.
    * - R10. Energy and offset cannot both be met by sizing alone
      - The product sigma² × E has a lower bound set by the NMOS gates, and the starting size after extraction already sits near the most that both rows allow.
      - high
@@ -71,7 +71,7 @@ Findings of the first review
      - Wiring capacitance takes tau at the cold slow corner past its 60 ps limit.
      - medium
      - The latch schematic draws the NMOS pair at L = 0.18 µm with W·L kept, and the regen window runs from 5 mV to 50 mV.
-     - The tau row at ss_cold in CI, met at 55.4 ps after extraction. The latch study found the PMOS pair's width at its shortest length to be the lever at that corner.
+     - The tau row at ss_cold in CI, met at 56.9 ps after extraction. The latch study found the PMOS pair's width at its shortest length to be the lever at that corner, and later the cut of the A-B coupling.
    * - R12. The offset model leaves out terms that do not scale with the NMOS area
      - PMOS threshold mismatch and the kit's length mismatch add offset that does not shrink as the NMOS pair grows, so widening the pair costs energy for little gain.
      - medium
