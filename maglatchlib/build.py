@@ -5,6 +5,7 @@ import pathlib
 
 from maglatchlib import pdk
 from maglatchlib.cells import build_latch
+from maglatchlib.testcells import write_test_cells
 
 
 def main(argv=None):
@@ -18,6 +19,9 @@ def main(argv=None):
     path = arguments.folder / "latch.gds"
     latch.cell.write(str(path))
     print(f"build: latch {latch.width / 1000:.3f} x {latch.height / 1000:.3f} um = {latch.area_um2:.2f} um2 -> {path}")
+
+    # Build the primitives' test cells
+    write_test_cells(arguments.folder)
 
 
 if __name__ == "__main__":

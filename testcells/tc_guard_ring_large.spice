@@ -1,0 +1,4 @@
+* P-tap guard ring, large size, biasing the smallest NMOS switch
+.subckt tc_guard_ring_large D G S B
+XM1 D G S B sg13_lv_nmos w=0.3u l=0.13u ng=1
+.ends
