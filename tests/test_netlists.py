@@ -53,6 +53,14 @@ PRIMITIVES = {
         ("M1", "sg13_lv_pmos", "D G S B"),
     ]),
     "guard_ring": ("TAP", [], []),
+    "centroid_pair_nmos": ("GA DA SA GB DB SB B", ["w", "l", "ng"], [
+        ("M1", "sg13_lv_nmos", "DA GA SA B"),
+        ("M2", "sg13_lv_nmos", "DB GB SB B"),
+    ]),
+    "centroid_pair_pmos": ("GA DA SA GB DB SB B", ["w", "l", "ng"], [
+        ("M1", "sg13_lv_pmos", "DA GA SA B"),
+        ("M2", "sg13_lv_pmos", "DB GB SB B"),
+    ]),
 }
 
 KIT_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")

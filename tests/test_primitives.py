@@ -1,11 +1,16 @@
 """Primitive generator tests"""
 
+import json
+import shutil
+import subprocess
+
 import klayout.db as db
 import pytest
 
 from maglatchlib import pdk
 from maglatchlib.pdk import KitError
-from maglatchlib.primitives import cross_pair, guard_ring, precharge_switch
+from maglatchlib.primitives import centroid_pair, cross_pair, guard_ring, precharge_switch
+from maglatchlib.primitives.centroid_pair import PINS
 
 
 @pytest.fixture
@@ -164,3 +169,258 @@ def test_guard_ring_refuses_bad_boxes(layout):
         guard_ring(layout, "ntap", 0, 0, 500, 2000)
     with pytest.raises(KitError, match="^kind:"):
         guard_ring(layout, "nwell", 0, 0, 2000, 2000)
+
+
+# Centroid pair sizes at each limit, and the first size past it
+CENTROID_ACCEPTED = [
+    ("w", ("nmos", "1.2u", "0.13u", 4), {}),
+    ("l", ("pmos", "1.2u", "0.13u", 4), {}),
+    ("l", ("nmos", "1.2u", "0.14u", 4), {}),
+    ("ng", ("nmos", "2.4u", "0.13u", 8), {}),
+    ("rows", ("nmos", "2.4u", "0.13u", 8), {"rows": 2}),
+    ("rows", ("pmos", "4.8u", "0.2u", 16), {"rows": 2}),
+]
+CENTROID_REFUSED = [
+    ("w", ("nmos", "1.16u", "0.13u", 4), {}, "under the 300 nm"),
+    ("w", ("nmos", "1.2025u", "0.13u", 4), {}, "off the 5 nm grid"),
+    ("w", ("nmos", None, "0.13u", 4), {}, "not a size"),
+    ("l", ("pmos", "1.2u", "0.125u", 4), {}, "under the PCell's minimum"),
+    ("l", ("nmos", "1.2u", "0.135u", 4), {}, "gate centres off the 5 nm grid"),
+    ("l", ("nmos", "1.2u", "0.1325u", 4), {}, "off the 5 nm grid"),
+    ("l", ("nmos", "1.2u", "long", 4), {}, "not a size"),
+    ("ng", ("nmos", "1.2u", "0.13u", 0), {}, "at least one"),
+    ("ng", ("nmos", "1.2u", "0.13u", 2), {}, "multiple of 4"),
+    ("ng", ("nmos", "1.8u", "0.13u", 6), {}, "multiple of 4"),
+    ("ng", ("nmos", "2.4u", "0.13u", 4), {"rows": 2}, "multiple of 8"),
+    ("ng", ("nmos", "3.6u", "0.13u", 12), {"rows": 2}, "multiple of 8"),
+    ("ng", ("nmos", "1.2u", "0.13u", 4.0), {}, "at least one"),
+    ("rows", ("nmos", "2.4u", "0.13u", 8), {"rows": 3}, "1 or 2"),
+    ("rows", ("nmos", "2.4u", "0.13u", 8), {"rows": 0}, "1 or 2"),
+    ("rows", ("nmos", "2.4u", "0.13u", 8), {"rows": True}, "1 or 2"),
+    ("rows", ("nmos", "2.4u", "0.13u", 8), {"rows": "2"}, "1 or 2"),
+    ("rows", ("nmos", "2.4u", "0.13u", 8), {"rows": None}, "1 or 2"),
+    ("kind", ("nfet", "1.2u", "0.13u", 4), {}, "neither"),
+]
+
+# Sizes for the drawing tests: one and two rows of each type
+CENTROID_DRAWN = [
+    (("nmos", "1.2u", "0.13u", 4), 1),
+    (("pmos", "4u", "0.3u", 8), 1),
+    (("nmos", "4u", "0.3u", 8), 2),
+    (("pmos", "16u", "0.3u", 16), 2),
+]
+CENTROID_IDS = [f"{size[0]}_{size[1]}_{size[2]}_ng{size[3]}_r{rows}" for size, rows in CENTROID_DRAWN]
+WIRING = ["diffusion", "GatPoly", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+
+# Clearance from the pair's extent to the guard ring of the LVS test
+RING_MARGIN = 600
+
+
+@pytest.mark.parametrize("parameter, size, options", CENTROID_ACCEPTED)
+def test_centroid_pair_sizes_at_the_limits_are_drawn(layout, parameter, size, options):
+    print(f"centroid_pair: {size} {options} at the {parameter} limit")
+    pair = centroid_pair(layout, *size, **options)
+    assert gates(layout, pair.cell).count() == 2 * size[3] + 8 * pair.rows
+
+
+@pytest.mark.parametrize("parameter, size, options, words", CENTROID_REFUSED)
+def test_centroid_pair_sizes_past_the_limits_are_refused(layout, parameter, size, options, words):
+    print(f"centroid_pair: {size} {options} must be refused for {parameter}")
+    with pytest.raises(KitError) as error:
+        centroid_pair(layout, *size, **options)
+    assert str(error.value).startswith(f"{parameter}:")
+    assert words in str(error.value)
+
+
+def test_centroid_pair_refuses_an_unknown_kit(layout):
+    print("centroid_pair: nokit must be refused")
+    with pytest.raises(KitError, match="^kit: .*'nokit'"):
+        centroid_pair(layout, "nmos", "1.2u", "0.13u", 4, kit="nokit")
+
+
+def nets(layout, cell, names):
+    """Shapes of each named net on each conductor layer, from KLayout's own net extraction."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {}
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"):
+        layers[name] = extractor.make_layer(layout.layer(*pdk.LAYERS[name]), name)
+    layers["diffusion"] = layers["Activ"] - layers["GatPoly"]
+    extractor.register(layers["diffusion"], "diffusion")
+    stack = [layers[name] for name in ("diffusion", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")]
+    for layer in stack + [layers["GatPoly"]]:
+        extractor.connect(layer)
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(lower, upper)
+    extractor.connect(layers["GatPoly"], layers["Cont"])
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        number, _ = pdk.LAYERS[f"{metal}.text"]
+        extractor.connect(layers[metal], extractor.make_text_layer(layout.layer(number, 25), f"{metal}.text"))
+    extractor.extract_netlist()
+    circuit = extractor.netlist().circuit_by_name(cell.name)
+    shapes = {}
+    for name in names:
+        net = circuit.net_by_name(name)
+        assert net is not None, f"no net {name} alone in the layout"
+        shapes[name] = {layer: extractor.shapes_of_net(net, region, True).merged() for layer, region in layers.items()
+                        if layer not in ("Activ", "Cont")}
+    return shapes
+
+
+def gate_rows(layout, pair, shapes):
+    """The gates of each row from the top, left to right: the device letter, or a dummy's source net in lower case."""
+    owners = {"GA": "A", "GB": "B", "SA": "a", "SB": "b"}
+    found = {}
+    for channel in gates(layout, pair.cell).each():
+        piece = db.Region(channel)
+        names = [name for name, letter in owners.items() if not (shapes[name]["GatPoly"] & piece).is_empty()]
+        assert len(names) == 1, f"gate at {channel.bbox()} is on {names or 'no net'}"
+        box = channel.bbox()
+        found.setdefault(box.center().y, []).append((box.left, owners[names[0]]))
+    return ["".join(letter for _, letter in sorted(row)) for _, row in sorted(found.items(), reverse=True)]
+
+
+@pytest.mark.parametrize("size, rows", CENTROID_DRAWN, ids=CENTROID_IDS)
+def test_centroid_pair_draws_its_pattern_with_dummies(layout, size, rows):
+    pair = centroid_pair(layout, *size, rows=rows)
+    order = gate_rows(layout, pair, nets(layout, pair.cell, PINS))
+    print(f"centroid_pair: {size} in {rows} rows reads {' over '.join(order)}")
+    fingers = size[3] // (2 * rows)
+    expected = ["ABBA", "BAAB"][:rows]
+    assert pair.pattern == expected
+    for row, slots in zip(order, expected):
+        assert row[0] in "ab" and row[-1] in "ab"
+        framed = "".join(slot.lower() + slot * fingers + slot.lower() for slot in slots)
+        assert row == framed
+
+
+@pytest.mark.parametrize("size, rows", CENTROID_DRAWN, ids=CENTROID_IDS)
+def test_centroid_pair_devices_share_one_centroid(layout, size, rows):
+    print(f"centroid_pair: {size} in {rows} rows puts the gates of A and B about one centre")
+    pair = centroid_pair(layout, *size, rows=rows)
+    shapes = nets(layout, pair.cell, PINS)
+    channels = gates(layout, pair.cell)
+    moments = {}
+    for name in ("GA", "GB"):
+        mine = channels & shapes[name]["GatPoly"]
+        area = mine.area()
+        x = sum(polygon.area() * (polygon.bbox().left + polygon.bbox().right) for polygon in mine.each())
+        y = sum(polygon.area() * (polygon.bbox().bottom + polygon.bbox().top) for polygon in mine.each())
+        moments[name] = (area, x, y)
+    assert moments["GA"] == moments["GB"]
+    assert moments["GA"][0] == size[3] * pair.device.length * pair.finger_width
+
+
+@pytest.mark.parametrize("size, rows", CENTROID_DRAWN, ids=CENTROID_IDS)
+def test_centroid_pair_wires_a_and_b_alike(layout, size, rows):
+    print(f"centroid_pair: {size} in {rows} rows gives A and B equal area on each layer and equal via counts")
+    pair = centroid_pair(layout, *size, rows=rows)
+    shapes = nets(layout, pair.cell, PINS)
+    for terminal in "GDS":
+        a, b = shapes[f"{terminal}A"], shapes[f"{terminal}B"]
+        for layer in WIRING:
+            mine, other = a[layer].area() / 1e6, b[layer].area() / 1e6
+            print(f"centroid_pair: {terminal} {layer} A {mine:.4f} um2, B {other:.4f} um2")
+            assert a[layer].area() == b[layer].area()
+            if layer.startswith("Via"):
+                assert a[layer].count() == b[layer].count()
+        for layer in ("Metal1", "Via1", "Metal2"):
+            assert not a[layer].is_empty()
+        if rows == 2 and terminal != "G":
+            assert not a["Metal3"].is_empty()
+
+
+def test_centroid_pair_two_rows_are_one_half_turn_apart(layout):
+    print("centroid_pair: two rows equal their own half turn on every drawn layer")
+    pair = centroid_pair(layout, "nmos", "4u", "0.3u", 8, rows=2)
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"):
+        shapes = region(layout, pair.cell, name)
+        assert not shapes.is_empty()
+        assert (shapes ^ shapes.transformed(db.Trans(db.Trans.R180, 0, 0))).is_empty(), name
+
+
+@pytest.mark.parametrize("size, rows", CENTROID_DRAWN, ids=CENTROID_IDS)
+def test_centroid_pair_labels_every_pin_on_its_metal(layout, size, rows):
+    print(f"centroid_pair: {size} in {rows} rows labels each pin once on its own Metal2")
+    pair = centroid_pair(layout, *size, rows=rows)
+    found = {}
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
+        number, _ = pdk.LAYERS[f"{metal}.text"]
+        for shape in pair.cell.shapes(layout.layer(number, 25)).each():
+            found.setdefault(shape.text.string, []).append((metal, shape.text.x, shape.text.y))
+    assert sorted(found) == sorted(PINS)
+    shapes = nets(layout, pair.cell, PINS)
+    for name, places in found.items():
+        assert places == [("Metal2", *pair.pins[name])]
+        spot = db.Region(db.Box(pair.pins[name][0] - 1, pair.pins[name][1] - 1,
+                                pair.pins[name][0] + 1, pair.pins[name][1] + 1))
+        assert (spot - shapes[name]["Metal2"]).is_empty(), f"{name} label is off its own Metal2"
+    assert db.Box(*pair.extent) == pair.cell.bbox()
+
+
+def test_centroid_pair_gds_reads_back(layout, tmp_path):
+    print("centroid_pair: the GDS written and read back holds the same shapes and labels")
+    pair = centroid_pair(layout, "pmos", "4u", "0.3u", 8, rows=2)
+    path = tmp_path / "centroid_pair.gds"
+    pair.cell.write(str(path))
+    copy = db.Layout()
+    copy.read(str(path))
+    top = copy.cell(pair.cell.name)
+    assert top is not None and len(copy.top_cells()) == 1
+    for name in pdk.LAYERS:
+        number, purpose = pdk.LAYERS[name]
+        drawn = db.Region(pair.cell.begin_shapes_rec(layout.layer(number, purpose))).merged()
+        read = db.Region(top.begin_shapes_rec(copy.layer(number, purpose))).merged()
+        assert (drawn ^ read).is_empty(), name
+    texts = sorted(shape.text.string for shape in top.shapes(copy.layer(10, 25)).each())
+    assert texts == sorted(PINS)
+
+
+def lvs_config(folder, name, devices):
+    """A scratch sign-off configuration for one cell, its schematic holding the given device lines."""
+    schematic = folder / f"{name}.spice"
+    lines = [f".subckt {name} GA DA SA GB DB SB TAP", *devices, ".ends"]
+    schematic.write_text("".join(line + "\n" for line in lines))
+    config = folder / "centroid.toml"
+    corners = "".join(f'[[corner]]\nname = "{corner}"\nprocess = "{process}"\nvdd = 1.2\ntemp = {temp}\n\n'
+                      for corner, process, temp in (("tt", "tt", 27), ("ss_cold", "ss", -40), ("ff_hot", "ff", 125)))
+    config.write_text(f'kind = "analog"\nkit = "{pdk.KIT}"\n\n{corners}[[cell]]\nname = "{name}"\n'
+                      f'layout = "{folder / (name + ".gds")}"\nschematic = "{schematic}"\n'
+                      f'ports = "GA DA SA GB DB SB TAP"\n')
+    return config
+
+
+def run_lvs(folder, config):
+    result = subprocess.run(["signoff", "run", str(config), "--only", "lvs"], cwd=folder, capture_output=True,
+                            text=True, timeout=300)
+    report = json.loads((folder / "build" / "signoff" / "centroid" / "report.json").read_text())
+    return result, report["checks"]["lvs"]
+
+
+def test_centroid_pair_matches_its_schematic(tmp_path):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    print("centroid_pair: two rows inside a p-tap ring match two devices, and a schematic with the gates crossed fails")
+    layout = pdk.new_layout()
+    pair = centroid_pair(layout, "nmos", "4u", "0.3u", 8, rows=2)
+    left, bottom, right, top = pair.extent
+    ring = guard_ring(layout, "ptap", left - RING_MARGIN, bottom - RING_MARGIN, right + RING_MARGIN,
+                      top + RING_MARGIN)
+    name = "centroid_lvs"
+    cell = layout.create_cell(name)
+    cell.insert(db.CellInstArray(pair.cell.cell_index(), db.Trans()))
+    cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+    cell.flatten(True)
+    cell.write(str(tmp_path / f"{name}.gds"))
+    model = pdk.MODELS["nmos"]
+    sizes = "w=4u l=0.3u ng=8 m=1"
+
+    config = lvs_config(tmp_path, name, [f"XM1 DA GA SA TAP {model} {sizes}", f"XM2 DB GB SB TAP {model} {sizes}"])
+    result, check = run_lvs(tmp_path, config)
+    print(f"centroid_pair: lvs {check['status']}: {check['items'][0]['text']}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert check["status"] == "pass"
+
+    config = lvs_config(tmp_path, name, [f"XM1 DA GB SA TAP {model} {sizes}", f"XM2 DB GA SB TAP {model} {sizes}"])
+    result, check = run_lvs(tmp_path, config)
+    print(f"centroid_pair: crossed gates, lvs {check['status']}: {check['items'][0]['text']}")
+    assert check["status"] == "fail"

@@ -35,3 +35,27 @@ C {lab_pin.sym} -180 70 2 0 {name=l10 lab=sw_s}
 C {lab_pin.sym} -140 120 2 0 {name=l11 lab=sw_b}
 C {guard_ring.sym} 200 100 0 0 {name=x4}
 C {lab_pin.sym} 200 150 2 0 {name=l12 lab=ring}
+C {centroid_pair_nmos.sym} -200 320 0 0 {name=x5
+w=1.2u
+l=0.13u
+ng=4
+}
+C {ipin.sym} -280 280 0 0 {name=p2 lab=cn_ga}
+C {lab_pin.sym} -280 320 0 0 {name=l14 lab=cn_da}
+C {lab_pin.sym} -280 360 0 0 {name=l15 lab=cn_sa}
+C {ipin.sym} -120 280 2 0 {name=p3 lab=cn_gb}
+C {lab_pin.sym} -120 320 2 0 {name=l17 lab=cn_db}
+C {lab_pin.sym} -120 360 2 0 {name=l18 lab=cn_sb}
+C {lab_pin.sym} -200 240 0 0 {name=l19 lab=cn_b}
+C {centroid_pair_pmos.sym} 200 320 0 0 {name=x6
+w=1.2u
+l=0.13u
+ng=4
+}
+C {ipin.sym} 120 280 0 0 {name=p4 lab=cp_ga}
+C {lab_pin.sym} 120 320 0 0 {name=l21 lab=cp_da}
+C {lab_pin.sym} 120 360 0 0 {name=l22 lab=cp_sa}
+C {ipin.sym} 280 280 2 0 {name=p5 lab=cp_gb}
+C {lab_pin.sym} 280 320 2 0 {name=l24 lab=cp_db}
+C {lab_pin.sym} 280 360 2 0 {name=l25 lab=cp_sb}
+C {lab_pin.sym} 200 240 0 0 {name=l26 lab=cp_b}

@@ -7,6 +7,7 @@ maglatchlib is a library of layout primitives for the IHP SG13G2 process and the
 | Primitive | What it draws |
 |---|---|
 | `cross_pair` | two NMOS or two PMOS devices, cross-coupled and interdigitated, with a dummy gate at each end and symmetric wiring |
+| `centroid_pair` | two matched NMOS or PMOS devices in a common-centroid pattern, ABBA in one row or ABBA over BAAB in two, each slot framed by dummy gates, with equal wiring for both devices on every layer |
 | `precharge_switch` | a PMOS (or NMOS) switch with its gate on a clock line |
 | `guard_ring` | a closed p-tap or n-tap ring around a given box, with contacts and Metal1 |
 
