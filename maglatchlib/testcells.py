@@ -12,7 +12,7 @@ import klayout.db as db
 
 from maglatchlib import pdk
 from maglatchlib.pdk import KitError
-from maglatchlib.primitives import cross_pair, guard_ring, precharge_switch
+from maglatchlib.primitives import centroid_pair, cross_pair, guard_ring, precharge_switch
 
 # Keep the ring this far from the primitive's outline
 # The ring's implant reaches inward, and its diffusion must stay clear of the devices' own.
@@ -43,6 +43,9 @@ TEST_CELLS = (
     PrimitiveCell("tc_precharge_switch_small", "precharge_switch", {"kind": "pmos", "w": "0.3u", "l": "0.13u"}, ring="ntap"),
     PrimitiveCell("tc_precharge_switch_middle", "precharge_switch", {"kind": "pmos", "w": "0.5u", "l": "0.13u"}, ring="ntap"),
     PrimitiveCell("tc_precharge_switch_large", "precharge_switch", {"kind": "nmos", "w": "2u", "l": "0.13u"}),
+    PrimitiveCell("tc_centroid_pair_small", "centroid_pair", {"kind": "nmos", "w": "1.2u", "l": "0.13u", "ng": 4}),
+    PrimitiveCell("tc_centroid_pair_middle", "centroid_pair", {"kind": "nmos", "w": "4u", "l": "0.3u", "ng": 8}),
+    PrimitiveCell("tc_centroid_pair_large", "centroid_pair", {"kind": "pmos", "w": "16u", "l": "0.3u", "ng": 16, "rows": 2}, ring="ntap"),
     PrimitiveCell("tc_guard_ring_small", "guard_ring", {"kind": "ptap", "width": None, "height": None}, ring=None, ring_port="B"),
     PrimitiveCell("tc_guard_ring_middle", "guard_ring", {"kind": "ntap", "width": 5000, "height": 4000}, ring=None, ring_port="B"),
     PrimitiveCell("tc_guard_ring_large", "guard_ring", {"kind": "ptap", "width": 10000, "height": 8000}, ring=None, ring_port="B"),
@@ -54,6 +57,10 @@ def _primitive(layout, test):
     if test.primitive == "cross_pair":
         kind = arguments.pop("kind")
         return cross_pair(layout, kind, arguments["w"], arguments["l"], arguments["ng"], name=f"{test.name}_pair").cell
+    if test.primitive == "centroid_pair":
+        kind = arguments.pop("kind")
+        return centroid_pair(layout, kind, arguments["w"], arguments["l"], arguments["ng"], rows=arguments.get("rows", 1),
+                             name=f"{test.name}_pair").cell
     if test.primitive == "precharge_switch":
         return precharge_switch(layout, arguments["w"], arguments["l"], kind=arguments["kind"], name=f"{test.name}_switch").cell
     raise KitError(f"primitive: {test.primitive!r} has no test cell")
