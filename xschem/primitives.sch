@@ -35,3 +35,21 @@ C {lab_pin.sym} -180 70 2 0 {name=l10 lab=sw_s}
 C {lab_pin.sym} -140 120 2 0 {name=l11 lab=sw_b}
 C {guard_ring.sym} 200 100 0 0 {name=x4}
 C {lab_pin.sym} 200 150 2 0 {name=l12 lab=ring}
+C {mirror_array_1_1_2_4_nmos.sym} -200 360 0 0 {name=xmirror1
+w=1u
+l=0.5u
+}
+C {lab_pin.sym} -260 300 0 0 {name=lmirror1 lab=m4_d0}
+C {lab_pin.sym} -220 300 0 0 {name=lmirror2 lab=m4_d1}
+C {lab_pin.sym} -180 300 2 0 {name=lmirror3 lab=m4_d2}
+C {lab_pin.sym} -140 300 2 0 {name=lmirror4 lab=m4_d3}
+C {lab_pin.sym} -200 420 0 0 {name=lmirror5 lab=m4_s}
+C {lab_pin.sym} -80 360 2 0 {name=lmirror6 lab=m4_b}
+C {mirror_array_1_8_nmos.sym} 200 360 0 0 {name=xmirror2
+w=1u
+l=0.5u
+}
+C {lab_pin.sym} 180 300 0 0 {name=lmirror7 lab=m8_d0}
+C {lab_pin.sym} 220 300 2 0 {name=lmirror8 lab=m8_d1}
+C {lab_pin.sym} 200 420 0 0 {name=lmirror9 lab=m8_s}
+C {lab_pin.sym} 280 360 2 0 {name=lmirror10 lab=m8_b}
