@@ -59,3 +59,21 @@ C {ipin.sym} 280 280 2 0 {name=p5 lab=cp_gb}
 C {lab_pin.sym} 280 320 2 0 {name=l24 lab=cp_db}
 C {lab_pin.sym} 280 360 2 0 {name=l25 lab=cp_sb}
 C {lab_pin.sym} 200 240 0 0 {name=l26 lab=cp_b}
+C {mirror_array_1_1_2_4_nmos.sym} -200 760 0 0 {name=xmirror1
+w=1u
+l=0.5u
+}
+C {lab_pin.sym} -260 700 0 0 {name=lmirror1 lab=m4_d0}
+C {lab_pin.sym} -220 700 0 0 {name=lmirror2 lab=m4_d1}
+C {lab_pin.sym} -180 700 2 0 {name=lmirror3 lab=m4_d2}
+C {lab_pin.sym} -140 700 2 0 {name=lmirror4 lab=m4_d3}
+C {lab_pin.sym} -200 820 0 0 {name=lmirror5 lab=m4_s}
+C {lab_pin.sym} -80 760 2 0 {name=lmirror6 lab=m4_b}
+C {mirror_array_1_8_nmos.sym} 200 760 0 0 {name=xmirror2
+w=1u
+l=0.5u
+}
+C {lab_pin.sym} 180 700 0 0 {name=lmirror7 lab=m8_d0}
+C {lab_pin.sym} 220 700 2 0 {name=lmirror8 lab=m8_d1}
+C {lab_pin.sym} 200 820 0 0 {name=lmirror9 lab=m8_s}
+C {lab_pin.sym} 280 760 2 0 {name=lmirror10 lab=m8_b}
