@@ -12,7 +12,7 @@ import klayout.db as db
 
 from maglatchlib import pdk
 from maglatchlib.pdk import KitError
-from maglatchlib.primitives import centroid_pair, cross_pair, guard_ring, precharge_switch
+from maglatchlib.primitives import centroid_pair, cross_pair, guard_ring, mirror_array, precharge_switch
 
 # Keep the ring this far from the primitive's outline
 # The ring's implant reaches inward, and its diffusion must stay clear of the devices' own.
@@ -34,6 +34,7 @@ class PrimitiveCell:
     arguments: dict = field(default_factory=dict)
     ring: str = "ptap"
     ring_port: str = "B"
+    hidden: tuple = ()
 
 
 TEST_CELLS = (
@@ -46,6 +47,12 @@ TEST_CELLS = (
     PrimitiveCell("tc_centroid_pair_small", "centroid_pair", {"kind": "nmos", "w": "1.2u", "l": "0.13u", "ng": 4}),
     PrimitiveCell("tc_centroid_pair_middle", "centroid_pair", {"kind": "nmos", "w": "4u", "l": "0.3u", "ng": 8}),
     PrimitiveCell("tc_centroid_pair_large", "centroid_pair", {"kind": "pmos", "w": "16u", "l": "0.3u", "ng": 16, "rows": 2}, ring="ntap"),
+    PrimitiveCell("tc_mirror_array_small", "mirror_array", {"kind": "nmos", "w": "0.3u", "l": "0.13u", "ratios": [1, 1]},
+                  hidden=("G",)),
+    PrimitiveCell("tc_mirror_array_middle", "mirror_array", {"kind": "nmos", "w": "1u", "l": "0.5u", "ratios": [1, 1, 2, 4]},
+                  hidden=("G",)),
+    PrimitiveCell("tc_mirror_array_large", "mirror_array",
+                  {"kind": "nmos", "w": "4u", "l": "1u", "ratios": [1, 1, 2, 4, 8], "rows": 2}, hidden=("G",)),
     PrimitiveCell("tc_guard_ring_small", "guard_ring", {"kind": "ptap", "width": None, "height": None}, ring=None, ring_port="B"),
     PrimitiveCell("tc_guard_ring_middle", "guard_ring", {"kind": "ntap", "width": 5000, "height": 4000}, ring=None, ring_port="B"),
     PrimitiveCell("tc_guard_ring_large", "guard_ring", {"kind": "ptap", "width": 10000, "height": 8000}, ring=None, ring_port="B"),
@@ -61,6 +68,10 @@ def _primitive(layout, test):
         kind = arguments.pop("kind")
         return centroid_pair(layout, kind, arguments["w"], arguments["l"], arguments["ng"], rows=arguments.get("rows", 1),
                              name=f"{test.name}_pair").cell
+    if test.primitive == "mirror_array":
+        kind = arguments.pop("kind")
+        return mirror_array(layout, kind, arguments["w"], arguments["l"], arguments["ratios"], rows=arguments.get("rows", 1),
+                            name=f"{test.name}_mirror").cell
     if test.primitive == "precharge_switch":
         return precharge_switch(layout, arguments["w"], arguments["l"], kind=arguments["kind"], name=f"{test.name}_switch").cell
     raise KitError(f"primitive: {test.primitive!r} has no test cell")
@@ -116,10 +127,13 @@ def build_test_cell(test, layout=None):
         carried = [(child, 0, 0)]
 
     # Carry the primitive's labels up to the top cell
-    # Pin shapes of 160 nm fit inside the narrowest strip that carries one.
+    # Pin shapes of 160 nm fit inside the narrowest strip that carries one. A hidden
+    # label names a net that is already a port under another name, such as a mirror's
+    # gate bus, which is its reference drain.
     for cell, _, _ in carried:
         for text, metal, x, y in _labels(layout, cell):
-            canvas.label(metal, text, x, y, 160, 160)
+            if text not in test.hidden:
+                canvas.label(metal, text, x, y, 160, 160)
 
     # Close a ring round the primitive
     if test.ring:
