@@ -8,8 +8,11 @@ maglatchlib is a library of layout primitives for the IHP SG13G2 process and the
 |---|---|
 | `cross_pair` | two NMOS or two PMOS devices, cross-coupled and interdigitated, with a dummy gate at each end and symmetric wiring |
 | `centroid_pair` | two matched NMOS or PMOS devices in a common-centroid pattern, ABBA in one row or ABBA over BAAB in two, each slot framed by dummy gates, with equal wiring for both devices on every layer |
+| `mirror_array` | a current mirror of one device type, a diode-connected reference and outputs of whole-number ratios drawn from one unit and interleaved about the row's centre, with a dummy gate at each end of every row |
 | `precharge_switch` | a PMOS (or NMOS) switch with its gate on a clock line |
 | `guard_ring` | a closed p-tap or n-tap ring around a given box, with contacts and Metal1 |
+
+`signoff/primitives.toml` signs off each primitive at three sizes, in the test cells that `maglatchlib/testcells.py` draws inside their guard rings. `doc/primitives.rst` gives the ports, the sizes and the results.
 
 ## The latch cell
 
