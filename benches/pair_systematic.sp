@@ -1,38 +1,69 @@
 * Systematic offset of the common-centroid pair
 
-* Set the bias
-* Both devices see 0.7 V on the gate, 0.6 V on the drain and grounded sources,
-* each through its own source so that its current can be read. The control block
-* steps the gates to 0.701 V, and it cannot read parameters, so the values stand as numbers.
-Vgate_a ga 0 0.7
-Vgate_b gb 0 0.7
-Vdrain_a da 0 0.6
-Vdrain_b db 0 0.6
-Vsource_a sa 0 0
-Vsource_b sb 0 0
+* Use the pair as a differential pair
+* An ideal 100 uA tail feeds the joined sources, and equal 4 kOhm loads from VDD feed
+* the drains. The gates sit at 0.7 V common mode, A at +vd/2 and B at -vd/2.
+Vsupply vdd 0 {vdd}
 Vbulk b 0 0
+Itail tail 0 100u
+Rload_a vdd da 4k
+Rload_b vdd db 4k
+Vcommon cm 0 0.7
+Vd vd 0 0
+Egate_a ga cm vd 0 0.5
+Egate_b gb cm vd 0 -0.5
 
-xdut ga da sa gb db sb b tc_centroid_pair_middle
+xdut ga da tail gb db tail b tc_centroid_pair_middle
 
 .control
-op
-let current_a = -i(vdrain_a)
-let current_b = -i(vdrain_b)
 
-* Read each device's gm from a gate step
-* The second operating point opens a plot of its own, op2, so the first one's vectors are named through op1.
-alter vgate_a dc = 0.701
-alter vgate_b dc = 0.701
-op
-let current_a = op1.current_a
-let current_b = op1.current_b
-let gm_a = (-i(vdrain_a) - current_a) / 1m
-let gm_b = (-i(vdrain_b) - current_b) / 1m
+* Search 5 mV either side in 24 halvings
+* The vectors live in the constant plot, which destroy all keeps between operating points.
+let span = 5m
+let steps = 24
 
-* Refer the current difference to the gates
-* A positive figure means A conducts more, as if its gate stood higher by that much.
-let systematic_mv = (current_a - current_b) / ((gm_a + gm_b) / 2) * 1e3
-let current_a_ua = current_a * 1e6
-let current_b_ua = current_b * 1e6
-print current_a_ua current_b_ua systematic_mv
+* Read the outputs at both window ends
+* Each sign goes to a shell variable before destroy all, which removes the operating point's plot.
+let lo = -span
+let hi = span
+set level = $&lo
+alter vd dc = $level
+op
+set low_sign = -1
+if v(da) > v(db)
+  set low_sign = 1
+end
+destroy all
+set level = $&hi
+alter vd dc = $level
+op
+set high_sign = -1
+if v(da) > v(db)
+  set high_sign = 1
+end
+destroy all
+
+* Bisect only between opposite signs
+if $low_sign > 0
+  if $high_sign < 0
+    repeat $&steps
+      let mid = (lo + hi) / 2
+      set level = $&mid
+      alter vd dc = $level
+      op
+      set sign = -1
+      if v(da) > v(db)
+        set sign = 1
+      end
+      destroy all
+      if $sign > 0
+        let lo = mid
+      else
+        let hi = mid
+      end
+    end
+    let systematic_mv = (lo + hi) / 2 * 1e3
+    print systematic_mv
+  end
+end
 .endc

@@ -90,12 +90,12 @@ DRC, LVS and extraction pass on all fifteen cells. Two rows of the specification
      - Limit
      - Result
    * - ``pair_systematic``
-     - ``benches/pair_systematic.sp``: both gates at 0.7 V, both drains at 0.6 V, sources at 0 V, the current difference over the mean gm
+     - ``benches/pair_systematic.sp``: a differential pair with an ideal 100 µA tail and equal 4 kΩ loads, gates at 0.7 V common mode, the input that balances the drains found by 24 halvings of ±5 mV
      - ±0.05 mV
-     - 0.20 to 0.44 mV, missed and pending
+     - -0.064 to -0.066 mV, missed and pending
    * - ``mirror_ratio``
      - ``benches/mirror_ratio.sp``: 20 µA into D0, every output held at D0's voltage, the largest error of an output against its ratio
      - ±1 %
      - -0.026 to -0.036 %, met
 
-The pair's offset comes from its wiring resistance. Each track has one pin, and A's slots at the row's ends and B's in the middle see different resistance from it, so at about 240 µA per device at tt the drop differs by about 0.3 mV. ``tests/test_pair_bench.py`` and ``tests/test_mirror_bench.py`` hold each bench against a linear stand-in with a known offset or known ratio errors, in both signs and orders.
+The pair's offset comes from its wiring resistance. Each track has one pin, and A's slots at the row's ends and B's in the middle see different resistance from it. ``tests/test_pair_bench.py`` plants a resistor in one source of a copy of the middle cell's schematic, with each bulk on its own source, and reads back 50 µA times the resistor times 1 + gds/gm within the search's resolution, in both signs. ``tests/test_mirror_bench.py`` holds the mirror bench against a linear stand-in with known ratio errors, given in both orders.
