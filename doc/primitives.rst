@@ -99,3 +99,28 @@ DRC, LVS and extraction pass on all fifteen cells. Two rows of the specification
      - -0.026 to -0.036 %, met
 
 The pair's offset comes from its wiring resistance. Each track has one pin, and A's slots at the row's ends and B's in the middle see different resistance from it. ``tests/test_pair_bench.py`` plants a resistor in one source of a copy of the middle cell's schematic, with each bulk on its own source, and reads back 50 µA times the resistor times 1 + gds/gm within the search's resolution, in both signs. ``tests/test_mirror_bench.py`` holds the mirror bench against a linear stand-in with known ratio errors, given in both orders.
+
+``python -m maglatchlib.mirror_check`` works the mirror's errors out by hand from the extracted source wiring. It solves the source resistors of the extracted netlist with every unit's current flowing to the S pin, and takes each output's mean source rise against the reference's times gm + gmb of one unit over the unit current. The unit's gm + gmb comes from ``benches/mirror_unit_op.sp``, one diode-connected unit at 20 µA at tt.
+
+.. list-table:: Ratio error of the middle mirror at tt, hand calculation against the bench
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Output
+     - Ratio
+     - Hand calculation
+     - Bench
+   * - D1
+     - 1
+     - 0.000 %
+     - -0.000 %
+   * - D2
+     - 2
+     - -0.030 %
+     - -0.032 %
+   * - D3
+     - 4
+     - -0.015 %
+     - -0.017 %
+
+The hand figures come from ``python -m maglatchlib.mirror_check build/extracted/tc_mirror_array_middle.spice --width 1u --length 0.5u --current 20e-6`` with gm + gmb of 166.7 µS, and the bench's from ``signoff run signoff/primitives.toml``, both at commit 12f6bb9 of the mirror's layout. The hand calculation leaves out the drain wiring, which is why it lies a little under the bench.
