@@ -123,4 +123,4 @@ The pair's offset comes from its wiring resistance. Each track has one pin, and 
      - -0.015 %
      - -0.017 %
 
-The hand figures come from ``python -m maglatchlib.mirror_check build/extracted/tc_mirror_array_middle.spice --width 1u --length 0.5u --current 20e-6`` with gm + gmb of 166.7 µS, and the bench's from ``signoff run signoff/primitives.toml``, both at commit 12f6bb9 of the mirror's layout. The hand calculation leaves out the drain wiring, which is why it lies a little under the bench.
+The hand figures come from ``python -m maglatchlib.mirror_check build/extracted/tc_mirror_array_middle.spice --width 1u --length 0.5u --current 20e-6`` with gm + gmb of 166.7 µS, and the bench's from ``signoff run signoff/primitives.toml``, both on the mirror's layout as built at commit 4c58007. The hand calculation leaves out the drain wiring, which is why it lies a little under the bench.
