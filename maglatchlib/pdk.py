@@ -1,11 +1,14 @@
 """Kit access and drawing helpers"""
 
+import json
+import math
 import os
 import re
 import sys
 import tempfile
 from dataclasses import dataclass
 from decimal import Decimal
+from xml.etree import ElementTree
 
 import klayout.db as db
 
@@ -13,72 +16,87 @@ KIT = "ihp-sg13g2"
 LIBRARY = "SG13_dev"
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
-# Layer numbers of the kit's layer map (drawing, pin and text purposes)
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Metal4.pin": (50, 2),
-    "Metal4.text": (50, 25),
-    "NWell": (31, 0),
-    "prBoundary": (189, 0),
+# Kit files read through PDK_ROOT
+# The technology parameters' own layer section is empty, so the layers come
+# from the layer properties, as the kit's PCells read them.
+TECH_FILE = ("libs.tech", "klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+LAYER_FILE = ("libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+# Scales from the kit's units, um and um2, to nm and nm2
+NM = 1000
+NM2 = 1000 * 1000
+
+# Kit names of the layer map's entries, drawing purpose unless named
+LAYER_NAMES = {
+    "Activ": "Activ.drawing",
+    "GatPoly": "GatPoly.drawing",
+    "Cont": "Cont.drawing",
+    "Metal1": "Metal1.drawing",
+    "Metal1.pin": "Metal1.pin",
+    "Metal1.text": "Metal1.text",
+    "pSD": "pSD.drawing",
+    "Via1": "Via1.drawing",
+    "Metal2": "Metal2.drawing",
+    "Metal2.pin": "Metal2.pin",
+    "Metal2.text": "Metal2.text",
+    "Via2": "Via2.drawing",
+    "Metal3": "Metal3.drawing",
+    "Metal3.pin": "Metal3.pin",
+    "Metal3.text": "Metal3.text",
+    "Via3": "Via3.drawing",
+    "Metal4": "Metal4.drawing",
+    "Metal4.pin": "Metal4.pin",
+    "Metal4.text": "Metal4.text",
+    "NWell": "NWell.drawing",
+    "prBoundary": "prBoundary.drawing",
 }
 
-# Design rules used by the generators, in nm (kit layout rules, sections 5.5 to 5.20)
-RULES = {
-    "activ_space": 210,
-    "gate_endcap": 180,
-    "poly_space": 180,
-    "poly_to_activ": 70,
-    "cont": 160,
-    "cont_space": 180,
-    "cont_in_activ": 70,
-    "cont_in_poly": 70,
-    "poly_cont_to_activ": 140,
-    "m1_width": 160,
-    "m1_space": 180,
-    "m1_endcap": 50,
-    "m1_area": 90000,
-    "via": 190,
-    "via_space": 220,
-    "via_in_m1": 10,
-    "via_endcap": 50,
-    "m2_width": 200,
-    "m2_space": 210,
-    "m2_area": 144000,
-    "m3_width": 200,
-    "m3_space": 210,
-    "psd_in_ptap": 30,
-    "psd_to_nactiv": 180,
-    "psd_to_ngate": 300,
-    "nwell_over_pactiv": 310,
-    "nwell_to_nactiv": 310,
-    "nwell_over_ntap": 240,
-    "nwell_to_ptap": 240,
-    "tie_cont_reach": 6000,
+# Kit names and scales of the design rules that the generators use
+# Each kit name is the layout rule's own name with '_' for '.' (kit layout
+# rules, sections 5.1 to 5.20, and the latch-up rule LU.d). The kit gives
+# Metal2 to Metal5 one set of rules, Mn. Its files hold the tie reach for
+# NWell ties only (LU.d); the layout rules give substrate ties the same 6 um.
+RULE_NAMES = {
+    "activ_space": ("Act_b", NM),
+    "gate_endcap": ("Gat_c", NM),
+    "poly_space": ("Gat_b", NM),
+    "poly_to_activ": ("Gat_d", NM),
+    "cont": ("Cnt_a", NM),
+    "cont_space": ("Cnt_b", NM),
+    "cont_in_activ": ("Cnt_c", NM),
+    "cont_in_poly": ("Cnt_d", NM),
+    "poly_cont_to_activ": ("Cnt_e", NM),
+    "m1_width": ("M1_a", NM),
+    "m1_space": ("M1_b", NM),
+    "m1_endcap": ("M1_c1", NM),
+    "m1_area": ("M1_d", NM2),
+    "via": ("V1_a", NM),
+    "via_space": ("V1_b", NM),
+    "via_in_m1": ("V1_c", NM),
+    "via_endcap": ("V1_c1", NM),
+    "m2_width": ("Mn_a", NM),
+    "m2_space": ("Mn_b", NM),
+    "m2_area": ("Mn_d", NM2),
+    "m3_width": ("Mn_a", NM),
+    "m3_space": ("Mn_b", NM),
+    "psd_in_ptap": ("pSD_c1", NM),
+    "psd_to_nactiv": ("pSD_d", NM),
+    "psd_to_ngate": ("pSD_j", NM),
+    "nwell_over_pactiv": ("NW_c", NM),
+    "nwell_to_nactiv": ("NW_d", NM),
+    "nwell_over_ntap": ("NW_e", NM),
+    "nwell_to_ptap": ("NW_f", NM),
+    "tie_cont_reach": ("LU_d", NM),
 }
 
-GRID = 5
-MIN_WIDTH = {"nmos": 150, "pmos": 150}
-MIN_LENGTH = {"nmos": 130, "pmos": 130}
+# Kit names of the drawing grid and of the MOS PCells' smallest sizes
+GRID_NAME = "grid"
+MIN_WIDTH_NAMES = {"nmos": "nmos_minW", "pmos": "pmos_minW"}
+MIN_LENGTH_NAMES = {"nmos": "nmos_minL", "pmos": "pmos_minL"}
 
 
 class KitError(ValueError):
-    """A size or option that the kit cannot draw."""
+    """A size or option that the kit cannot draw, or a kit file that cannot be read."""
 
 
 def check_kit(name):
@@ -93,6 +111,100 @@ def pdk_root():
     if not root or not os.path.isdir(os.path.join(root, KIT)):
         raise KitError(f"PDK_ROOT: no {KIT} kit under {root!r}")
     return root
+
+
+def kit_file(parts):
+    return os.path.join(pdk_root(), KIT, *parts)
+
+
+def tech_params(path=None):
+    """The PCell library's technology parameters by rule name, as the kit's JSON file gives them."""
+    path = path or kit_file(TECH_FILE)
+    try:
+        with open(path, encoding="utf-8") as file:
+            data = json.load(file)
+    except OSError as error:
+        raise KitError(f"{path}: the kit's technology parameters cannot be read ({error.strerror})") from error
+    except ValueError as error:
+        raise KitError(f"{path}: the kit's technology parameters are not JSON ({error})") from error
+    params = data.get("techParams") if isinstance(data, dict) else None
+    if not isinstance(params, dict):
+        raise KitError(f"{path}: no techParams section")
+    return params
+
+
+def kit_size(params, name, scale, path):
+    """A kit size in whole nm (or nm2): a number in um (or um2), or a string such as '0.15u' or '150n'."""
+    if name not in params:
+        raise KitError(f"{name}: the rule is missing from {path}")
+    value = params[name]
+
+    # Parse a number or string
+    if isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
+        number = Decimal(str(value))
+    elif isinstance(value, str) and (match := re.fullmatch(r"([0-9]*\.?[0-9]+)(u|n)", value.strip())):
+        number = Decimal(match.group(1)) / (1000 if match.group(2) == "n" else 1)
+    else:
+        raise KitError(f"{name}: {value!r} in {path} is not a size")
+
+    size = number * scale
+    if size < 0 or size != size.to_integral_value():
+        unit = "nm2" if scale == NM2 else "nm"
+        raise KitError(f"{name}: {value!r} in {path} is not a whole number of {unit}")
+    return int(size)
+
+
+def read_rules(path=None):
+    """The design rules in nm (areas in nm2), by the project's names."""
+    path = path or kit_file(TECH_FILE)
+    params = tech_params(path)
+    return {rule: kit_size(params, name, scale, path) for rule, (name, scale) in RULE_NAMES.items()}
+
+
+def read_limits(path=None):
+    """The drawing grid and the MOS PCells' smallest widths and lengths, in nm."""
+    path = path or kit_file(TECH_FILE)
+    params = tech_params(path)
+    grid = kit_size(params, GRID_NAME, NM, path)
+    widths = {kind: kit_size(params, name, NM, path) for kind, name in MIN_WIDTH_NAMES.items()}
+    lengths = {kind: kit_size(params, name, NM, path) for kind, name in MIN_LENGTH_NAMES.items()}
+    return grid, widths, lengths
+
+
+def read_layers(path=None):
+    """Layer numbers (layer, purpose) by the project's names, from the kit's layer properties."""
+    path = path or kit_file(LAYER_FILE)
+    try:
+        root = ElementTree.parse(path).getroot()
+    except OSError as error:
+        raise KitError(f"{path}: the kit's layer properties cannot be read ({error.strerror})") from error
+    except ElementTree.ParseError as error:
+        raise KitError(f"{path}: the kit's layer properties are not XML ({error})") from error
+
+    # Collect every named entry
+    sources = {}
+    for entry in root.iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if name:
+            sources.setdefault(name, []).append(source)
+
+    layers = {}
+    for layer, name in LAYER_NAMES.items():
+        if name not in sources:
+            raise KitError(f"{name}: the layer is missing from {path}")
+        if len(set(sources[name])) > 1:
+            raise KitError(f"{name}: {path} gives it more than one source, {sources[name]}")
+        match = re.fullmatch(r"\s*(\d+)/(\d+)\s*", sources[name][0] or "")
+        if not match:
+            raise KitError(f"{name}: {sources[name][0]!r} in {path} is not a layer/purpose pair")
+        layers[layer] = (int(match.group(1)), int(match.group(2)))
+    return layers
+
+
+# Read the kit at import
+RULES = read_rules()
+LAYERS = read_layers()
+GRID, MIN_WIDTH, MIN_LENGTH = read_limits()
 
 
 _loaded = False
@@ -251,8 +363,7 @@ class Canvas:
     def label(self, metal, text, x, y, width=200, height=200):
         """A port: a pin shape and a text on the metal that carries it."""
         self.box(f"{metal}.pin", x, y, width, height)
-        number, _ = LAYERS[f"{metal}.text"]
-        self.cell.shapes(self.layout.layer(number, 25)).insert(db.Text(text, db.Trans(int(x), int(y))))
+        self.cell.shapes(self.layer(f"{metal}.text")).insert(db.Text(text, db.Trans(int(x), int(y))))
 
     def place(self, child, x=0, y=0, mirror_x=False, mirror_y=False):
         """Place a child cell; mirror_x reflects it about the vertical axis through the origin."""
