@@ -104,8 +104,8 @@ def _labels(layout, cell):
     """The port labels that a cell draws in itself: text, layer name and place."""
     found = []
     for metal in LABEL_LAYERS:
-        number, _ = pdk.LAYERS[f"{metal}.text"]
-        for shape in cell.shapes(layout.layer(number, 25)).each():
+        number, purpose = pdk.LAYERS[f"{metal}.text"]
+        for shape in cell.shapes(layout.layer(number, purpose)).each():
             if shape.is_text():
                 found.append((shape.text.string, metal, shape.text.trans.disp.x, shape.text.trans.disp.y))
     return found
