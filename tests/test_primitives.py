@@ -1,5 +1,6 @@
 """Primitive generator tests"""
 
+import heapq
 import json
 import shutil
 import subprocess
@@ -325,7 +326,7 @@ def test_centroid_pair_wires_a_and_b_alike(layout, size, rows):
                 assert a[layer].count() == b[layer].count()
         for layer in ("Metal1", "Via1", "Metal2"):
             assert not a[layer].is_empty()
-        if rows == 2 and terminal != "G":
+        if rows == 1 or terminal != "G":
             assert not a["Metal3"].is_empty()
 
 
@@ -338,23 +339,133 @@ def test_centroid_pair_two_rows_are_one_half_turn_apart(layout):
         assert (shapes ^ shapes.transformed(db.Trans(db.Trans.R180, 0, 0))).is_empty(), name
 
 
-@pytest.mark.parametrize("size, rows", CENTROID_DRAWN, ids=CENTROID_IDS)
-def test_centroid_pair_labels_every_pin_on_its_metal(layout, size, rows):
-    print(f"centroid_pair: {size} in {rows} rows labels each pin once on its own Metal2")
-    pair = centroid_pair(layout, *size, rows=rows)
+def labels(layout, cell):
+    """Each text's places in the cell's own shapes: its metal and (x, y)."""
     found = {}
     for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
         number, _ = pdk.LAYERS[f"{metal}.text"]
-        for shape in pair.cell.shapes(layout.layer(number, 25)).each():
+        for shape in cell.shapes(layout.layer(number, 25)).each():
             found.setdefault(shape.text.string, []).append((metal, shape.text.x, shape.text.y))
+    return found
+
+
+@pytest.mark.parametrize("size, rows", CENTROID_DRAWN, ids=CENTROID_IDS)
+def test_centroid_pair_labels_every_pin_on_its_metal(layout, size, rows):
+    print(f"centroid_pair: {size} in {rows} rows labels each pin once on the metal of its own net")
+    pair = centroid_pair(layout, *size, rows=rows)
+    found = labels(layout, pair.cell)
     assert sorted(found) == sorted(PINS)
     shapes = nets(layout, pair.cell, PINS)
     for name, places in found.items():
-        assert places == [("Metal2", *pair.pins[name])]
-        spot = db.Region(db.Box(pair.pins[name][0] - 1, pair.pins[name][1] - 1,
-                                pair.pins[name][0] + 1, pair.pins[name][1] + 1))
-        assert (spot - shapes[name]["Metal2"]).is_empty(), f"{name} label is off its own Metal2"
+        metal, x, y = pair.pins[name]
+        print(f"centroid_pair: {name} on {metal} at ({x}, {y})")
+        assert places == [(metal, x, y)]
+        spot = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+        assert (spot - shapes[name][metal]).is_empty(), f"{name} label is off its own {metal}"
     assert db.Box(*pair.extent) == pair.cell.bbox()
+
+
+def geodesic(region, start, targets):
+    """Length of the shortest rectilinear path inside region from start to each target, or None where none joins.
+
+    Such a path runs on the grid of the region's corner coordinates and the
+    points' own, so a search over that grid finds it.
+    """
+    polygons = list(region.each())
+    points = [start, *targets]
+    xs = sorted({point.x for polygon in polygons for point in polygon.each_point_hull()} | {x for x, _ in points})
+    ys = sorted({point.y for polygon in polygons for point in polygon.each_point_hull()} | {y for _, y in points})
+
+    def inside(x, y):
+        return any(polygon.inside(db.Point(x, y)) for polygon in polygons)
+
+    # Join neighbouring grid points whose midpoint lies inside
+    neighbours = {}
+    for row, y in enumerate(ys):
+        for column, x in enumerate(xs):
+            if not inside(x, y):
+                continue
+            if column + 1 < len(xs) and inside(xs[column + 1], y) and inside((x + xs[column + 1]) // 2, y):
+                neighbours.setdefault((x, y), []).append((xs[column + 1], y))
+                neighbours.setdefault((xs[column + 1], y), []).append((x, y))
+            if row + 1 < len(ys) and inside(x, ys[row + 1]) and inside(x, (y + ys[row + 1]) // 2):
+                neighbours.setdefault((x, y), []).append((x, ys[row + 1]))
+                neighbours.setdefault((x, ys[row + 1]), []).append((x, y))
+
+    # Search outwards from the start
+    lengths = {start: 0}
+    queue = [(0, start)]
+    while queue:
+        length, point = heapq.heappop(queue)
+        if length > lengths[point]:
+            continue
+        for other in neighbours.get(point, []):
+            step = length + abs(other[0] - point[0]) + abs(other[1] - point[1])
+            if step < lengths.get(other, step + 1):
+                lengths[other] = step
+                heapq.heappush(queue, (step, other))
+    return [lengths.get(target) for target in targets]
+
+
+def centres(region):
+    return [polygon.bbox().center() for polygon in region.each()]
+
+
+def wiring_to_vias(layout, pair, shapes, name):
+    """Metal3, Metal2 and Metal1 lengths from a net's pin to each of its Via1 cuts and on to the nearest contact.
+
+    The path runs on Metal3 from the pin to a feed, a group of Via2 cuts at the
+    via space, which acts at its centre, then on Metal2 to the Via1 cut, then on
+    Metal1 to the nearest contact on diffusion for a drain or source, or on poly
+    for a gate. A pin on Metal2 starts on Metal2.
+    """
+    (metal, x, y), = labels(layout, pair.cell)[name]
+    net = shapes[name]
+    vias = [(point.x, point.y) for point in centres(net["Via1"])]
+
+    # Find each feed's centre
+    feeds = []
+    for group in net["Via2"].sized(110).merged().each():
+        cuts = [point for point in centres(net["Via2"]) if group.inside(point)]
+        feeds.append((sum(point.x for point in cuts) // len(cuts), sum(point.y for point in cuts) // len(cuts)))
+
+    # Measure each path from the pin through the feed that joins it
+    starts = [(0, (x, y))] if metal == "Metal2" else list(zip(geodesic(net["Metal3"], (x, y), feeds), feeds))
+    found = {via: None for via in vias}
+    for upper, start in starts:
+        for via, lower in zip(vias, geodesic(net["Metal2"], start, vias)):
+            if upper is not None and lower is not None and (found[via] is None or upper + lower < sum(found[via])):
+                found[via] = (upper, lower)
+    assert None not in found.values(), f"{name}: a Via1 cut has no path from the pin"
+
+    # Add the Metal1 from each cut to its nearest contact
+    contacts = region(layout, pair.cell, "Cont") & net["Metal1"]
+    active = region(layout, pair.cell, "Activ")
+    contacts = contacts & active if name[0] in "DS" else contacts - active
+    targets = [(point.x, point.y) for point in centres(contacts)]
+    metal1 = [min(length for length in geodesic(net["Metal1"], via, targets) if length is not None) for via in vias]
+    return sorted((*found[via], length) for via, length in zip(vias, metal1))
+
+
+# Cases of the balance test: each drawn size and terminal
+# One row's gate risers reach their Via1 on the near gate track for A and on the far one for B.
+RISERS = pytest.mark.xfail(strict=True, reason="one row's gate risers run a track pitch further on Metal1 for B than "
+                                               "for A, to the far gate track; no DC current flows there")
+BALANCE_CASES = [pytest.param(size, rows, terminal, id=f"{name}_{terminal}",
+                              marks=RISERS if rows == 1 and terminal == "G" else ())
+                 for (size, rows), name in zip(CENTROID_DRAWN, CENTROID_IDS) for terminal in "GDS"]
+
+
+@pytest.mark.parametrize("size, rows, terminal", BALANCE_CASES)
+def test_centroid_pair_wires_each_slot_of_a_like_its_slot_of_b(layout, size, rows, terminal):
+    print(f"centroid_pair: {size} in {rows} rows wires each via of {terminal}A to its pin as a via of {terminal}B")
+    pair = centroid_pair(layout, *size, rows=rows)
+    shapes = nets(layout, pair.cell, PINS)
+    a, b = (wiring_to_vias(layout, pair, shapes, terminal + letter) for letter in "AB")
+    for mine, other in zip(a, b):
+        print(f"centroid_pair: Metal3, Metal2, Metal1 nm to a via: A {mine}, B {other}")
+    assert len(a) == len(b) > 0
+    assert a == b
 
 
 def test_centroid_pair_gds_reads_back(layout, tmp_path):
@@ -371,7 +482,7 @@ def test_centroid_pair_gds_reads_back(layout, tmp_path):
         drawn = db.Region(pair.cell.begin_shapes_rec(layout.layer(number, purpose))).merged()
         read = db.Region(top.begin_shapes_rec(copy.layer(number, purpose))).merged()
         assert (drawn ^ read).is_empty(), name
-    texts = sorted(shape.text.string for shape in top.shapes(copy.layer(10, 25)).each())
+    texts = sorted(text for text, places in labels(copy, top).items() for _ in places)
     assert texts == sorted(PINS)
 
 

@@ -11,15 +11,28 @@ PAD_CONT = (230, 390)
 PAD_METAL1 = 180
 
 # Gate tracks beyond the active area: the near one runs through the pads' vias, the far one a track pitch on
-GATE_TRACKS = (355, 765)
+GATE_TRACKS = (355, 775)
 
 # Dummy gate ties below the active area: poly pad 70 nm clear of it, contact 140 nm clear of it
 DUMMY_POLY = (-370, -70)
 DUMMY_CONT = (-300, -140)
 TIE_BOTTOM = -350
 
-# Drain and source tracks below the ties, from the active area outwards
-STRIP_TRACKS = (-400, -810, -1220, -1630)
+# Two rows: drain and source tracks below the ties, from the active area outwards
+STRIP_TRACKS = (-400, -820, -1240, -1660)
+
+# One row: source and drain lines below the ties, each shared by A and B, three track pitches apart
+# Each line has A's Metal3 trunk a track pitch above it and B's a track pitch below it.
+SOURCE_LINE = -400
+DRAIN_LINE = -1660
+
+# Distance of each device's drop from its trunk to its line beyond the A/B boundary, on the device's own side
+# The ends of A's and B's Metal2 on a shared line then stand 210 nm apart, the Metal2 space.
+DROP = 250
+
+# Via2 cuts of each feed, a via pitch apart and centred on the A/B boundary
+# The kit's extraction rules give 9 ohm a cut, so four keep a device's two feeds near 1 ohm.
+FEED_CUTS = (-615, -205, 205, 615)
 
 # Half a via and its 50 nm end cap, which a wire reaches past the via's centre
 REACH = 145
@@ -27,8 +40,9 @@ REACH = 145
 # Distance of the first Metal3 joiner beyond the gate tracks' ends, which keeps its Via2 off the last Via1
 JOINER_FIRST = 300
 
-# Metal2 or Metal3 width of 200 nm plus their space of 210 nm
-TRACK_PITCH = 410
+# Metal2 or Metal3 width of 200 nm plus a space of 220 nm, 10 nm over their rule
+# Magic merges Via2 cuts 220 nm apart into one contact, which would short the feeds stacked at a boundary.
+TRACK_PITCH = 420
 
 # Half the PCell's contacted strip: its origin lies this far left of its first strip's centre
 STRIP_HALF = 150
@@ -49,9 +63,10 @@ class CentroidPair:
     device: pdk.Mos
     rows: int
     pattern: list         # device of each slot, one string a row, from the top row down
-    pins: dict            # pin name to the (x, y) of its Metal2 label
+    pins: dict            # pin name to the metal and the (x, y) of its label
     tracks: dict          # net name to the centre y of each of its Metal2 tracks
-    track_span: tuple     # half widths of the gate tracks and of the strip tracks, all centred on x = 0
+    trunks: dict          # net name to the centre y of its Metal3 trunk, in one row
+    boundary: int         # x of the boundaries between A's and B's slots, on either side of x = 0
     pitch: int
     finger_width: int
     slot_fingers: int     # fingers of one device in one slot
@@ -83,6 +98,40 @@ class _Frame:
         self.canvas.place(child, self.mirror * x, self.origin, mirror_x=self.mirror < 0, mirror_y=self.flip < 0)
 
 
+def _feed(canvas, trunk, line, vias, boundary, outward):
+    """Join one net's vias on its Metal2 line to its Metal3 trunk through a feed at each A/B boundary.
+
+    The trunk spans the row between the feeds. From each feed the net's Metal2
+    runs onto its own device's slots only: outward for A, whose slots lie beyond
+    the boundaries, and inward for B. Each slot of A and the slot of B beside it
+    then meet mirror images of the same wiring beyond their boundary. A trunk off
+    its line drops to it DROP from the boundary on its device's side, down for A
+    and up for B.
+
+    A feed's cuts stand symmetric about the boundary, but the trunk reaches them
+    from the pin's side only, which leaves A's path through a feed about 8
+    milliohm longer than B's; one cut would leave none, but add 7 ohm to the feed.
+    """
+    cuts = [boundary + offset for offset in FEED_CUTS]
+    drop = boundary + outward * DROP if trunk != line else boundary
+    for side in (-1, 1):
+        for x in cuts:
+            canvas.box("Via2", side * x, trunk, 190, 190)
+
+        # Run the drop to the line
+        if trunk != line:
+            left, right = min(*cuts, drop), max(*cuts, drop)
+            low, high = sorted((trunk, line))
+            canvas.rect("Metal2", side * (left - REACH), trunk - 100, side * (right + REACH), trunk + 100)
+            canvas.rect("Metal2", side * (drop - 100), low - 100, side * (drop + 100), high + 100)
+
+        # Cover the net's vias on this side
+        reach = [abs(x) for x in vias if x * side > 0] + ([drop] if trunk != line else cuts)
+        canvas.rect("Metal2", side * (min(reach) - REACH), line - 100, side * (max(reach) + REACH), line + 100)
+
+    canvas.rect("Metal3", -cuts[-1] - REACH, trunk - 100, cuts[-1] + REACH, trunk + 100)
+
+
 def centroid_pair(layout, kind, w, l, ng, rows=1, name=None, kit=pdk.KIT):
     """Two matched devices A and B of w, l and ng each, in a common-centroid pattern.
 
@@ -96,17 +145,29 @@ def centroid_pair(layout, kind, w, l, ng, rows=1, name=None, kit=pdk.KIT):
 
     Gates are joined above each slot and contacted at every other gate; each
     pad's Metal1 riser crosses both gate tracks and drops a via on its own. Every
-    drain and source strip runs down across all four strip tracks and drops a via
-    on its own, and every track spans the row, so A and B have the same wiring on
-    each layer. Two rows face each other across one pair of gate tracks; the top
-    row is the bottom row turned half a turn with A and B exchanged, and Metal3
-    joiners at the row ends tie the two rows' strip tracks, those of A on the
-    left and those of B on the right.
+    drain and source strip runs down across every strip track and drops a via on
+    its own, so A and B have the same wiring on each layer.
+
+    One row feeds each net from its pin at the row's centre. A's source vias and
+    B's share one Metal2 line, and so do their drain vias; each gate has a track
+    of its own. Each net's Metal3 trunk runs from the pin to a feed at each
+    boundary between A's and B's slots, and its Metal2 runs from there onto its
+    own device's slots only, so each slot of A and the slot of B beside it meet
+    mirror images of the same wiring about their boundary, and the same trunk. A
+    source or drain trunk lies a track pitch off its line, above it for A and
+    below it for B, and drops to it through Metal2 of the same length for both.
+
+    Two rows face each other across one pair of gate tracks; the top row is the
+    bottom row turned half a turn with A and B exchanged. Every track spans the
+    row, Metal3 joiners at the row ends tie the two rows' strip tracks, those of A
+    on the left and those of B on the right, and the pins sit where the half turn
+    takes each pin of A onto the same pin of B.
 
     One row is centred on x = 0 with its active area from y = 0 to the finger
-    width. Two rows are centred on the origin. The pins GA, DA, SA, GB, DB and SB
-    are labelled on Metal2; the bulk is the substrate or the n-well, which the
-    guard ring of the cell above taps.
+    width; its pins are labelled on the trunks' Metal3. Two rows are centred on
+    the origin, with the gate pins on Metal2 and the others on the joiners'
+    Metal3. The bulk is the substrate or the n-well, which the guard ring of the
+    cell above taps.
     """
     device = pdk.centred_gates(pdk.mos(kind, w, l, ng, kit))
     if isinstance(rows, bool) or rows not in (1, 2):
@@ -141,8 +202,9 @@ def centroid_pair(layout, kind, w, l, ng, rows=1, name=None, kit=pdk.KIT):
         return strip_x(slot, index) + pitch // 2
 
     span = -strip_x(0, 1) + REACH
+    boundary = stride * pitch
     joiners = [span + JOINER_FIRST, span + JOINER_FIRST + TRACK_PITCH]
-    strip_span = span if rows == 1 else joiners[1] + REACH
+    strip_span = joiners[1] + REACH
 
     # Set each row's frame
     # With two rows the gate tracks sit between them, at GATE_TRACKS from each
@@ -153,12 +215,18 @@ def centroid_pair(layout, kind, w, l, ng, rows=1, name=None, kit=pdk.KIT):
         middle = finger + (GATE_TRACKS[0] + GATE_TRACKS[1]) // 2
         frames = [_Frame(canvas, 1, -1, middle), _Frame(canvas, -1, 1, -middle)]
     tracks = {pin: [] for pin in PINS}
+    vias = {pin: [] for pin in PINS}
 
     for frame, order in zip(frames, PATTERN[rows]):
         near, far = order[0], OTHER[order[0]]
         gate_track = {near: GATE_TRACKS[0], far: GATE_TRACKS[1]}
-        drain_track = {near: STRIP_TRACKS[0], far: STRIP_TRACKS[1]}
-        source_track = {near: STRIP_TRACKS[2], far: STRIP_TRACKS[3]}
+        if rows == 1:
+            drain_track = {"A": DRAIN_LINE, "B": DRAIN_LINE}
+            source_track = {"A": SOURCE_LINE, "B": SOURCE_LINE}
+        else:
+            drain_track = {near: STRIP_TRACKS[0], far: STRIP_TRACKS[1]}
+            source_track = {near: STRIP_TRACKS[2], far: STRIP_TRACKS[3]}
+        bottom = min(*drain_track.values(), *source_track.values()) - REACH
 
         for slot, owner in enumerate(order):
             frame.place(island, strip_x(slot, 0) - STRIP_HALF)
@@ -173,18 +241,29 @@ def centroid_pair(layout, kind, w, l, ng, rows=1, name=None, kit=pdk.KIT):
                 frame.rect("Metal1", left - 80, TIE_BOTTOM, right + 80, 0)
 
             # Run the strips to their tracks
-            # Each strip crosses all four tracks, so that A and B have equal Metal1.
-            bottom = STRIP_TRACKS[-1] - REACH
+            # Each strip crosses every strip track, so that A and B have equal Metal1.
             for index in range(1, fingers + 2):
                 x = strip_x(slot, index)
                 frame.rect("Metal1", x - 130, bottom, x + 130, 0)
-                y = source_track[owner] if index % 2 else drain_track[owner]
-                frame.box("Via1", x, y, 190, 190)
+                terminal, table = ("S", source_track) if index % 2 else ("D", drain_track)
+                frame.box("Via1", x, table[owner], 190, 190)
+                vias[terminal + owner].append(frame.point(x, 0)[0])
+
+            # Pick the slot's contacted gates
+            # In one row each slot is the mirror image of its neighbours, so that
+            # A's and B's gate vias mirror each other about their boundary. Two
+            # rows contact every slot from its left, so that the two rows'
+            # risers, which meet between them, alternate.
+            if rows == 1 and slot % 2:
+                contacted = range(fingers, 0, -2)
+            else:
+                contacted = range(1, fingers + 1, 2)
 
             # Join the slot's gates
+            # The bar reaches over the pad of a contacted end gate.
             first, last = gate_x(slot, 1), gate_x(slot, fingers)
-            frame.rect("GatPoly", first - max(150, length / 2), finger + PAD_POLY[0],
-                       last + length / 2, finger + PAD_POLY[1])
+            ends = {x: max(150, length / 2) if x == gate_x(slot, contacted[0]) else length / 2 for x in (first, last)}
+            frame.rect("GatPoly", first - ends[first], finger + PAD_POLY[0], last + ends[last], finger + PAD_POLY[1])
             for index in range(1, fingers + 1):
                 x = gate_x(slot, index)
                 frame.rect("GatPoly", x - length / 2, finger, x + length / 2, finger + PAD_POLY[1])
@@ -192,28 +271,42 @@ def centroid_pair(layout, kind, w, l, ng, rows=1, name=None, kit=pdk.KIT):
             # Contact every other gate
             # Each riser crosses both gate tracks, so that A and B have equal Metal1.
             top = finger + GATE_TRACKS[1] + REACH
-            for index in range(1, fingers + 1, 2):
+            for index in contacted:
                 x = gate_x(slot, index)
                 frame.rect("GatPoly", x - 150, finger + PAD_POLY[0], x + 150, finger + PAD_POLY[1])
                 frame.rect("Cont", x - 80, finger + PAD_CONT[0], x + 80, finger + PAD_CONT[1])
                 frame.rect("Metal1", x - 130, finger + PAD_METAL1, x + 130, top)
                 frame.box("Via1", x, finger + gate_track[owner], 190, 190)
+                vias[f"G{owner}"].append(frame.point(x, 0)[0])
 
-        # Run the row's tracks
-        # Two rows share their gate tracks, which the first row draws.
-        for letter in "AB":
-            if frame is frames[0]:
-                y = frame.y(finger + gate_track[letter])
-                canvas.rect("Metal2", -span, y - 100, span, y + 100)
-                tracks[f"G{letter}"].append(y)
-            for prefix, table in (("D", drain_track), ("S", source_track)):
-                y = frame.y(table[letter])
-                canvas.rect("Metal2", -strip_span, y - 100, strip_span, y + 100)
-                tracks[f"{prefix}{letter}"].append(y)
+        # Run two rows' tracks across the row
+        # The rows share their gate tracks, which the first row draws.
+        if rows == 2:
+            for letter in "AB":
+                if frame is frames[0]:
+                    y = frame.y(finger + gate_track[letter])
+                    canvas.rect("Metal2", -span, y - 100, span, y + 100)
+                    tracks[f"G{letter}"].append(y)
+                for prefix, table in (("D", drain_track), ("S", source_track)):
+                    y = frame.y(table[letter])
+                    canvas.rect("Metal2", -strip_span, y - 100, strip_span, y + 100)
+                    tracks[f"{prefix}{letter}"].append(y)
 
-    # Join the rows' strip tracks
-    # The joiners of A stand at the left end and those of B at the right end.
-    if rows == 2:
+    trunks = {}
+    if rows == 1:
+        # Feed each net from the row's centre
+        # Each gate's trunk lies on its own track, and each source and drain
+        # trunk a track pitch off its line, above it for A and below it for B.
+        for letter, outward in (("A", 1), ("B", -1)):
+            lines = {"G": finger + gate_track[letter], "D": DRAIN_LINE, "S": SOURCE_LINE}
+            for terminal, line in lines.items():
+                net = terminal + letter
+                trunks[net] = line if terminal == "G" else line + outward * TRACK_PITCH
+                _feed(canvas, trunks[net], line, vias[net], boundary, outward)
+                tracks[net].append(line)
+    else:
+        # Join the rows' strip tracks
+        # The joiners of A stand at the left end and those of B at the right end.
         for letter, side in (("A", -1), ("B", 1)):
             for prefix, x in (("D", side * joiners[0]), ("S", side * joiners[1])):
                 low, high = sorted(tracks[f"{prefix}{letter}"])
@@ -239,15 +332,22 @@ def centroid_pair(layout, kind, w, l, ng, rows=1, name=None, kit=pdk.KIT):
             canvas.rect(layer, left, min(reach), right, max(reach))
 
     # Label the pins
-    # Each label stands at the left end of its net's top track.
+    # One row labels each trunk at the centre. Two rows label each gate track at
+    # the centre and each joiner halfway between the rows, so that a half turn
+    # takes every pin of A onto its pin of B.
     pins = {}
     for pin in PINS:
-        x = (-span if pin.startswith("G") else -strip_span) + 150
-        y = max(tracks[pin])
-        canvas.label("Metal2", pin, x, y)
-        pins[pin] = (x, y)
+        if rows == 1:
+            metal, x, y = "Metal3", 0, trunks[pin]
+        elif pin.startswith("G"):
+            metal, x, y = "Metal2", 0, tracks[pin][0]
+        else:
+            side = -1 if pin.endswith("A") else 1
+            metal, x, y = "Metal3", side * joiners[pin.startswith("S")], sum(tracks[pin]) // 2
+        canvas.label(metal, pin, x, y)
+        pins[pin] = (metal, x, y)
 
     box = cell.bbox()
     return CentroidPair(cell=cell, device=device, rows=rows, pattern=list(PATTERN[rows]), pins=pins, tracks=tracks,
-                        track_span=(span, strip_span), pitch=pitch, finger_width=finger, slot_fingers=fingers,
+                        trunks=trunks, boundary=boundary, pitch=pitch, finger_width=finger, slot_fingers=fingers,
                         extent=(box.left, box.bottom, box.right, box.top))
