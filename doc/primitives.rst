@@ -36,7 +36,7 @@ Patterns
 
 ``cross_pair`` interdigitates the two devices in one row in the pattern AABBAABB, with a dummy gate at each end tied to the source bar. With ``split=True`` the row is its own mirror image with A and B exchanged, for a cell that places its halves about a centre line. ``outer_pads`` and ``short_tracks`` cut the coupling between the two nodes, as the latch uses them.
 
-``centroid_pair`` places the devices' fingers in slots ABBA, or ABBA over BAAB with ``rows=2``. Each slot is an active area of its own, framed by two dummy gates on that slot's source, since A and B have separate sources. Every slot starts and ends on a source strip, so ng must be a multiple of 4 for one row and of 8 for two. Every strip crosses every track, so A and B have the same wiring on each layer.
+``centroid_pair`` places the devices' fingers in slots ABBA, or ABBA over BAAB with ``rows=2``. Each slot is an active area of its own, framed by two dummy gates on that slot's source, since A and B have separate sources. Every slot starts and ends on a source strip, so ng must be a multiple of 4 for one row and of 8 for two. Every strip crosses every strip track, so A and B have the same wiring on each layer. The section on the rows below says how the pins feed the slots.
 
 ``mirror_array`` draws a row of two-gate pieces, each with its source strip in the middle and a drain strip at each end, so that every unit sees the same surroundings and no two devices share a drain. Each device puts half its units in each half of the row, spread evenly, and the right half mirrors the left. ``[1, 1, 2, 4]`` reads 3 2 3 0 | 1 3 2 3. With ``rows=2`` the upper row is the lower one's image through the centre, and the total unit count must be even.
 
@@ -92,13 +92,13 @@ DRC, LVS and extraction pass on all fifteen cells. Two rows of the specification
    * - ``pair_systematic``
      - ``benches/pair_systematic.sp``: a differential pair with an ideal 100 µA tail and equal 4 kΩ loads, gates at 0.7 V common mode, the input that balances the drains found by 24 halvings of ±5 mV
      - ±0.05 mV
-     - -0.064 to -0.066 mV, missed and pending
+     - within the search's resolution of 0.6 µV at every corner, met
    * - ``mirror_ratio``
      - ``benches/mirror_ratio.sp``: 20 µA into D0, every output held at D0's voltage, the largest error of an output against its ratio
      - ±1 %
      - -0.026 to -0.036 %, met
 
-The pair's offset comes from its wiring resistance. Each track has one pin, and A's slots at the row's ends and B's in the middle see different resistance from it. ``tests/test_pair_bench.py`` plants a resistor in one source of a copy of the middle cell's schematic, with each bulk on its own source, and reads back 50 µA times the resistor times 1 + gds/gm within the search's resolution, in both signs. ``tests/test_mirror_bench.py`` holds the mirror bench against a linear stand-in with known ratio errors, given in both orders.
+Before its wiring was balanced, the pair read -0.064 to -0.066 mV on this bench, from its wiring resistance. Each track had one pin, so A's slots at the row's ends and B's in the middle saw different resistance from it, and A's strips reached tracks 410 nm nearer than B's. In one row each pin now sits at the row's centre on a Metal3 trunk that feeds its net at every boundary between A's slots and B's. A's source vias and B's share one Metal2 line, as do their drain vias, and each slot of A and the slot of B beside it meet mirror images of the same wiring about their boundary. In two rows the drain and source pins sit where the half turn of the cell maps each pin of A onto its pin of B. ``tests/test_pair_bench.py`` plants a resistor in one source of a copy of the middle cell's schematic, with each bulk on its own source, and reads back 50 µA times the resistor times 1 + gds/gm within the search's resolution, in both signs. ``tests/test_mirror_bench.py`` holds the mirror bench against a linear stand-in with known ratio errors, given in both orders.
 
 ``python -m maglatchlib.mirror_check`` works the mirror's errors out by hand from the extracted source wiring. It solves the source resistors of the extracted netlist with every unit's current flowing to the S pin, and takes each output's mean source rise against the reference's times gm + gmb of one unit over the unit current. The unit's gm + gmb comes from ``benches/mirror_unit_op.sp``, one diode-connected unit at 20 µA at tt.
 
