@@ -43,7 +43,7 @@ Patterns
 Refusals
 --------
 
-Each generator refuses what it cannot draw with a ``KitError`` whose message begins with the parameter's name. The common refusals are a finger under the PCell's minimum, a size off the 5 nm grid, a length that puts the gate centres off the grid, no fingers, an unknown device kind and a kit other than ``ihp-sg13g2``. Each primitive adds its own: ``cross_pair`` needs an even ng and fingers of at least 300 nm, ``centroid_pair`` the multiples of 4 and 8 above and one or two rows, ``mirror_array`` at least two whole ratios and an even total for two rows, ``precharge_switch`` one finger, and ``guard_ring`` a box on the grid that can hold something. ``tests/test_primitives.py`` and ``tests/test_mirror_array.py`` take each limit and the case just past it.
+Each generator refuses what it cannot draw with a ``KitError`` whose message begins with the parameter's name. The common refusals are a finger under the PCell's minimum, a size off the 5 nm grid, a length that puts the gate centres off the grid, no fingers, an unknown device kind and a kit other than ``ihp-sg13g2``. Each primitive adds its own: ``cross_pair`` needs an even ng and fingers of at least 300 nm, ``centroid_pair`` the multiples of 4 and 8 above and one or two rows, ``mirror_array`` at least two whole ratios and an even total for two rows, ``precharge_switch`` one finger of at least 300 nm, and ``guard_ring`` a box on the grid that can hold something. ``tests/test_primitives.py`` and ``tests/test_mirror_array.py`` take each limit and the case just past it.
 
 Test cells
 ----------

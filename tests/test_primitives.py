@@ -144,6 +144,16 @@ def test_precharge_switch_is_one_finger(layout):
         precharge_switch(layout, "0.14u", "0.13u")
 
 
+@pytest.mark.parametrize("width, drawn", [("0.3u", True), ("0.29u", False), ("0.2u", False)])
+def test_precharge_switch_refuses_fingers_off_its_pitch(layout, width, drawn):
+    print(f"precharge_switch: a {width} finger is {'drawn' if drawn else 'refused'}")
+    if drawn:
+        assert gates(layout, precharge_switch(layout, width, "0.13u").cell).count() == 1
+    else:
+        with pytest.raises(KitError, match="^w: .* under the 300 nm"):
+            precharge_switch(layout, width, "0.13u")
+
+
 @pytest.mark.parametrize("kind", ["ptap", "ntap"])
 def test_guard_ring_is_closed(layout, kind):
     print(f"guard_ring: a {kind} ring has one hole and contacts on every side")

@@ -10,6 +10,7 @@ PAD_CONT = (-390, -230)
 PAD_METAL1 = (-440, -180)
 PAD_CENTRE = -310
 STRIP_TOP = 450
+MIN_FINGER = 300
 
 
 @dataclass
@@ -37,6 +38,11 @@ def precharge_switch(layout, w, l, ng=1, kind="pmos", name=None, kit=pdk.KIT):
     device = pdk.centred_gates(pdk.mos(kind, w, l, ng, kit))
     if ng != 1:
         raise KitError(f"ng: {ng} fingers; the switch is drawn as one finger, so widen w or repeat the instance")
+
+    # Refuse fingers under 300 nm
+    # The PCell widens its gate pitch there, so the strips drawn on the pitch below would miss its own.
+    if device.finger_width < MIN_FINGER:
+        raise KitError(f"w: a finger of {device.finger_width} nm is under the {MIN_FINGER} nm on whose pitch the switch's strips are drawn")
     cell = layout.create_cell(name or f"precharge_switch_{kind}_w{device.width}_l{device.length}_ng{ng}")
     canvas = pdk.Canvas(layout, cell)
     pitch = device.pitch
