@@ -9,23 +9,17 @@ does to the energy, tau and the winner's chain.
 
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from maglatchlib.ngspice import SpiceError, read_figures, run_deck
+from maglatchlib.ngspice import CORNERS, SpiceError, read_figures, revision, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 VDD = 1.2
 
-# Name the corners, sf and fs included
-CORNERS = {
-    "tt": ("tt", 27), "ss_cold": ("ss", -40), "ss_hot": ("ss", 125), "ff_cold": ("ff", -40), "ff_hot": ("ff", 125),
-    "sf_cold": ("sf", -40), "sf_hot": ("sf", 125), "fs_cold": ("fs", -40), "fs_hot": ("fs", 125),
-}
 CHAIN_CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_cold")
 
 # Start from the cell's own first stage
@@ -195,11 +189,6 @@ def _size(text):
     return tuple(parts)
 
 
-def _revision():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 else "an unknown commit"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m maglatchlib.buffer_study", description=__doc__.splitlines()[0])
     parser.add_argument("netlist", help="latch netlist, extracted or schematic")
@@ -214,12 +203,12 @@ def main(argv=None):
 
     try:
         lows, results = study(arguments.netlist, arguments.sizes, arguments.folder, arguments.workers)
+        command = "python -m maglatchlib.buffer_study " + " ".join(argv if argv is not None else sys.argv[1:])
+        text = table(lows, results, command, revision())
     except (StudyError, SpiceError) as error:
         print(f"buffer study: error: {error}", file=sys.stderr)
         return 1
 
-    command = "python -m maglatchlib.buffer_study " + " ".join(argv if argv is not None else sys.argv[1:])
-    text = table(lows, results, command, _revision())
     print(text)
     if arguments.table:
         Path(arguments.table).write_text(text)

@@ -2,20 +2,20 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from maglatchlib.ngspice import SpiceError, read_figures, run_deck
+from maglatchlib.ngspice import CORNERS as ALL_CORNERS
+from maglatchlib.ngspice import SPECIFICATION_CORNERS, SpiceError, read_figures, revision, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "energy_split.sp"
 CAPACITANCE_DECK = ROOT / "benches" / "energy_node_capacitance.sp"
 DEVICES_FILE = "energy_split_devices.inc"
 
-CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ss_hot": ("ss", 125), "ff_cold": ("ff", -40), "ff_hot": ("ff", 125)}
+CORNERS = {name: ALL_CORNERS[name] for name in SPECIFICATION_CORNERS}
 VDD = 1.2
 DECISIONS = 16
 
@@ -432,18 +432,6 @@ def table(results, command, revision):
         ("hand / run", [f"{result.node_hand / result.node_simulated:.3f}" for result in results]),
     ])
     return "\n".join(lines) + "\n"
-
-
-def revision():
-    """The short commit of the tree, marked where the tree has changes of its own."""
-    # Read the commit and the tree's state
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise SplitError(f"git rev-parse failed: {head.stderr.strip()}")
-    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
-    if status.returncode != 0:
-        raise SplitError(f"git status failed: {status.stderr.strip()}")
-    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
 
 
 def main(argv=None):

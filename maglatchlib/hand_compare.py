@@ -8,7 +8,6 @@ several precharge differences, sensor currents and capacitance ratios.
 
 import argparse
 import math
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -19,12 +18,13 @@ import numpy as np
 from maglatchlib import model
 from maglatchlib.cells.latch import LatchSizes
 from maglatchlib.fit import FitError, first_fall, growth_rate, last_rise, read_columns
-from maglatchlib.ngspice import SpiceError, read_figures, run_deck
+from maglatchlib.ngspice import CORNERS as ALL_CORNERS
+from maglatchlib.ngspice import SpiceError, read_figures, revision, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 
-CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ss_hot": ("ss", 125)}
+CORNERS = {name: ALL_CORNERS[name] for name in ("tt", "ss_cold", "ss_hot")}
 VDD = 1.2
 
 # Set the threshold, the fit window and the aim
@@ -271,11 +271,6 @@ def table(results, command, revision):
     return "\n".join(lines) + "\n"
 
 
-def _revision():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 else "an unknown commit"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m maglatchlib.hand_compare", description=__doc__.splitlines()[0])
     parser.add_argument("netlist", help="latch netlist, extracted or schematic")
@@ -296,12 +291,12 @@ def main(argv=None):
         for name in arguments.corners:
             print(f"hand model: {name}: running {len(cases()) + 3} simulations", flush=True)
             results.append(compare_corner(name, arguments.netlist, arguments.folder, arguments.workers))
+        command = "python -m maglatchlib.hand_compare " + " ".join(argv if argv is not None else sys.argv[1:])
+        text = table(results, command, revision())
     except (CompareError, FitError, SpiceError, model.ModelError) as error:
         print(f"hand model: error: {error}", file=sys.stderr)
         return 1
 
-    command = "python -m maglatchlib.hand_compare " + " ".join(argv if argv is not None else sys.argv[1:])
-    text = table(results, command, _revision())
     print(text)
     if arguments.table:
         Path(arguments.table).write_text(text)

@@ -7,6 +7,14 @@ import subprocess
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+ROOT = Path(__file__).resolve().parents[1]
+
+# Name the corners: the specification's five, then sf and fs cold and hot
+CORNERS = {
+    "tt": ("tt", 27), "ss_cold": ("ss", -40), "ss_hot": ("ss", 125), "ff_cold": ("ff", -40), "ff_hot": ("ff", 125),
+    "sf_cold": ("sf", -40), "sf_hot": ("sf", 125), "fs_cold": ("fs", -40), "fs_hot": ("fs", 125),
+}
+SPECIFICATION_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
 # A failed measure prints an error line of its own, which is an outcome here, not a fault.
 MEASURE_FAILED = re.compile(r"^\s*Error: measure\b")
@@ -15,6 +23,17 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too sm
 
 class SpiceError(Exception):
     """An ngspice run that failed, or output that cannot be read."""
+
+
+def revision(root=ROOT):
+    """The short commit of the tree that a generated table comes from, marked where the tree has changes of its own."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise SpiceError(f"git rev-parse failed in {root}: {head.stderr.strip()}")
+    status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True)
+    if status.returncode != 0:
+        raise SpiceError(f"git status failed in {root}: {status.stderr.strip()}")
+    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
 
 
 def header(process="tt", temp=27, vdd=1.2, seed=None, model_params=None):

@@ -1,6 +1,7 @@
 """Hand model comparison tests"""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +10,7 @@ import pytest
 from maglatchlib import hand_compare
 from maglatchlib.fit import FitError
 from maglatchlib.hand_compare import Case, CompareError, Corner, PastThreshold, bench_capacitors, compare_corner, read_start
-from maglatchlib.ngspice import read_figures, run_deck
+from maglatchlib.ngspice import SpiceError, read_figures, revision, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "latch.spice"
@@ -155,3 +156,11 @@ def test_model_time_within_the_aim_at_one_point(typical, case):
     row = next(row for row in typical.rows if row.case == case)
     print(f"t_r: {case.label}: {row.start.regeneration_time * 1e12:.1f} ps simulated, {row.model_time * 1e12:.1f} ps model, error {row.error * 100:+.1f} %")
     assert row.meets_aim
+
+
+def test_revision_names_the_commit_and_refuses_a_folder_without_git(tmp_path):
+    commit = revision()
+    print(f"revision: {commit}")
+    assert re.fullmatch(r"[0-9a-f]{7,}( with uncommitted changes)?", commit)
+    with pytest.raises(SpiceError, match="git rev-parse failed"):
+        revision(tmp_path)

@@ -12,24 +12,13 @@ from maglatchlib.primitives import mirror_array
 from maglatchlib.primitives.mirror_array import pattern
 from test_netlists import parse_netlist
 
+# Share the layout fixture and the layer helpers of the primitive tests
+from test_primitives import gates, layout, region
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "primitives.spice"
 
 CONDUCTORS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
-
-
-@pytest.fixture
-def layout():
-    return pdk.new_layout()
-
-
-def region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*pdk.LAYERS[name]))).merged()
-
-
-def gates(layout, cell):
-    """Channels: poly over active area, as separate pieces."""
-    return (region(layout, cell, "GatPoly") & region(layout, cell, "Activ")).merged()
 
 
 def channel_places(layout, cell):

@@ -9,14 +9,11 @@ import pytest
 from maglatchlib import pdk
 from maglatchlib.pdk import KitError
 from maglatchlib.testcells import TEST_CELLS, PrimitiveCell, build_test_cell, read_ports, write_test_cells
+from test_primitives import region
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATICS = ROOT / "testcells"
 CONFIG = ROOT / "signoff" / "primitives.toml"
-
-
-def region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*pdk.LAYERS[name]))).merged()
 
 
 def schematic_ports(name):
