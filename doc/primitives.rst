@@ -79,9 +79,9 @@ Test cells
      - n-tap, 5 by 4 µm inside
      - p-tap, 10 by 8 µm inside
 
-DRC, LVS and extraction pass on all fifteen cells. Two rows of the specification measure the middle sizes at tt, ss_cold and ff_hot.
+DRC, LVS and extraction pass on all fifteen cells in the same run as the table below. Two rows of the specification measure the middle sizes at tt, ss_cold and ff_hot.
 
-.. list-table:: Rows of the primitives, from ``signoff run signoff/primitives.toml``
+.. list-table:: Rows of the primitives, from ``signoff run signoff/primitives.toml`` at commit 38e0b37
    :header-rows: 1
    :widths: 22 26 18 34
 
@@ -98,7 +98,7 @@ DRC, LVS and extraction pass on all fifteen cells. Two rows of the specification
      - ±1 %
      - -0.026 to -0.036 %, met
 
-Before its wiring was balanced, the pair read -0.064 to -0.066 mV on this bench, from its wiring resistance. Each track had one pin, so A's slots at the row's ends and B's in the middle saw different resistance from it, and A's strips reached tracks 410 nm nearer than B's. In one row each pin now sits at the row's centre on a Metal3 trunk that feeds its net at every boundary between A's slots and B's. A's source vias and B's share one Metal2 line, as do their drain vias, and each slot of A and the slot of B beside it meet mirror images of the same wiring about their boundary. In two rows the drain and source pins sit where the half turn of the cell maps each pin of A onto its pin of B. ``tests/test_pair_bench.py`` plants a resistor in one source of a copy of the middle cell's schematic, with each bulk on its own source, and reads back 50 µA times the resistor times 1 + gds/gm within the search's resolution, in both signs. ``tests/test_mirror_bench.py`` holds the mirror bench against a linear stand-in with known ratio errors, given in both orders.
+Before its wiring was balanced, the pair read -0.064 to -0.066 mV on this bench (``signoff sim signoff/primitives.toml pair`` at commit 73a31e7), from its wiring resistance. Each track had one pin, so A's slots at the row's ends and B's in the middle saw different resistance from it, and A's strips reached tracks 410 nm nearer than B's. In one row each pin now sits at the row's centre on a Metal3 trunk that feeds its net at every boundary between A's slots and B's. A's source vias and B's share one Metal2 line, as do their drain vias, and each slot of A and the slot of B beside it meet mirror images of the same wiring about their boundary. In two rows the drain and source pins sit where the half turn of the cell maps each pin of A onto its pin of B. ``tests/test_pair_bench.py`` plants a resistor in one source of a copy of the middle cell's schematic, with each bulk on its own source, and reads back 50 µA times the resistor times 1 + gds/gm within the search's resolution, in both signs. ``tests/test_mirror_bench.py`` holds the mirror bench against a linear stand-in with known ratio errors, given in both orders.
 
 ``python -m maglatchlib.mirror_check`` works the mirror's errors out from the extracted source wiring, as a hand calculation would. It solves the source resistors of the extracted netlist with every unit's current flowing to the S pin, and takes each output's mean source rise against the reference's times gm + gmb of one unit over the unit current. The unit's gm + gmb comes from ``benches/mirror_unit_op.sp``, one diode-connected unit at 20 µA at tt.
 
