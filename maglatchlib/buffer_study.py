@@ -23,9 +23,13 @@ VDD = 1.2
 CHAIN_CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_cold")
 
 # Start from the cell's own first stage
+# The last five keep the 0.3 um PMOS finger that the buffer rows can draw and
+# weaken the PMOS by its length instead.
 PRESENT = ("0.3u", "0.13u", "0.3u", "0.13u")
 SIZES = (PRESENT, ("0.3u", "0.13u", "0.15u", "0.13u"), ("0.3u", "0.13u", "0.15u", "0.5u"), ("0.8u", "0.13u", "0.15u", "0.5u"),
-         ("0.5u", "0.13u", "0.15u", "1u"), ("2u", "0.13u", "0.15u", "1u"))
+         ("0.5u", "0.13u", "0.15u", "1u"), ("2u", "0.13u", "0.15u", "1u"),
+         ("0.3u", "0.13u", "0.3u", "0.26u"), ("0.3u", "0.13u", "0.3u", "0.5u"), ("0.3u", "0.13u", "0.3u", "1u"),
+         ("0.6u", "0.13u", "0.3u", "0.5u"), ("0.6u", "0.13u", "0.3u", "1u"))
 
 DEVICE = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b(.*)$", re.I)
 GEOMETRY = re.compile(r"\s+(ad|as|pd|ps)=\S+", re.I)
