@@ -135,4 +135,4 @@ Findings of the review of the changed plan
      - A symmetric first buffer stage switches above the common mode at which both nodes sit through the fall, so both chains switch and the winner's switches back.
      - medium
      - The first buffer stage is skewed so that its threshold lies below the latch's lowest common mode at every corner.
-     - The buffer study of ``doc/latch_study.rst`` (``make buffer-study``), run at the five corners and at sf and fs. In the extracted cell the winner's first-stage output peaks at 0.045 V at most and its QA stays at 1.19 V, so only the loser's chain switches with the symmetric 0.3/0.13 µm stage. The two skewed sizes that keep the threshold below the common mode at every corner and save energy save at most 1.4 fJ at ff_hot, with margins of 4 and 10 mV at ss, -40 °C, and need a 0.15 µm PMOS finger that the buffer rows cannot draw. The others add 1.8 to 13.2 fJ. The cell keeps the symmetric stage, and the fix as written, a skewed stage, is not built.
+     - The buffer study of ``doc/latch_study.rst`` (``make buffer-study``), run at the five corners and at sf and fs. In the extracted cell the winner's first-stage output peaks at 0.045 V at most and its QA stays at 1.19 V, so only the loser's chain switches with the symmetric 0.3/0.13 µm stage. The two skewed sizes that keep the threshold below the common mode at every corner and save energy save at most 1.4 fJ at ff_hot, with margins of 4 and 10 mV at ss, -40 °C, and need a 0.15 µm PMOS finger that the buffer rows cannot draw. Stages with the 0.3 µm PMOS finger that the rows can draw either stay above the common mode at ss, -40 °C, or add 2.0 to 6.4 fJ, and the other 0.15 µm sizes add 1.8 to 13.2 fJ. The cell keeps the symmetric stage, and the fix as written, a skewed stage, is not built.

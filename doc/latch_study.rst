@@ -506,7 +506,11 @@ The tables come from ``make buffer-study`` on the chosen size, as their first li
 
 The winner's chain does not switch in this cell. With the present 0.3/0.13 µm stage its NA peaks at 0.045 V and its QA stays at 1.19 V or above at all five chain corners, although the stage's threshold lies 8 mV above the lowest common mode at ss_cold. At a 1 mV input the nodes leave the common mode before the first stage can follow.
 
-A skewed first stage therefore has little to save. Two sizes keep the threshold below the common mode at all nine corners and still save energy, a PMOS of 0.15/0.13 µm (1.4 fJ at ff_hot) and one of 0.15/0.5 µm (1.0 fJ), both with the present NMOS. Their least margins, 4 mV and 10 mV at ss_cold, lie well inside the threshold spread of so small a stage. The kit's threshold mismatch constant of 3.9 mV·µm alone gives its NMOS device a sigma of about 20 mV. Both also need a PMOS finger of 0.15 µm, which the buffer rows cannot draw: a build with 0.15/0.13 µm buffer PMOS devices failed DRC in nine rules, since the rows' strip contacts and gate pads assume a finger of 0.3 µm. The sizes with margins of 44 mV and more add 1.8 to 13.2 fJ at ff_hot and up to 3.6 ps of tau at ss_cold, since their gate capacitance loads A and B, and they slow the loser's output to between 0.9 and 1.7 ns. The cell keeps its symmetric 0.3/0.13 µm first stage.
+A skewed first stage therefore has little to save. Two sizes keep the threshold below the common mode at all nine corners and still save energy, a PMOS of 0.15/0.13 µm (1.4 fJ at ff_hot) and one of 0.15/0.5 µm (1.0 fJ), both with the present NMOS. Their least margins, 4 mV and 10 mV at ss_cold, lie well inside the threshold spread of so small a stage. The kit's threshold mismatch constant of 3.9 mV·µm alone gives its NMOS device a sigma of about 20 mV. Both also need a PMOS finger of 0.15 µm, which the buffer rows cannot draw: a build with 0.15/0.13 µm buffer PMOS devices failed DRC in nine rules, since the rows' strip contacts and gate pads assume a finger of 0.3 µm.
+
+The last five rows keep that 0.3 µm finger and weaken the PMOS by its length. A longer PMOS lowers the threshold at every corner but ss_cold, where the stages of 0.3/0.26 µm and 0.3/0.5 µm sit 18 mV and 13 mV above the common mode, further than the present stage. Only the 0.3/0.26 µm stage saves energy, 1.2 fJ at ff_hot. The drawable stages that clear the common mode at ss_cold add 2.0 to 6.4 fJ at ff_hot.
+
+The 0.15 µm finger sizes with margins of 44 mV and more add 1.8 to 13.2 fJ at ff_hot and up to 3.6 ps of tau at ss_cold, since their gate capacitance loads A and B, and they slow the loser's output to between 0.9 and 1.7 ns. No stage that the rows can draw meets R16's condition at every corner without adding energy on a row that is already over its limit, and the winner's chain does not switch without one. The cell keeps its symmetric 0.3/0.13 µm first stage, and R16's condition stays unmet at ss_cold by 8 mV.
 
 Why the energy row stays open
 -----------------------------
