@@ -27,9 +27,9 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(TOP_SCHEMATICS))
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layouts signoff test venv clean hand-model buffer-study
+.PHONY: all build netlists layouts check-layout signoff test venv clean hand-model buffer-study
 
-all: build signoff
+all: build check-layout signoff
 
 build: netlists layouts
 
@@ -65,6 +65,10 @@ layouts: $(VENV_STAMP)
 	@echo "layouts: writing build/gds"
 	rm -rf build/gds
 	$(PYTHON) -m maglatchlib.build build/gds
+
+# Check the end dummies and guard rings of every built cell
+check-layout: layouts
+	$(PYTHON) -m maglatchlib.layoutcheck build/gds/*.gds
 
 # Run each sign-off configuration
 signoff: build
