@@ -565,4 +565,4 @@ Two faults in ``signoff/latch.toml`` show that the rows and LVS catch the errors
      - the drain of MPA left unconnected in the layout only
      - LVS, which finds node A one PMOS source or drain short
 
-The clean design passes both targets, so the locked rows ``latch:faults:missized_cross_device`` and ``latch:faults:precharge_drain_open`` are not on the project's pending list.
+The clean design passes both targets, so the locked rows ``latch:faults:missized_cross_device`` and ``latch:faults:precharge_drain_open`` are not on the project's pending list. Two more faults, ``dummies_removed`` and ``guard_ring_removed``, are caught by the project's layout check, which ``doc/layout_check.rst`` describes.

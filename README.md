@@ -35,7 +35,7 @@ The latch is a StrongARM-style regenerative core without an input pair. While CL
 | `benches/` | ngspice decks for the specification rows (regen, offset, energy and load_shift) and for the hand model comparison |
 | `testcells/` | the SPICE schematics of the primitives' test cells, which `signoff/primitives.toml` signs off at three sizes each |
 | `signoff/` | one sign-off configuration per block, the locked limits and the list of open items |
-| `doc/` | reStructuredText documents, among them the latch cell's guide `latch.rst`, the latch study `latch_study.rst`, the hand model `hand_model.rst` and the design review table |
+| `doc/` | reStructuredText documents, among them the latch cell's guide `latch.rst`, the latch study `latch_study.rst`, the hand model `hand_model.rst`, the layout check `layout_check.rst` and the design review table |
 | `tests/` | pytest tests, and under `tests/faults/` the patches of the planted faults that `signoff run` applies to a copy |
 
 Everything generated lands in `build/`, which is never committed. Netlists go to `build/netlist/NAME.spice` and layouts to `build/gds/NAME.gds`, the primitives' test cells among them.
@@ -68,6 +68,12 @@ Either command first makes a Python environment in `build/venv` with pytest and 
 To compare the hand model of regeneration with the extracted latch and rewrite its tables in `doc/hand_model_table.rst`, type
 
     make hand-model
+
+To check the end dummies of every matched row and the guard rings of every built cell, which `make` also does before it signs off, type
+
+    make check-layout
+
+The check and its findings are described in `doc/layout_check.rst`.
 
 To rerun the study of the first buffer stage and rewrite its tables in `doc/latch_buffer_study_table.rst`, type
 
