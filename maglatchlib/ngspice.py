@@ -52,11 +52,14 @@ def header(process="tt", temp=27, vdd=1.2, seed=None, model_params=None):
     return lines
 
 
-def run_deck(folder, deck, netlist=None, params=None, process="tt", temp=27, vdd=1.2, seed=None, model_params=None):
+def run_deck(folder, deck, netlist=None, params=None, process="tt", temp=27, vdd=1.2, seed=None, model_params=None,
+             header_file=None):
     """Run a bench deck in folder on one thread, and return what ngspice printed.
 
     The deck's own .param lines come before params, so params override them.
     model_params override the kit's parameters, such as its mismatch constants.
+    A header_file, such as the one that signoff writes for a corner, takes the
+    place of the corner's own header lines.
     """
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -67,7 +70,12 @@ def run_deck(folder, deck, netlist=None, params=None, process="tt", temp=27, vdd
     # Write the kit's start-up file and the deck
     init = (Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    lines = header(process, temp, vdd, seed, model_params)
+    if header_file is None:
+        lines = header(process, temp, vdd, seed, model_params)
+    else:
+        if not Path(header_file).is_file():
+            raise SpiceError(f"no header file {header_file}")
+        lines = [f"* run with {Path(header_file).name}", f'.include "{Path(header_file).resolve()}"']
     if netlist is not None:
         lines.append(f'.include "{Path(netlist).resolve()}"')
     lines.append(f'.include "{Path(deck).resolve()}"')
