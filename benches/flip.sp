@@ -6,7 +6,7 @@
 * while trnoise draws anew in every ngspice run. The clock rises half an nt off the sources'
 * breakpoints, since a clock corner on one of them stops ngspice with "Timestep too small".
 * The window turns the node current sources on while CLK is high.
-.param nt=8p lead=0.6n edge=24p strobe=1.2n
+.param nt=8p lead=0.45n edge=24p
 .param voltage_noise=0 current_noise=0 window_width=50m
 .param level=0
 

@@ -5,7 +5,7 @@
 * of a small input, with g = 1 at release. A current injected at time s counts at the
 * release as 1 / g(s) of itself, so the weight W, the integral of 1 / g^2, scales the
 * variance of a noise current.
-.param lead=0.6n edge=24p nt=8p input=0.5m
+.param lead=0.45n edge=24p nt=8p input=0.5m
 Vsupply VDD 0 {vdd}
 Vground VSS 0 0
 Vclk CLK 0 PULSE(0 {vdd} {lead + nt / 2} {edge} {edge} 10n 20n)

@@ -3,7 +3,7 @@ Design review table
 
 This table follows the findings of *Design review of the plan*, one row for each. A row gives the case in which the plan as first written would fail, the severity the review gave it, the fix that the plan now carries, and the test or run that shows the fix. A covering test marked "not built yet" comes with a later part of the library.
 
-So far the library builds the latch cell (its schematic, its layout, and DRC, LVS and extraction through ``signoff``), the regen, offset, energy and load_shift benches, the latch study in ``doc/latch_study.rst`` and two planted faults.
+So far the library builds the latch cell (its schematic, its layout, and DRC, LVS and extraction through ``signoff``), the regen, offset, energy, load_shift and flip benches, the latch study in ``doc/latch_study.rst``, the layout check and four planted faults.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
      - The white noise currents at A and B stay on while the nodes sit behind the precharge switches, so the noise row reads well above the true figure.
      - high
      - Each current source is a behavioural source, the ``trnoise`` value times a smooth window taken from V(CLK), so it acts only during evaluation.
-     - On the complete flip deck with every noise source present, the sampled precharge noise at release lies within 10 % of sqrt(kT/C). Not built yet.
+     - The flip bench prints the sampled difference at release beside sqrt(kT/C) at every corner (``doc/flip.rst``). It reads 31 to 42 % above, within 5 % of what the rails' density from ``.noise`` gives, since the kit's PMOS model makes 1.89 times 4kT·g_ds of channel noise at zero drain voltage. The 10 % aim is not met, and the cause is not the current sources, which are windowed.
    * - R2. The Verilog-A view cannot draw random noise
      - OpenVAF refuses the random-number functions and ``white_noise`` acts only in ``.noise``, so the model either fails to build or decides the same way every cycle.
      - high
@@ -31,7 +31,7 @@ Findings of the first review
      - A large alternating input shortens the crowbar plateau, so the bench reads about 10 fJ per decision below what the cell uses near zero input.
      - medium
      - The input alternates between +1 mV and -1 mV, about one noise sigma.
-     - The energy bench alternates at ±1 mV (``benches/energy.sp``). The study run at zero input with the flip bench's noise sources, compared once with the CI figure, is not built yet.
+     - The energy bench alternates at ±1 mV (``benches/energy.sp``). At zero input with the flip bench's noise sources (``python -m maglatchlib.flip --energy``) the cell reads 110.9 fJ at tt against the CI figure of 109.4 fJ (``doc/flip.rst``).
    * - R4. The hand model's dV(0) is not the precharge-rail difference
      - The thesis equations assume that all four devices conduct from release, while this cell first falls through the NMOS pair alone and grows dV several times before regeneration starts.
      - medium
@@ -51,12 +51,12 @@ Findings of the first review
      - While offset_3sigma fails on the clean design, ``signoff`` asks for a pending row for the fault that the project may not add, so CI cannot pass.
      - high
      - The locked pending list holds ``latch:faults:NAME`` for each of the four faults, and the project keeps a row only while its target does not pass.
-     - The faults check of ``signoff run`` in CI, which catches both faults planted so far. Their target rows pass on the clean design, so their locked rows are off the project's pending list.
+     - The faults check of ``signoff run`` in CI, which catches all four faults. Their targets, offset_3sigma, LVS and the project's layout check, pass on the clean design, so their locked rows are off the project's pending list.
    * - R8. p_zero on a 400-cycle draw sits too close to its band
      - A systematic offset that the plan allowed puts the true p_zero near the band's edge, so the row fails in about half of all runs.
      - high
      - The row uses 1000 cycles at zero input at tt, the design aims for a systematic offset below 0.1 sigma, and the bench prints the count and standard error beside p_zero.
-     - The p_zero row in CI. Not built yet.
+     - The p_zero row in CI, 1000 decisions at 0 V at tt: 56.9 ± 1.6 % at commit 3ab78fb. The fitted offset is 0.16 sigma of the noise, above the 0.1 sigma target.
    * - R9. The regen stimulus is smaller than a tolerated systematic offset
      - At ss, -40 °C a small systematic offset towards B outweighs the 0.1 mV input, V(A) - V(B) never reaches the window, and tau has no value.
      - high
@@ -81,7 +81,7 @@ Findings of the first review
      - ``trnoise`` forces several timepoints per noise sample, so the short form at NT = tau/10 may not finish within its CI budget on two cores.
      - medium
      - The cycle is 4 ns or less and NT is tau/5. The time per timepoint is measured on the first extracted cell before the cycle counts are fixed, and the corners are balanced across the cores.
-     - The CI log's timing, quoted in the closing note of the issue that adds the flip bench. Not built yet.
+     - The time per timepoint was measured on the extracted latch (0.48 ms, about 1,030 timepoints per decision at tt), and the counts were cut to 40 decisions per level, with the 1000 decisions at 0 V split into two runs (``doc/flip.rst``).
 
 Cases from the second review
 ----------------------------

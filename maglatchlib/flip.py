@@ -27,7 +27,7 @@ BOLTZMANN = 1.380649e-23
 # The cycles per level were set from the time per timepoint of the extracted cell (doc/flip.rst).
 LEVELS = 7
 SPAN = 3.0
-CYCLES = 40
+CYCLES = 36
 ZERO_CYCLES = 1000
 ZERO_CORNER = "tt"
 
@@ -37,10 +37,10 @@ ZERO_WORKERS = 2
 
 # Time each decision from a fresh precharge, in s
 # Each decision starts from the precharge operating point, as after the 58 ns precharge
-# of a 16 MHz cycle. 0.6 ns leaves over three RC time constants of the precharge for the
+# of a 16 MHz cycle. 0.45 ns leaves over three RC time constants of the precharge for the
 # switch noise to build up, and the strobe at 1.2 ns after release follows the slowest
 # loser's output with a margin.
-LEAD = 0.6e-9
+LEAD = 0.45e-9
 EDGE = 24e-12
 STROBE = 1.2e-9
 

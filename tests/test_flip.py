@@ -229,3 +229,29 @@ def test_parts_draw_their_own_noise():
     print("flip: each part restarts the noise generator with its own seed")
     assert cycles_include([(0.0, 1)], TYPICAL, 1.2, seed=2).startswith("setseed 2\n")
     assert "setseed" not in cycles_include([(0.0, 1)], TYPICAL, 1.2)
+
+
+def test_kit_switch_noise_at_zero_drain_voltage(tmp_path):
+    print("flip: the kit's PMOS switch at Vds = 0 makes more channel noise than 4kT gds, which the kT/C check meets")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    from maglatchlib.ngspice import read_figures, run_deck
+    deck = tmp_path / "switch.sp"
+    deck.write_text("\n".join([
+        "* Precharge switch channel noise",
+        "Vsupply VDD 0 1.2",
+        "XM1 d 0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1",
+        "Rload d VDD 1e9 noisy=0",
+        "Idrive VDD d dc 0 ac 1",
+        ".control",
+        "op",
+        "let thermal_density = sqrt(4 * 1.380649e-23 * 300.15 * @n.xm1.nsg13_lv_pmos[gds])",
+        "print thermal_density",
+        "noise v(d) idrive lin 1 1e8 1e8",
+        "let model_density = inoise_spectrum",
+        "print model_density",
+        ".endc", ""]))
+    figures = read_figures(run_deck(tmp_path / "run", deck), ["thermal_density", "model_density"])
+    ratio = (figures["model_density"] / figures["thermal_density"]) ** 2
+    print(f"  density ratio {ratio:.3f}")
+    assert 1.5 < ratio < 2.3

@@ -32,10 +32,10 @@ The latch is a StrongARM-style regenerative core without an input pair. While CL
 |---|---|
 | `maglatchlib/` | the Python package with the kit set-up, the primitives and the cells |
 | `xschem/` | symbols and schematics of primitives and cells |
-| `benches/` | ngspice decks for the specification rows (regen, offset, energy and load_shift) and for the hand model comparison |
+| `benches/` | ngspice decks for the specification rows (regen, offset, energy, load_shift and the flip bench's decks) and for the hand model comparison |
 | `testcells/` | the SPICE schematics of the primitives' test cells, which `signoff/primitives.toml` signs off at three sizes each |
 | `signoff/` | one sign-off configuration per block, the locked limits and the list of open items |
-| `doc/` | reStructuredText documents, among them the latch cell's guide `latch.rst`, the latch study `latch_study.rst`, the hand model `hand_model.rst`, the layout check `layout_check.rst` and the design review table |
+| `doc/` | reStructuredText documents, among them the latch cell's guide `latch.rst`, the latch study `latch_study.rst`, the hand model `hand_model.rst`, the layout check `layout_check.rst`, the flip-probability bench `flip.rst` and the design review table |
 | `tests/` | pytest tests, and under `tests/faults/` the patches of the planted faults that `signoff run` applies to a copy |
 
 Everything generated lands in `build/`, which is never committed. Netlists go to `build/netlist/NAME.spice` and layouts to `build/gds/NAME.gds`, the primitives' test cells among them.
