@@ -21,7 +21,7 @@ Findings of the first review
      - The white noise currents at A and B stay on while the nodes sit behind the precharge switches, so the noise row reads well above the true figure.
      - high
      - Each current source is a behavioural source, the ``trnoise`` value times a smooth window taken from V(CLK), so it acts only during evaluation.
-     - The flip bench prints the sampled difference at release beside sqrt(kT/C) at every corner (``doc/flip.rst``). It reads 31 to 42 % above, within 5 % of what the rails' density from ``.noise`` gives, since the kit's PMOS model makes 1.89 times 4kT·g_ds of channel noise at zero drain voltage. The 10 % aim is not met, and the cause is not the current sources, which are windowed.
+     - The flip bench prints the sampled difference at release beside sqrt(kT/C) at every corner (``doc/flip.rst``). It reads 28 to 41 % above, as much as the rails' density from ``.noise`` gives, since the kit's PMOS model makes 1.89 times 4kT·g_ds of channel noise at zero drain voltage. The 10 % aim is not met, and the cause is not the current sources, which are windowed.
    * - R2. The Verilog-A view cannot draw random noise
      - OpenVAF refuses the random-number functions and ``white_noise`` acts only in ``.noise``, so the model either fails to build or decides the same way every cycle.
      - high
@@ -56,7 +56,7 @@ Findings of the first review
      - A systematic offset that the plan allowed puts the true p_zero near the band's edge, so the row fails in about half of all runs.
      - high
      - The row uses 1000 cycles at zero input at tt, the design aims for a systematic offset below 0.1 sigma, and the bench prints the count and standard error beside p_zero.
-     - The p_zero row in CI, 1000 decisions at 0 V at tt: 56.9 ± 1.6 % at commit 3ab78fb. The fitted offset is 0.16 sigma of the noise, above the 0.1 sigma target.
+     - The p_zero row in CI, 1000 decisions at 0 V at tt: 55.5 ± 1.6 % at commit bd69ab7. The fitted offset is 0.14 sigma of the noise, above the 0.1 sigma target.
    * - R9. The regen stimulus is smaller than a tolerated systematic offset
      - At ss, -40 °C a small systematic offset towards B outweighs the 0.1 mV input, V(A) - V(B) never reaches the window, and tau has no value.
      - high
@@ -81,7 +81,7 @@ Findings of the first review
      - ``trnoise`` forces several timepoints per noise sample, so the short form at NT = tau/10 may not finish within its CI budget on two cores.
      - medium
      - The cycle is 4 ns or less and NT is tau/5. The time per timepoint is measured on the first extracted cell before the cycle counts are fixed, and the corners are balanced across the cores.
-     - The time per timepoint was measured on the extracted latch (0.48 ms, about 1,030 timepoints per decision at tt), and the counts were cut to 40 decisions per level, with the 1000 decisions at 0 V split into two runs (``doc/flip.rst``).
+     - The time per timepoint was measured on the extracted latch (0.48 ms, about 930 timepoints per decision at tt), and the counts were cut to 36 decisions per level, with the 1000 decisions at 0 V split into two runs. The bench took 10 min 55 s on 2 cores (``doc/flip.rst``).
 
 Cases from the second review
 ----------------------------

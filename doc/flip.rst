@@ -24,7 +24,7 @@ To run one corner on a netlist of your own, outside ``signoff``, type
    * - Option
      - Meaning
    * - ``--cycles N``
-     - decisions at each input level, 40 by default
+     - decisions at each input level, 36 by default
    * - ``--levels K``
      - input levels, 7 by default
    * - ``--zero-cycles N``
@@ -63,9 +63,9 @@ Each noise source is a Gaussian ``trrandom`` value held for NT. Its density at l
 Decisions and the fit
 ---------------------
 
-Every decision is its own transient, started from the precharge operating point, as after the 58 ns of precharge in a 16 MHz cycle. The precharge lasts 0.6 ns, more than three time constants of the switch and node, and the bench reads QA and QB 1.2 ns after the release. QA high and QB low is a one. Outputs that agree or stand near mid-rail are undecided and stop the bench. A decision takes about 1,030 timepoints at tt.
+Every decision is its own transient, started from the precharge operating point, as after the 58 ns of precharge in a 16 MHz cycle. The precharge lasts 0.45 ns, more than three time constants of the switch and node, and the bench reads QA and QB 1.2 ns after the release. QA high and QB low is a one. Outputs that agree or stand near mid-rail are undecided and stop the bench. A decision takes about 930 timepoints at tt.
 
-The input levels lie evenly across ±3 hand sigmas (the next section), seven levels of 40 decisions at every corner. At tt the bench adds 1000 decisions at 0 V, split into two runs side by side with seeds 1 and 2. ``maglatchlib.fit.flip_fit`` fits the normal CDF to all counts by maximum likelihood and gives its mean and sigma with their standard errors. The counts go to ``counts.txt`` in the run folder.
+The input levels lie evenly across ±3 hand sigmas (the next section), seven levels of 36 decisions at every corner. At tt the bench adds 1000 decisions at 0 V, split into two runs side by side with seeds 1 and 2. ``maglatchlib.fit.flip_fit`` fits the normal CDF to all counts by maximum likelihood and gives its mean and sigma with their standard errors. The counts go to ``counts.txt`` in the run folder.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -100,7 +100,7 @@ A run at tt with the pair's sources turned off read a sigma of 0.55 ± 0.07 mV a
 Results
 -------
 
-The figures come from ``signoff sim signoff/latch.toml flip`` at commit 3ab78fb on the chosen latch.
+The figures come from ``signoff sim signoff/latch.toml flip`` at commit bd69ab7 on the chosen latch. The seeds are fixed, so every run of that commit gives the same figures.
 
 .. list-table:: Noise, offset and hand calculation
    :header-rows: 1
@@ -113,42 +113,42 @@ The figures come from ``signoff sim signoff/latch.toml flip`` at commit 3ab78fb 
      - release_noise_mv
      - ktc_mv
    * - tt
-     - 1.38 ± 0.14
-     - -0.23 ± 0.06
+     - 1.30 ± 0.14
+     - -0.18 ± 0.05
      - 1.16
      - 0.79
-     - 0.61
+     - 0.64
      - 0.46
    * - ss_cold
-     - 1.23 ± 0.12
-     - -0.22 ± 0.13
+     - 1.08 ± 0.12
+     - -0.08 ± 0.13
      - 0.98
      - 0.70
-     - 0.56
+     - 0.55
      - 0.41
    * - ss_hot
-     - 1.29 ± 0.14
-     - -0.35 ± 0.16
+     - 1.60 ± 0.17
+     - -0.14 ± 0.18
      - 1.39
      - 0.92
-     - 0.77
+     - 0.76
      - 0.54
    * - ff_cold
-     - 0.95 ± 0.10
-     - -0.24 ± 0.11
+     - 1.05 ± 0.12
+     - 0.01 ± 0.13
      - 0.99
      - 0.68
-     - 0.54
+     - 0.53
      - 0.41
    * - ff_hot
-     - 1.45 ± 0.15
-     - -0.24 ± 0.16
+     - 1.27 ± 0.15
+     - -0.41 ± 0.16
      - 1.33
      - 0.91
-     - 0.70
+     - 0.68
      - 0.53
 
-The noise row (at most 1.5 mV) is met at every corner, with ff_hot 0.05 mV inside its limit, a third of its standard error. The p_zero row is met at tt with 56.9 ± 1.6 % (569 ones in 1000), against 56.5 % from the fitted curve at 0 V. The fitted offset of -0.23 mV is 0.16 sigma of the noise, above the plan's design target of 0.1 sigma, so p_zero stands 2 standard errors inside its upper limit.
+The noise row (at most 1.5 mV) is met at four corners and missed at ss_hot, where the fitted sigma of 1.60 mV lies 0.6 standard errors above the limit. At 36 decisions a level the fit gives sigma to about ±11 %, and the hot corners' sigma lies near the limit. The bench's first form, at commit 3ab78fb with 40 decisions a level and a 0.6 ns precharge, drew other noise and read 1.29 mV at ss_hot and 1.45 mV at ff_hot. The row therefore stays on the pending list with its figure. The p_zero row is met at tt with 55.5 ± 1.6 % (555 ones in 1000), against 55.4 % from the fitted curve at 0 V. The fitted offset of -0.18 mV is 0.14 sigma of the noise, above the plan's design target of 0.1 sigma.
 
 Checks of the noise model
 -------------------------
@@ -162,16 +162,16 @@ Checks of the noise model
    * - A source sized by the rule gives its variance (``tests/test_flip.py``)
      - Behind an RC of 25 NT, both a ``trnoise`` and a ``trrandom`` source of sqrt(S / 2NT) give S / 4RC within 10 %.
    * - noise_mv at tt against the hand calculation
-     - 1.38 ± 0.14 mV against 1.16 mV, 19 % above it, and 0.79 mV from tau alone.
+     - 1.30 ± 0.14 mV against 1.16 mV, 12 % above it, and 0.79 mV from tau alone.
    * - p_zero_pct against the fitted curve at 0 V
-     - 56.9 % against 56.5 %, both above 50 % as the negative offset says.
+     - 55.5 % against 55.4 %, both above 50 % as the negative offset says.
    * - The sampled difference at release against sqrt(kT/C) (finding R1)
-     - Not met. At tt 0.61 mV against 0.46 mV, 31 % above, and 31 to 42 % above at the other corners. It lies within 5 % of the 0.64 mV that the rails' density gives. The kit's PMOS model makes more channel noise at zero drain voltage than a conductance in thermal equilibrium. At the switch's size and bias its density is 1.89 times 4kT·g_ds (``tests/test_flip.py``), and the square root of that is the 37 % by which the bench's precharge noise exceeds kT/C. The current sources are windowed, so this is not the failing case of R1.
+     - Not met. At tt 0.64 mV against 0.46 mV, 38 % above, and 28 to 41 % above at the other corners. At tt it equals the 0.64 mV that the rails' density gives. The kit's PMOS model makes more channel noise at zero drain voltage than a conductance in thermal equilibrium. At the switch's size and bias its density is 1.89 times 4kT·g_ds (``tests/test_flip.py``), and the square root of that is the 37 % by which the bench's precharge noise exceeds kT/C. The current sources are windowed, so this is not the failing case of R1.
 
 Sensor axis
 -----------
 
-``python -m maglatchlib.flip --netlist build/extracted/latch.spice --corner tt --axis current --cycles 60 --zero-cycles 0 --folder build/flip_current`` at commit 3ab78fb counts the same curve against a differential current dI switched on at release, half into A and half out of B, at seven levels of 60 decisions. The fit gives a sensor-referred noise of 0.456 ± 0.040 µA and an offset of -0.148 ± 0.044 µA. A current switched on at release is worth I / (2 C_m) of precharge difference, where I, the integral of 1/g, is 111 ps at tt, which gives 2.54 mV per µA. The two curves give 1.38 / 0.456 = 3.0 mV per µA between their sigmas, 19 % above the calculation, within their standard errors of 10 % each.
+``python -m maglatchlib.flip --netlist build/extracted/latch.spice --corner tt --axis current --cycles 60 --zero-cycles 0 --folder build/flip_current`` at commit bd69ab7 counts the same curve against a differential current dI switched on at release, half into A and half out of B, at seven levels of 60 decisions. The fit gives a sensor-referred noise of 0.380 ± 0.036 µA and an offset of -0.089 ± 0.040 µA. A current switched on at release is worth I / (2 C_m) of precharge difference, where I, the integral of 1/g, is 111 ps at tt, which gives 2.54 mV per µA. The sigmas of the two curves give 1.30 / 0.380 = 3.4 ± 0.5 mV per µA, 35 % above the calculation and 1.8 of its standard errors away.
 
 Energy at zero input
 --------------------
@@ -181,7 +181,7 @@ Energy at zero input
 Run time
 --------
 
-On the extracted latch a decision takes about 1,030 timepoints at tt, and a timepoint 0.48 ms on one thread with nothing else running (0.55 to 0.61 ms with eight runs at once). The plan's short form, seven levels of 60 decisions at five corners and 1000 at 0 V, comes to 3100 decisions, about 26 CPU minutes, more than the 24 core-minutes that a budget of 12 minutes on 2 cores holds. The bench therefore takes 40 decisions per level, 2400 decisions in all, and splits the 1000 at tt into two runs. On this 8-core machine ``signoff sim signoff/latch.toml flip`` took 6 min 20 s and 23.5 CPU minutes.
+On the extracted latch a timepoint takes 0.48 ms on one thread with nothing else running. With a 0.6 ns precharge a decision took about 1,030 timepoints at tt, and the plan's short form, seven levels of 60 decisions at five corners and 1000 at 0 V, came to 3100 decisions and about 26 CPU minutes, more than the 24 core-minutes that a budget of 12 minutes on 2 cores holds. The first form of the bench, with 40 decisions a level, took 12 min 10 s under ``taskset -c 0,1`` (commit 3ab78fb), just over the budget. The bench therefore precharges for 0.45 ns, about 930 timepoints a decision at tt, takes 36 decisions a level, 2260 decisions in all, and splits the 1000 at tt into two runs. ``taskset -c 0,1 signoff sim signoff/latch.toml flip`` at commit bd69ab7 took 10 min 55 s and 21.1 CPU minutes, with other work running on the machine, and 2.10 million timepoints.
 
 What the bench leaves out
 -------------------------

@@ -158,16 +158,16 @@ The limits are 60 ps for tau and 100 fJ for the energy at every corner.
    * - ``offset_unloaded_mv``
      - -0.284 mV
      - none yet
-   * - ``noise_mv`` (flip bench, commit 3ab78fb)
-     - 1.38 mV
+   * - ``noise_mv`` (flip bench, commit bd69ab7)
+     - 1.30 mV
      - 1.5 mV
-   * - ``p_zero_pct`` (flip bench, commit 3ab78fb)
-     - 56.9 ± 1.6 %
+   * - ``p_zero_pct`` (flip bench, commit bd69ab7)
+     - 55.5 ± 1.6 %
      - 40 to 60 %
    * - area
      - 109.16 µm²
      - 120 µm²
 
-DRC, LVS and extraction pass. tau, both offset rows, the noise and p_zero rows, the area and ``load_shift`` are met. The noise row is met at every corner, 1.45 mV at ff_hot being the highest, as ``doc/flip.rst`` gives. The energy row is met at ss_cold only and stays on the pending list. Without wiring the same sizes meet it at every corner, so the row now turns on the wiring of A and B. The latch study gives the attempts and the analysis.
+DRC, LVS and extraction pass. tau, both offset rows, the p_zero row, the area and ``load_shift`` are met. The noise row is met at four corners and missed at ss_hot with 1.60 ± 0.17 mV, as ``doc/flip.rst`` gives, and stays on the pending list. The energy row is met at ss_cold only and stays on the pending list. Without wiring the same sizes meet it at every corner, so the row now turns on the wiring of A and B. The latch study gives the attempts and the analysis.
 
 The project's own row ``load_shift`` holds the offset shift that 10 fF on QA alone causes. Its bench, ``benches/load_shift.sp``, finds the input-referred offset by the offset bench's bisection with QA loaded and with both outputs unloaded. The unloaded offset is the layout's own systematic offset, with A favoured. The schematic's offset lies within one search step of zero (``tests/test_offset.py``), so this one comes from the two node links, the only part of the cell that is not mirrored. It lies above the design target of 0.1 mV that keeps p_zero within 50 ± 4 %.
