@@ -47,6 +47,12 @@ LAYER_NAMES = {
     "Metal4": "Metal4.drawing",
     "Metal4.pin": "Metal4.pin",
     "Metal4.text": "Metal4.text",
+    "Via4": "Via4.drawing",
+    "Metal5": "Metal5.drawing",
+    "TopVia1": "TopVia1.drawing",
+    "TopMetal1": "TopMetal1.drawing",
+    "PolyRes": "PolyRes.drawing",
+    "MIM": "MIM.drawing",
     "NWell": "NWell.drawing",
     "prBoundary": "prBoundary.drawing",
 }
@@ -87,6 +93,12 @@ RULE_NAMES = {
     "nwell_over_ntap": ("NW_e", NM),
     "nwell_to_ptap": ("NW_f", NM),
     "tie_cont_reach": ("LU_d", NM),
+    "top_via": ("TV1_a", NM),
+    "top_via_in_m5": ("TV1_c", NM),
+    "top_via_in_tm1": ("TV1_d", NM),
+    "tm1_width": ("TM1_a", NM),
+    "tm1_space": ("TM1_b", NM),
+    "m5_over_mim": ("Mim_c", NM),
 }
 
 # Kit names of the drawing grid and of the MOS PCells' smallest sizes
@@ -318,6 +330,31 @@ def pcell(layout, device):
         "w": microns(device.width), "l": microns(device.length), "ng": str(device.fingers)})
     if cell is None:
         raise KitError(f"kit: the PCell {device.kind} was not drawn")
+    return cell
+
+
+def rppd(layout, w, l, bends=0, space="0.18u", kit=KIT):
+    """The kit's rppd PCell; with bends the body folds into bends + 1 stripes, each l long."""
+    check_kit(kit)
+    width, length, gap = nm(w, "w"), nm(l, "l"), nm(space, "space")
+    if isinstance(bends, bool) or not isinstance(bends, int) or bends < 0:
+        raise KitError(f"bends: {bends!r} is not a whole number of bends")
+    load_library()
+    cell = layout.create_cell("rppd", LIBRARY, {
+        "w": microns(width), "l": microns(length), "b": str(bends), "ps": microns(gap)})
+    if cell is None:
+        raise KitError("kit: the PCell rppd was not drawn")
+    return cell
+
+
+def cmim(layout, w, l, kit=KIT):
+    """The kit's MIM capacitor PCell: MINUS on the Metal5 plate, PLUS on the TopMetal1 plate."""
+    check_kit(kit)
+    width, length = nm(w, "w"), nm(l, "l")
+    load_library()
+    cell = layout.create_cell("cmim", LIBRARY, {"w": microns(width), "l": microns(length)})
+    if cell is None:
+        raise KitError("kit: the PCell cmim was not drawn")
     return cell
 
 

@@ -42,6 +42,12 @@ TYPED_RULES = {
     "nwell_over_ntap": 240,
     "nwell_to_ptap": 240,
     "tie_cont_reach": 6000,
+    "top_via": 420,
+    "top_via_in_m5": 100,
+    "top_via_in_tm1": 420,
+    "tm1_width": 1640,
+    "tm1_space": 1640,
+    "m5_over_mim": 600,
 }
 TYPED_LAYERS = {
     "Activ": (1, 0),
@@ -65,6 +71,12 @@ TYPED_LAYERS = {
     "Metal4.text": (50, 25),
     "NWell": (31, 0),
     "prBoundary": (189, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "PolyRes": (128, 0),
+    "MIM": (36, 0),
 }
 TYPED_GRID = 5
 TYPED_MIN_WIDTH = {"nmos": 150, "pmos": 150}
