@@ -22,7 +22,7 @@ XSCHEMRC := xschem/xschemrc
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 
 SCHEMATICS ?= xschem/primitives.sch
-TOP_SCHEMATICS := $(sort xschem/latch.sch $(SCHEMATICS))
+TOP_SCHEMATICS := $(sort xschem/latch.sch xschem/pulse_gen.sch $(SCHEMATICS))
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(TOP_SCHEMATICS))
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -36,13 +36,22 @@ def revision(root=ROOT):
     return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
 
 
-def header(process="tt", temp=27, vdd=1.2, seed=None, model_params=None):
-    """The deck's first lines: models of the corner, with mismatch when a seed is given."""
+def header(process="tt", temp=27, vdd=1.2, seed=None, model_params=None, res=None, cap=None):
+    """The deck's first lines: models of the corner, with mismatch when a seed is given.
+
+    res and cap ("typ", "bcs" or "wcs") add the resistor and MIM capacitor models of that corner.
+    """
     if process not in ("tt", "ss", "ff", "sf", "fs"):
         raise SpiceError(f"process: {process!r} is not a corner of the {KIT} models")
-    section = f"mos_{process}" + ("_mismatch" if seed is not None else "")
+    end = "_mismatch" if seed is not None else ""
     lines = [f"* run at {process}, {vdd} V, {temp} C" + (f", seed {seed}" if seed is not None else ""),
-             f".lib cornerMOSlv.lib {section}"]
+             f".lib cornerMOSlv.lib mos_{process}{end}"]
+    for library, corner in (("RES", res), ("CAP", cap)):
+        if corner is None:
+            continue
+        if corner not in ("typ", "bcs", "wcs"):
+            raise SpiceError(f"{library.lower()}: {corner!r} is not a corner of the {KIT} models")
+        lines.append(f".lib corner{library}.lib {library.lower()}_{corner}{end}")
 
     # Put the overrides after the models, since the last .param of a name wins
     lines += [f".param {name}={value}" for name, value in (model_params or {}).items()]
@@ -53,7 +62,7 @@ def header(process="tt", temp=27, vdd=1.2, seed=None, model_params=None):
 
 
 def run_deck(folder, deck, netlist=None, params=None, process="tt", temp=27, vdd=1.2, seed=None, model_params=None,
-             header_file=None):
+             header_file=None, res=None, cap=None):
     """Run a bench deck in folder on one thread, and return what ngspice printed.
 
     The deck's own .param lines come before params, so params override them.
@@ -71,7 +80,7 @@ def run_deck(folder, deck, netlist=None, params=None, process="tt", temp=27, vdd
     init = (Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     if header_file is None:
-        lines = header(process, temp, vdd, seed, model_params)
+        lines = header(process, temp, vdd, seed, model_params, res, cap)
     else:
         if not Path(header_file).is_file():
             raise SpiceError(f"no header file {header_file}")

@@ -18,6 +18,7 @@ XSCHEM_TCL = "set top_is_subckt 1; set undo_type memory"
 XSCHEM_TIMEOUT = 120
 
 LATCH_PORTS = ["VDD", "VSS", "CLK", "PREA", "PREB", "A", "B", "QA", "QB"]
+PULSE_GEN_PORTS = ["VDD", "VSS", "CK", "EN", "CLK", "STB"]
 
 # Latch devices as in the design's table, pins in the order D G S B
 LATCH_TABLE = [
@@ -36,6 +37,52 @@ LATCH_TABLE = [
     ("MPB1", "sg13_lv_pmos", "NB B VDD VDD", "0.3u", "0.13u", 1),
     ("MNB2", "sg13_lv_nmos", "QB NB VSS VSS", "0.3u", "0.13u", 1),
     ("MPB2", "sg13_lv_pmos", "QB NB VDD VDD", "0.3u", "0.13u", 1),
+]
+
+# Pulse generator devices as the layout is drawn, MOS pins D G S B, rppd pins P M body, cap_cmim pins top bottom
+PULSE_GEN_TABLE = [
+    ("Mck1p", "sg13_lv_pmos", "ckn CK VDD VDD", "0.6u", "0.13u", 1),
+    ("Mck1n", "sg13_lv_nmos", "ckn CK VSS VSS", "0.3u", "0.13u", 1),
+    ("Mck2p", "sg13_lv_pmos", "ckb ckn VDD VDD", "1u", "0.13u", 1),
+    ("Mck2n", "sg13_lv_nmos", "ckb ckn VSS VSS", "0.5u", "0.13u", 1),
+    ("Mi1", "sg13_lv_pmos", "e1 EN VDD VDD", "0.3u", "0.13u", 1),
+    ("Mi2", "sg13_lv_pmos", "enn ckb e1 VDD", "0.3u", "0.13u", 1),
+    ("Mi3", "sg13_lv_nmos", "enn ckn e2 VSS", "0.3u", "0.13u", 1),
+    ("Mi4", "sg13_lv_nmos", "e2 EN VSS VSS", "0.3u", "0.13u", 1),
+    ("Menp", "sg13_lv_pmos", "enr enn VDD VDD", "0.6u", "0.13u", 1),
+    ("Menn", "sg13_lv_nmos", "enr enn VSS VSS", "0.3u", "0.13u", 1),
+    ("Mf1", "sg13_lv_pmos", "f1 enr VDD VDD", "0.3u", "0.13u", 1),
+    ("Mf2", "sg13_lv_pmos", "enn ckn f1 VDD", "0.3u", "0.13u", 1),
+    ("Mf3", "sg13_lv_nmos", "enn ckb f2 VSS", "0.3u", "0.13u", 1),
+    ("Mf4", "sg13_lv_nmos", "f2 enr VSS VSS", "0.3u", "0.13u", 1),
+    ("Rd", "rppd", "ckb rd VSS", "0.5e-6", "52e-6", None),
+    ("Cd", "cap_cmim", "rd VSS", "10e-6", "10e-6", None),
+    ("Rs", "rppd", "ckb rs VSS", "0.5e-6", "30e-6", None),
+    ("Cs", "cap_cmim", "rs VSS", "10e-6", "10e-6", None),
+    ("Mddp", "sg13_lv_pmos", "ddn rd VDD VDD", "0.6u", "0.13u", 1),
+    ("Mddn", "sg13_lv_nmos", "ddn rd VSS VSS", "0.3u", "0.13u", 1),
+    ("Mdsp", "sg13_lv_pmos", "dsn rs VDD VDD", "0.6u", "0.13u", 1),
+    ("Mdsn", "sg13_lv_nmos", "dsn rs VSS VSS", "0.3u", "0.13u", 1),
+    ("Mds2p", "sg13_lv_pmos", "ds dsn VDD VDD", "0.6u", "0.13u", 1),
+    ("Mds2n", "sg13_lv_nmos", "ds dsn VSS VSS", "0.3u", "0.13u", 1),
+    ("Ma1", "sg13_lv_pmos", "pn ckb VDD VDD", "0.3u", "0.13u", 1),
+    ("Ma2", "sg13_lv_pmos", "pn ddn VDD VDD", "0.3u", "0.13u", 1),
+    ("Ma3", "sg13_lv_pmos", "pn enr VDD VDD", "0.3u", "0.13u", 1),
+    ("Ma4", "sg13_lv_nmos", "pn ckb a1 VSS", "0.6u", "0.13u", 1),
+    ("Ma5", "sg13_lv_nmos", "a1 ddn a2 VSS", "0.6u", "0.13u", 1),
+    ("Ma6", "sg13_lv_nmos", "a2 enr VSS VSS", "0.6u", "0.13u", 1),
+    ("Mp1p", "sg13_lv_pmos", "p pn VDD VDD", "1u", "0.13u", 1),
+    ("Mp1n", "sg13_lv_nmos", "p pn VSS VSS", "0.5u", "0.13u", 1),
+    ("Mp2p", "sg13_lv_pmos", "pd p VDD VDD", "2u", "0.13u", 2),
+    ("Mp2n", "sg13_lv_nmos", "pd p VSS VSS", "1u", "0.13u", 2),
+    ("Mp3p", "sg13_lv_pmos", "CLK pd VDD VDD", "6u", "0.13u", 4),
+    ("Mp3n", "sg13_lv_nmos", "CLK pd VSS VSS", "3u", "0.13u", 4),
+    ("Mb1", "sg13_lv_pmos", "sn p VDD VDD", "0.3u", "0.13u", 1),
+    ("Mb2", "sg13_lv_pmos", "sn ds VDD VDD", "0.3u", "0.13u", 1),
+    ("Mb3", "sg13_lv_nmos", "sn p b1 VSS", "0.6u", "0.13u", 1),
+    ("Mb4", "sg13_lv_nmos", "b1 ds VSS VSS", "0.6u", "0.13u", 1),
+    ("Ms1p", "sg13_lv_pmos", "STB sn VDD VDD", "1.2u", "0.13u", 1),
+    ("Ms1n", "sg13_lv_nmos", "STB sn VSS VSS", "0.6u", "0.13u", 1),
 ]
 
 # Primitives on the library sheet with their ports, parameters and devices
@@ -63,13 +110,17 @@ PRIMITIVES = {
     ]),
 }
 
-KIT_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+KIT_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
 MOS_LINE = re.compile(
     r"^X(?P<name>\S+) (?P<pins>\S+ \S+ \S+ \S+) (?P<model>sg13_lv_nmos|sg13_lv_pmos)"
     r" w=(?P<w>\S+) l=(?P<l>\S+) ng=(?P<ng>\S+) m=(?P<m>\S+)$"
 )
+RESISTOR_LINE = re.compile(
+    r"^X(?P<name>\S+) (?P<pins>\S+ \S+ \S+) (?P<model>rppd) w=(?P<w>\S+) l=(?P<l>\S+) m=(?P<m>\S+) b=(?P<b>\S+)$"
+)
+CAPACITOR_LINE = re.compile(r"^X(?P<name>\S+) (?P<pins>\S+ \S+) (?P<model>cap_cmim) w=(?P<w>\S+) l=(?P<l>\S+) m=(?P<m>\S+)$")
 INSTANCE_LINE = re.compile(r"^x(?P<name>\S+)(?P<nodes>(?: [^\s=]+)+?)(?P<params>(?: [^\s=]+=\S+)*)$", re.IGNORECASE)
 
 
@@ -79,8 +130,9 @@ class Device:
     pins: tuple
     w: str
     l: str
-    ng: str
+    ng: str = None
     m: str = "1"
+    b: str = None
 
 
 @dataclass
@@ -94,6 +146,8 @@ class Subckt:
 
 def spice_number(text):
     """The value of a SPICE number such as 8.32u, or None for anything else."""
+    if text is None:
+        return None
     match = NUMBER.match(text)
     if not match:
         return None
@@ -143,6 +197,12 @@ def parse_netlist(text):
             if match["name"] in current.devices:
                 raise ValueError(f"{where}: device {match['name']} twice")
             current.devices[match["name"]] = device
+        elif (match := RESISTOR_LINE.match(line) or CAPACITOR_LINE.match(line)):
+            sizes = match.groupdict()
+            device = Device(match["model"], tuple(match["pins"].split()), match["w"], match["l"], m=match["m"], b=sizes.get("b"))
+            if match["name"] in current.devices:
+                raise ValueError(f"{where}: device {match['name']} twice")
+            current.devices[match["name"]] = device
         elif (match := INSTANCE_LINE.match(line)) and not any(model in line for model in KIT_MODELS):
             nodes = match["nodes"].split()
             params = dict(word.split("=", 1) for word in match["params"].split())
@@ -165,6 +225,16 @@ def latch_expected():
     return {name: Device(model, tuple(pins.split()), w, l, str(ng)) for name, model, pins, w, l, ng in LATCH_TABLE}
 
 
+def pulse_gen_expected():
+    devices = {}
+    for name, model, pins, w, l, ng in PULSE_GEN_TABLE:
+        if model == "rppd":
+            devices[name] = Device(model, tuple(pins.split()), w, l, b="0")
+        else:
+            devices[name] = Device(model, tuple(pins.split()), w, l, None if ng is None else str(ng))
+    return devices
+
+
 def compare_devices(found, expected):
     """Differences between two device lists by name, one line each; empty when they agree."""
     problems = []
@@ -178,7 +248,7 @@ def compare_devices(found, expected):
             problems.append(f"{name}: model {have.model}, table {want.model}")
         if have.pins != want.pins:
             problems.append(f"{name}: pins {' '.join(have.pins)}, table {' '.join(want.pins)}")
-        for size in ("w", "l", "ng", "m"):
+        for size in ("w", "l", "ng", "m", "b"):
             have_text, want_text = getattr(have, size), getattr(want, size)
             have_value, want_value = spice_number(have_text), spice_number(want_text)
             if want_value is None:
@@ -237,6 +307,12 @@ def latch(xschem_env, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def pulse_gen(xschem_env, tmp_path_factory):
+    text = netlist(xschem_env, ROOT, "xschem/pulse_gen.sch", tmp_path_factory.mktemp("pulse_gen"))
+    return parse_netlist(text)["pulse_gen"]
+
+
+@pytest.fixture(scope="module")
 def library(xschem_env, tmp_path_factory):
     text = netlist(xschem_env, ROOT, "xschem/primitives.sch", tmp_path_factory.mktemp("primitives"))
     return parse_netlist(text)
@@ -267,6 +343,33 @@ def test_latch_copy_without_a_device_fails(xschem_env, tmp_path):
     assert compare_devices(subckt.devices, latch_expected()) == ["MF: missing"]
 
 
+def test_pulse_gen_ports_in_order(pulse_gen):
+    print(f"pulse_gen: ports {' '.join(pulse_gen.ports)}")
+    assert pulse_gen.ports == PULSE_GEN_PORTS
+    assert pulse_gen.params == {}
+
+
+def test_pulse_gen_devices_match_the_table(pulse_gen):
+    print(f"pulse_gen: {len(pulse_gen.devices)} devices against {len(PULSE_GEN_TABLE)} in the table")
+    assert pulse_gen.instances == {}
+    assert compare_devices(pulse_gen.devices, pulse_gen_expected()) == []
+
+
+def test_pulse_gen_copy_with_a_resistor_resized_fails(xschem_env, tmp_path):
+    print("pulse_gen: copy with Rd at 26 um")
+    copy = tmp_path / "xschem"
+    copy.mkdir()
+    for source in (ROOT / "xschem").iterdir():
+        if source.suffix in (".sch", ".sym") or source.name == "xschemrc":
+            shutil.copy(source, copy / source.name)
+    schematic = copy / "pulse_gen.sch"
+    text = schematic.read_text()
+    assert text.count("l=52e-6") == 1
+    schematic.write_text(text.replace("l=52e-6", "l=26e-6"))
+    subckt = parse_netlist(netlist(xschem_env, tmp_path, "xschem/pulse_gen.sch", tmp_path / "out"))["pulse_gen"]
+    assert compare_devices(subckt.devices, pulse_gen_expected()) == ["Rd: l=26e-6, table l=52e-6"]
+
+
 def changed(name, **fields):
     devices = latch_expected()
     devices[name] = Device(**{**devices[name].__dict__, **fields})
@@ -288,6 +391,30 @@ DIFFERENCES = [
 ]
 
 
+def changed_pulse_gen(name, **fields):
+    devices = pulse_gen_expected()
+    devices[name] = Device(**{**devices[name].__dict__, **fields})
+    return devices
+
+
+PULSE_GEN_DIFFERENCES = [
+    ("resistor length just over", changed_pulse_gen("Rd", l="52.0001e-6"), ["Rd: l=52.0001e-6, table l=52e-6"]),
+    ("resistor length just under", changed_pulse_gen("Rs", l="29.9999e-6"), ["Rs: l=29.9999e-6, table l=30e-6"]),
+    ("resistor body", changed_pulse_gen("Rd", pins=("ckb", "rd", "VDD")), ["Rd: pins ckb rd VDD, table ckb rd VSS"]),
+    ("resistor bends", changed_pulse_gen("Rs", b="1"), ["Rs: b=1, table b=0"]),
+    ("capacitor plates swapped", changed_pulse_gen("Cd", pins=("VSS", "rd")), ["Cd: pins VSS rd, table rd VSS"]),
+    ("capacitor width", changed_pulse_gen("Cs", w="9e-6"), ["Cs: w=9e-6, table w=10e-6"]),
+    ("capacitor count", changed_pulse_gen("Cd", m="2"), ["Cd: m=2, table m=1"]),
+    ("resistor for a capacitor", changed_pulse_gen("Cd", model="rppd"), ["Cd: model rppd, table cap_cmim"]),
+]
+
+
+@pytest.mark.parametrize("case, devices, problems", PULSE_GEN_DIFFERENCES, ids=[case for case, _, _ in PULSE_GEN_DIFFERENCES])
+def test_comparison_reports_each_passive_difference(case, devices, problems):
+    print(f"compare: {case}")
+    assert compare_devices(devices, pulse_gen_expected()) == problems
+
+
 @pytest.mark.parametrize("case, devices, problems", DIFFERENCES, ids=[case for case, _, _ in DIFFERENCES])
 def test_comparison_reports_each_difference(case, devices, problems):
     print(f"compare: {case}")
@@ -307,6 +434,9 @@ GARBLED = [
     ("port after a parameter", ".subckt cell A w=1u B\n.ends\n"),
     ("missing .ends", ".subckt cell A B\nXM1 A B A B sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n"),
     ("device outside a subcircuit", "XM1 A B A B sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n"),
+    ("resistor line without b", ".subckt cell A B\nXR1 A B VSS rppd w=0.5e-6 l=52e-6 m=1\n.ends\n"),
+    ("resistor line without a body", ".subckt cell A B\nXR1 A B rppd w=0.5e-6 l=52e-6 m=1 b=0\n.ends\n"),
+    ("capacitor line without m", ".subckt cell A B\nXC1 A B cap_cmim w=10e-6 l=10e-6\n.ends\n"),
 ]
 
 

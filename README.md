@@ -26,16 +26,28 @@ The latch is a StrongARM-style regenerative core without an input pair. While CL
 | A, B | inout | latch nodes, where the sensor connects |
 | QA, QB | output | buffered decision, QA high when A won |
 
+## The pulse generator
+
+`pulse_gen` makes the latches' evaluation pulse, about 4 ns long, and the counter's strobe inside it from each rising edge of the 16 MHz clock. Two rppd and cap_cmim delays set the pulse's end and the strobe, and EN, retimed while CK is low, passes whole pulses only. `doc/pulse_gen.rst` gives the ports, the delay calculation, the bench's figures at each corner and the EN window tests. Its layout is not drawn yet.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V core supply and ground |
+| CK | input | 16 MHz clock |
+| EN | input | high to pass pulses, changed while CK is low |
+| CLK | output | evaluation pulse for the latches |
+| STB | output | strobe, rising inside the pulse |
+
 ## Where the sources live
 
 | Path | Contents |
 |---|---|
 | `maglatchlib/` | the Python package with the kit set-up, the primitives and the cells |
 | `xschem/` | symbols and schematics of primitives and cells |
-| `benches/` | ngspice decks for the specification rows (regen, offset, energy, load_shift and the flip bench's decks) and for the hand model comparison |
+| `benches/` | ngspice decks for the specification rows (regen, offset, energy, load_shift, the flip bench's decks and the pulse generator's pulse bench) and for the hand model comparison |
 | `testcells/` | the SPICE schematics of the primitives' test cells, which `signoff/primitives.toml` signs off at three sizes each |
 | `signoff/` | one sign-off configuration per block, the locked limits and the list of open items |
-| `doc/` | reStructuredText documents, among them the latch cell's guide `latch.rst`, the latch study `latch_study.rst`, the hand model `hand_model.rst`, the layout check `layout_check.rst`, the flip-probability bench `flip.rst` and the design review table |
+| `doc/` | reStructuredText documents, among them the latch cell's guide `latch.rst`, the latch study `latch_study.rst`, the hand model `hand_model.rst`, the layout check `layout_check.rst`, the flip-probability bench `flip.rst`, the pulse generator's guide `pulse_gen.rst` and the design review table |
 | `tests/` | pytest tests, and under `tests/faults/` the patches of the planted faults that `signoff run` applies to a copy |
 
 Everything generated lands in `build/`, which is never committed. Netlists go to `build/netlist/NAME.spice` and layouts to `build/gds/NAME.gds`, the primitives' test cells among them.
