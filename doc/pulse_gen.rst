@@ -132,7 +132,7 @@ Hold EN high and drive CK with the 16 MHz clock. Every rising CK edge then gives
 
 The pulse bench, ``benches/pulse.sp`` with the circuit in ``benches/pulse_circuit.inc``, drives CK at 16 MHz with 0.5 ns edges and loads CLK with four ``latch`` cells and 10 fF of wiring, and STB with 5 fF for the counter's clock input. The latches have a supply of their own, so ``energy_fj`` is the energy that the cell draws from its VDD in one cycle, the charge of the CLK load included. The bench runs four whole cycles and writes the waveforms, and ``python -m maglatchlib.pulse`` measures them. It leaves out the first cycle and prints the figures of each of the other three under the same names, so that every cycle is judged. A figure that cannot be measured is not printed, and the script then exits 1. CLK edges are timed 10 to 90 %, the pulse and the strobe at half the supply.
 
-These figures come from ``signoff sim signoff/pulse_gen.toml pulse --schematic``, the largest of the three cycles at each corner, at the commit that added this guide. The last two corners are the configuration's own, with the passives at their limits.
+These figures come from ``signoff sim signoff/pulse_gen.toml pulse --schematic``, the largest of the three cycles at each corner, at commit f1a4fb0. The last two corners are the configuration's own, with the passives at their limits.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +206,7 @@ Change EN while CK is low, as the phase generator does on the falling CK edge. A
 
 ``tests/test_pulse_windows.py`` runs the schematic with the pulse bench's circuit at the five corners of the limits file, one ngspice run and one thread per corner. EN rises and falls 46.875 ns after a rising CK edge, in the middle of the low phase, for windows of 1, 2 and 50 cycles in one run of 61 clock edges. ``check_windows`` in ``maglatchlib/pulse.py`` counts the pulses with the bench's measurement code and checks that each enabled cycle has one pulse of 2.5 to 6 ns with one strobe inside it, and that neither CLK nor STB rises past 10 % of the supply in any other cycle.
 
-All 20 tests passed in 142 s on three cores (``python -m pytest tests/test_pulse_windows.py``). Every window gave exactly its pulses and strobes at every corner, with no pulse, strobe or runt outside it.
+At commit f1a4fb0 all 20 tests passed in 142 s on three cores (``python -m pytest tests/test_pulse_windows.py``). Every window gave exactly its pulses and strobes at every corner, with no pulse, strobe or runt outside it.
 
 What was not run
 ----------------
