@@ -130,7 +130,7 @@ Findings of the review of the changed plan
      - With ngspice's default bridge delays, EN reaches mid-rail about 1.5 ns after the edge that also fires CLK, so a window's first pulse is a runt and its last is cut short.
      - high
      - EN and the counter's clear and enable change on the falling CK edge, the pulse generator retimes EN while CK is low and gates STB with it, and the mixed-signal bench sets its bridge delays.
-     - Tests of 1, 2 and 50 programmed cycles giving exactly that many full pulses and strobes at every corner. Not built yet.
+     - ``tests/test_pulse_windows.py`` runs the pulse generator's schematic with windows of 1, 2 and 50 cycles at the five corners and finds exactly that many full pulses and strobes, and none outside the windows (``doc/pulse_gen.rst``). The phase generator and the mixed-signal bench are not built yet.
    * - R16. Both output chains switch in every cycle
      - A symmetric first buffer stage switches above the common mode at which both nodes sit through the fall, so both chains switch and the winner's switches back.
      - medium

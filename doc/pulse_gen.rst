@@ -208,7 +208,94 @@ Change EN while CK is low, as the phase generator does on the falling CK edge. A
 
 At commit f1a4fb0 all 20 tests passed in 142 s on three cores (``python -m pytest tests/test_pulse_windows.py``). Every window gave exactly its pulses and strobes at every corner, with no pulse, strobe or runt outside it.
 
+Layout
+------
+
+``maglatchlib/cells/pulse_gen.py`` draws the cell from the kit's PCells, and ``make`` writes it to ``build/gds/pulse_gen.gds``. The NMOS devices stand in one row along the bottom, inside a closed p-tap ring on VSS, and the PMOS devices in one row along the top, inside a closed n-tap ring on VDD, in eight stages from left to right. Series stacks share one PCell. Each device reaches a horizontal Metal3 track of its net between the rows, the NMOS side through Metal2 and the PMOS side through Metal4. The two rppd resistors stand folded on the right, Rd in five bends of 7.25 µm and Rs in three of 6.225 µm, and the two MIM capacitors lie along the bottom edge over the right end of the logic. Matched-looking rows carry a dummy gate at each end, so that the project's layout check passes. The VDD and VSS rails run on Metal1 along the top and bottom edges, 480 nm wide, and the cell is as tall as the latch, so that it can end a latch row.
+
+.. list-table:: The cell
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size
+     - 37.90 µm by 13.12 µm, 497.9 µm²
+   * - wiring capacitance of CLK, rd and rs
+     - 3.55, 11.48 and 11.71 fF
+   * - ports
+     - labelled on metal in the top cell
+
+The capacitances come from ``signoff extract`` of the cell at commit 39da9be. ``tests/test_pulse_gen_layout.py`` holds the height against the latch's, the rails, the labels, the rings and the device count.
+
+Sign-off
+--------
+
+``signoff run signoff/pulse_gen.toml`` at commit 940af9c, with the layout and the schematic of this guide, ends in SIGNOFF PASS. DRC, LVS and extraction pass, and every row is met on the extracted cell at the five corners of the limits file and the configuration's two passive corners. CLK drives four extracted latches and 10 fF.
+
+.. list-table:: The pulse bench on the extracted cell, the largest of three cycles
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Corner
+     - Pulse (ns)
+     - Lead (ns)
+     - Margin (ns)
+     - Rise (ps)
+     - Fall (ps)
+     - Energy (fJ)
+   * - tt, 27 °C
+     - 4.572
+     - 2.722
+     - 1.851
+     - 70.3
+     - 65.3
+     - 770.3
+   * - ss, -40 °C
+     - 5.127
+     - 3.072
+     - 2.055
+     - 69.9
+     - 71.6
+     - 740.4
+   * - ss, 125 °C
+     - 4.976
+     - 2.962
+     - 2.014
+     - 83.8
+     - 86.4
+     - 766.8
+   * - ff, -40 °C
+     - 4.208
+     - 2.495
+     - 1.713
+     - 51.5
+     - 51.8
+     - 789.4
+   * - ff, 125 °C
+     - 4.330
+     - 2.549
+     - 1.781
+     - 60.7
+     - 63.7
+     - 919.2
+   * - ss, 125 °C, res and cap wcs
+     - 5.743
+     - 3.432
+     - 2.311
+     - 84.4
+     - 87.9
+     - 814.5
+   * - ff, -40 °C, res and cap bcs
+     - 3.566
+     - 2.110
+     - 1.456
+     - 51.8
+     - 51.4
+     - 738.1
+
+The extracted pulse is 10 to 20 % longer than the schematic's, from the folded resistors' bends and heads and about 11 fF of wiring on each RC node. At ss, 125 °C with both passives at wcs it lies 0.26 ns inside its 6 ns limit, the least margin of any row. The extracted CLK edges are 15 to 30 ps slower than the schematic's, since the extracted latches and the cell's own wiring load CLK more, and stay within 88 ps.
+
 What was not run
 ----------------
 
-The extracted cell was not simulated, since its layout is not drawn yet. DRC, LVS and every row on the extracted netlists wait for ``build/gds/pulse_gen.gds`` and stand on the list of open items. The sf and fs corners, mismatch and a supply other than 1.2 V were not run. The EN window test ran at the five corners of the limits file with typical passives only.
+The sf and fs corners, mismatch and a supply other than 1.2 V were not run. The EN window test ran on the schematic at the five corners of the limits file with typical passives only, not on the extracted cell.

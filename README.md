@@ -28,7 +28,7 @@ The latch is a StrongARM-style regenerative core without an input pair. While CL
 
 ## The pulse generator
 
-`pulse_gen` makes the latches' evaluation pulse, about 4 ns long, and the counter's strobe inside it from each rising edge of the 16 MHz clock. Two rppd and cap_cmim delays set the pulse's end and the strobe, and EN, retimed while CK is low, passes whole pulses only. `doc/pulse_gen.rst` gives the ports, the delay calculation, the bench's figures at each corner and the EN window tests. Its layout is not drawn yet.
+`pulse_gen` makes the latches' evaluation pulse, about 4 ns long, and the counter's strobe inside it from each rising edge of the 16 MHz clock. Two rppd and cap_cmim delays set the pulse's end and the strobe, and EN, retimed while CK is low, passes whole pulses only. `doc/pulse_gen.rst` gives the ports, the delay calculation, the bench's figures at each corner, the layout and the EN window tests. `signoff/pulse_gen.toml` signs off its layout from `maglatchlib/cells/pulse_gen.py`.
 
 | Port | Direction | Function |
 |---|---|---|
