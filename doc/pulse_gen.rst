@@ -230,7 +230,7 @@ The capacitances come from ``signoff extract`` of the cell at commit 39da9be. ``
 Sign-off
 --------
 
-``signoff run signoff/pulse_gen.toml`` at commit 940af9c, with the layout and the schematic of this guide, ends in SIGNOFF PASS. DRC, LVS and extraction pass, and every row is met on the extracted cell at the five corners of the limits file and the configuration's two passive corners. CLK drives four extracted latches and 10 fF.
+``signoff run signoff/pulse_gen.toml`` at commit 42969e3, with the layout and the schematic of this guide, ends in SIGNOFF PASS. DRC, LVS and extraction pass, and every row is met on the extracted cell at the five corners of the limits file and the configuration's two passive corners. CLK drives four extracted latches and 10 fF.
 
 .. list-table:: The pulse bench on the extracted cell, the largest of three cycles
    :header-rows: 1
