@@ -12,8 +12,6 @@ Vsupply VDD 0 {vdd}
 Vground VSS 0 0
 Vlevel_a level_a 0 {vdd}
 Vlevel_b level_b 0 {vdd}
-Vnoise_a PREA level_a dc 0 trrandom(2 {nt} 0 {voltage_noise})
-Vnoise_b PREB level_b dc 0 trrandom(2 {nt} 0 {voltage_noise})
 Vclk CLK 0 PULSE(0 {vdd} {lead - edge / 2 + nt / 2} {edge} {edge} {pulse - edge} {period})
 xdut VDD VSS CLK PREA PREB A B QA QB latch
 
@@ -21,11 +19,8 @@ xdut VDD VSS CLK PREA PREB A B QA QB latch
 Cqa QA 0 5f
 Cqb QB 0 5f
 
-* Inject the channel noise of the regenerating pairs while CLK is high
-Vsource_a source_a 0 dc 0 trrandom(2 {nt} 0 {current_noise})
-Vsource_b source_b 0 dc 0 trrandom(2 {nt} 0 {current_noise})
-Bnoise_a 0 A I = v(source_a) * 0.5 * (1 + tanh((v(clk) - {vdd / 2}) / {window_width}))
-Bnoise_b 0 B I = v(source_b) * 0.5 * (1 + tanh((v(clk) - {vdd / 2}) / {window_width}))
+* Add the rail and node noise sources
+.include flip_sources.inc
 
 * Fix the noise seed
 .option seed=1

@@ -18,19 +18,14 @@ Vsupply VDD 0 {vdd}
 Vground VSS 0 0
 Vlevel_a level_a 0 {vdd + level / 2}
 Vlevel_b level_b 0 {vdd - level / 2}
-Vnoise_a PREA level_a dc 0 trrandom(2 {nt} 0 {voltage_noise})
-Vnoise_b PREB level_b dc 0 trrandom(2 {nt} 0 {voltage_noise})
 Vclk CLK 0 PULSE(0 {vdd} {lead + nt / 2} {edge} {edge} 10n 20n)
 xdut VDD VSS CLK PREA PREB A B QA QB latch
 
 * Load QA alone with the counter's input and wiring
 Cqa QA 0 10f
 
-* Inject the channel noise of the regenerating pairs while CLK is high
-Vsource_a source_a 0 dc 0 trrandom(2 {nt} 0 {current_noise})
-Vsource_b source_b 0 dc 0 trrandom(2 {nt} 0 {current_noise})
-Bnoise_a 0 A I = v(source_a) * 0.5 * (1 + tanh((v(clk) - {vdd / 2}) / {window_width}))
-Bnoise_b 0 B I = v(source_b) * 0.5 * (1 + tanh((v(clk) - {vdd / 2}) / {window_width}))
+* Add the rail and node noise sources
+.include flip_sources.inc
 
 * Switch a differential current on at release for the sensor axis
 * Vsensor's value in V is the current dI in A, half into A and half out of B while CLK is high.

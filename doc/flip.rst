@@ -56,7 +56,7 @@ ngspice has no device noise in a transient, so the bench adds noise sources whos
    * - ``flip_growth.sp``
      - the growth g(t) of a small input from the release, from two copies of the latch with opposite inputs, and its integrals W of 1/g² and I of 1/g
 
-The transient deck ``benches/flip.sp`` puts a source of rms sqrt(S_v / 2NT) in series with PREA and another with PREB. At A and at B a behavioural current source carries a white current of rms sqrt(S_i / NT), twice the density between the nodes, times a smooth window taken from V(CLK), so that it acts only while CLK is high (finding R1). QA is loaded with the counter's 10 fF and QB is unloaded.
+The transient deck ``benches/flip.sp`` takes its noise sources from ``benches/flip_sources.inc``, which the zero-input energy deck shares. It puts a source of rms sqrt(S_v / 2NT) in series with PREA and another with PREB. At A and at B a behavioural current source carries a white current of rms sqrt(S_i / NT), twice the density between the nodes, times a smooth window taken from V(CLK), so that it acts only while CLK is high (finding R1). QA is loaded with the counter's 10 fF and QB is unloaded.
 
 Each noise source is a Gaussian ``trrandom`` value held for NT. Its density at low frequency is that of a ``trnoise`` source of the same rms, and it repeats with its seed. ``trnoise`` in the installed ngspice-45 draws anew in every run, whatever ``.option seed`` or ``setseed`` say, which ``tests/test_flip.py`` keeps as a strict expected failure. The bench needs fixed seeds, so it uses ``trrandom``.
 

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from maglatchlib import pdk
+from maglatchlib.cells.built import BuiltCell
 from maglatchlib.pdk import KitError
 from maglatchlib.primitives import cross_pair, guard_ring, precharge_switch
 from maglatchlib.primitives.precharge_switch import PAD_METAL1 as SWITCH_PAD_METAL1
@@ -49,19 +50,8 @@ LINKS_SPREAD = (400, 1000)
 LINKS_TIGHT = (85, 495)
 
 
-class Latch:
+class Latch(BuiltCell):
     """The latch cell's layout and the places its parts were put."""
-
-    def __init__(self, layout, cell, width, height, places):
-        self.layout = layout
-        self.cell = cell
-        self.width = width
-        self.height = height
-        self.places = places
-
-    @property
-    def area_um2(self):
-        return self.width * self.height / 1e6
 
 
 def _gate_pad(canvas, x, top, length, pad):

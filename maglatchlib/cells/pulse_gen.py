@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field
 
 from maglatchlib import pdk
+from maglatchlib.cells.built import BuiltCell
 from maglatchlib.cells.latch import build_latch
 from maglatchlib.pdk import KitError
 from maglatchlib.primitives import guard_ring
@@ -137,19 +138,8 @@ class Group:
     start: int = 0                                  # grid position of the first strip
 
 
-class PulseGen:
+class PulseGen(BuiltCell):
     """The pulse generator cell's layout and the places its parts were put."""
-
-    def __init__(self, layout, cell, width, height, places):
-        self.layout = layout
-        self.cell = cell
-        self.width = width
-        self.height = height
-        self.places = places
-
-    @property
-    def area_um2(self):
-        return self.width * self.height / 1e6
 
 
 def _group(kind, names):
