@@ -181,7 +181,7 @@ Energy at zero input
 Run time
 --------
 
-On the extracted latch a timepoint takes 0.48 ms on one thread with nothing else running. With a 0.6 ns precharge a decision took about 1,030 timepoints at tt, and the plan's short form, seven levels of 60 decisions at five corners and 1000 at 0 V, came to 3100 decisions and about 26 CPU minutes, more than the 24 core-minutes that a budget of 12 minutes on 2 cores holds. The first form of the bench, with 40 decisions a level, took 12 min 10 s under ``taskset -c 0,1`` (commit 3ab78fb), just over the budget. The bench therefore precharges for 0.45 ns, about 930 timepoints a decision at tt, takes 36 decisions a level, 2260 decisions in all, and splits the 1000 at tt into two runs. ``taskset -c 0,1 signoff sim signoff/latch.toml flip`` at commit bd69ab7 took 10 min 55 s and 21.1 CPU minutes, with other work running on the machine, and 2.10 million timepoints.
+On the extracted latch a timepoint takes 0.48 ms on one thread with nothing else running, from a run of 178 decisions at tt with an earlier, uncommitted form of the bench that used ``trnoise`` sources. With a 0.6 ns precharge a decision took about 1,030 timepoints at tt, and the plan's short form, seven levels of 60 decisions at five corners and 1000 at 0 V, came to 3100 decisions and about 26 CPU minutes, more than the 24 core-minutes that a budget of 12 minutes on 2 cores holds. The first form of the bench, with 40 decisions a level, took 12 min 10 s under ``taskset -c 0,1`` (commit 3ab78fb), just over the budget. The bench therefore precharges for 0.45 ns, about 930 timepoints a decision at tt, takes 36 decisions a level, 2260 decisions in all, and splits the 1000 at tt into two runs. ``taskset -c 0,1 signoff sim signoff/latch.toml flip`` at commit bd69ab7 took 10 min 55 s and 21.1 CPU minutes, with other work running on the machine, and 2.10 million timepoints.
 
 What the bench leaves out
 -------------------------

@@ -62,7 +62,7 @@ Findings
 Results
 -------
 
-``make check-layout`` on the cells of commit c07bcec (the latch and the fifteen test cells of the primitives) found no finding. At commit 940af9c, with the pulse generator added, it judged 17 files and found none. It judged the two pair rows of the latch at ten gates each, four NMOS areas inside the p-tap ring and five PMOS areas inside the n-tap ring, and the matched rows and rings of every test cell. The check of the latch alone took 0.05 s, and the whole command about 0.5 s with the start of Python and the kit's layer file.
+``make check-layout`` on the cells of commit c07bcec (the latch and the fifteen test cells of the primitives) found no finding. At commit 940af9c, with the pulse generator added, it judged 17 files and found none. It judged the two pair rows of the latch at ten gates each, four NMOS areas inside the p-tap ring and five PMOS areas inside the n-tap ring, and the matched rows and rings of every test cell. With the check of commit 7e5538a, the latch alone took 0.05 s, and the whole command about 0.5 s with the start of Python and the kit's layer file.
 
 ``tests/test_layoutcheck.py`` edits a flat copy of the built latch in each case. Each of the four ends of the two pair rows without its dummy's gate, a gap of one contact pitch (340 nm) in the left side of each ring, an area of each kind moved out past its ring and each ring taken away gives exactly the expected finding at the expected place. A missing file, a file that is not GDS, an empty GDS, a missing cell and a cell without shapes each stop the check with a message that names the problem.
 
