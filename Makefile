@@ -27,7 +27,8 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(TOP_SCHEMATICS))
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layouts check-layout signoff test venv clean hand-model buffer-study
+.PHONY: all build netlists layouts check-layout signoff test venv clean hand-model buffer-study \
+	offset-compare offset-long flip-long
 
 all: build check-layout signoff
 
@@ -102,6 +103,15 @@ hand-model: build
 buffer-study: build
 	signoff extract signoff/latch.toml latch
 	$(PYTHON) -m maglatchlib.buffer_study build/extracted/latch.spice --workers $$(nproc) --folder build/buffer_study --table doc/latch_buffer_study_table.rst
+
+# Hold the offset bench against the full-length search on seeds 1 to 30
+offset-compare: build
+	signoff extract signoff/latch.toml latch
+	$(PYTHON) -m maglatchlib.offset_compare build/extracted/latch.spice --samples 30 --workers $$(nproc) --folder build/offset_compare
+
+# Run the offset rows' long form on seeds 1 to 300
+offset-long: build
+	signoff sim signoff/latch.toml offset --samples 300 2>&1 | tee build/offset-long.txt
 
 clean:
 	rm -rf build maglatchlib.egg-info .pytest_cache

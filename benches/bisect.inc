@@ -14,13 +14,17 @@ set high_end = $winner
 echo window ends give winners $low_end and $high_end
 
 * Bisect only between opposite winners
+* The loop counts its steps itself, since repeat reads its count once where the
+* search sits inside a loop of the deck's own.
 set found = 0
 if $low_end < 0
   if $high_end > 0
     set found = 1
     let lo = -span
     let hi = span
-    repeat $&steps
+    let step = 0
+    while step < steps
+      let step = step + 1
       let mid = (lo + hi) / 2
       .include decide.inc
       if $winner > 0

@@ -5,35 +5,56 @@ from pathlib import Path
 
 import pytest
 
+from maglatchlib.ngspice import run_deck
 from spice import SpiceError, read_figures, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "offset.sp"
+FULL_BENCH = ROOT / "benches" / "offset_full.sp"
 NETLIST = ROOT / "build" / "netlist" / "latch.spice"
 BEHAVIOURAL = ROOT / "tests" / "cases" / "load_shift_latch.sp"
 PORTS = "VDD VSS CLK PREA PREB A B QA QB"
 
-# The search's resolution in mV, and the ten printed digits' rounding on a figure of up to 300 mV
-RESOLUTION_MV = 600 / 2**20
+# The search's last step in mV, the same in every bracket, and the ten printed digits' rounding
+RESOLUTION_MV = 80 / 2**13
 PRINT_MV = 1e-7
+
+# The brackets in V, the first and its two widenings
+BRACKETS = (0.04, 0.16, 0.64)
 
 # The fixed extra rail differences in mV, and how closely the offset must follow them
 EXTRA_MV = 20
 EXTRA_TOLERANCE_MV = 0.01
 
+# The seeds on which the full-length search and this one must agree, and how closely, in mV
+AGREEMENT_SEEDS = (1, 2, 3)
+AGREEMENT_MV = 0.01
+
 
 def read_window_ends(text):
-    """The winners that the search printed for the low and high ends of its window."""
+    """The winners that the search printed for the low and high ends of each bracket it tried, in order."""
     ends = re.findall(r"^window ends give winners (\S+) and (\S+)$", text, re.M)
-    if len(ends) != 1:
-        raise SpiceError(f"expected one window-end line, got {len(ends)}")
+    if not ends:
+        raise SpiceError("expected a window-end line, got none")
+    winners = []
+    for pair in ends:
+        try:
+            low, high = (int(winner) for winner in pair)
+        except ValueError:
+            raise SpiceError(f"garbled window-end line: winners {pair}") from None
+        if low not in (-1, 0, 1) or high not in (-1, 0, 1):
+            raise SpiceError(f"garbled window-end line: winners {low} and {high}")
+        winners.append((low, high))
+    return winners
+
+
+def read_brackets(text):
+    """The half-widths in V of the brackets that the search tried, in order."""
+    brackets = re.findall(r"^search bracket \+-(\S+) V in (\d+) steps$", text, re.M)
     try:
-        low, high = (int(winner) for winner in ends[0])
+        return [float(span) for span, _ in brackets]
     except ValueError:
-        raise SpiceError(f"garbled window-end line: winners {ends[0]}") from None
-    if low not in (-1, 0, 1) or high not in (-1, 0, 1):
-        raise SpiceError(f"garbled window-end line: winners {low} and {high}")
-    return low, high
+        raise SpiceError(f"garbled bracket line: {brackets}") from None
 
 
 def read_offset(text):
@@ -41,47 +62,75 @@ def read_offset(text):
     return read_figures(text, ("offset_mv",))["offset_mv"]
 
 
-# Offsets of the behavioural latch in V: both signs, and one just inside the window's high end
-KNOWN = [("0.123456789", "plus"), ("-0.2", "minus"), ("0.2999", "near_the_high_end")]
+def run_behavioural(folder, params):
+    """The bench on the behavioural latch, with the brackets and window ends it printed."""
+    text = run_ngspice(folder, BENCH, params, BEHAVIOURAL)
+    brackets, ends = read_brackets(text), read_window_ends(text)
+    print(f"behavioural latch: {params}: brackets {brackets} V, window ends {ends}, "
+          f"figures {read_figures(text, (), ('offset_mv',))}")
+    assert len(brackets) == len(ends)
+    return text, brackets, ends
 
 
-@pytest.mark.parametrize("offset", [case[0] for case in KNOWN], ids=[case[1] for case in KNOWN])
-def test_search_finds_a_known_offset(tmp_path, offset):
-    print(f"behavioural latch: offset {offset} V")
-    text = run_ngspice(tmp_path, BENCH, {"latch_offset": offset}, BEHAVIOURAL)
-    found = read_offset(text)
-    error = found - float(offset) * 1e3
-    print(f"behavioural latch: offset {offset} V gives {found:.10g} mV, off by {error * 1e6:+.3f} nV, half step {RESOLUTION_MV / 2 * 1e6:.1f} nV")
-    assert read_window_ends(text) == (-1, 1)
-    assert abs(error) <= RESOLUTION_MV / 2 + PRINT_MV
-
-
-@pytest.mark.parametrize("offset, winner", [("0.3001", -1), ("-0.3001", 1)], ids=["past_plus", "past_minus"])
-def test_offset_past_the_window_prints_no_offset(tmp_path, offset, winner):
-    print(f"behavioural latch: offset {offset} V, past the 300 mV window")
-    text = run_ngspice(tmp_path, BENCH, {"latch_offset": offset}, BEHAVIOURAL)
-    ends = read_window_ends(text)
-    print(f"behavioural latch: window ends give winners {ends}, figures {read_figures(text, (), ('offset_mv',))}")
-    assert ends == (winner, winner)
-    assert read_figures(text, (), ("offset_mv",)) == {}
-
-
-# Deadbands in V that leave a decision undecided, and the window ends that each gives
-UNDECIDED = [
-    ("both_window_ends", {"latch_deadband": "0.31"}, (0, 0)),
-    ("high_window_end", {"latch_offset": "0.2999", "latch_deadband": "2e-4"}, (-1, 0)),
-    ("first_step", {"latch_deadband": "1e-6"}, (-1, 1)),
-    ("late_step", {"latch_offset": "0.123456789", "latch_deadband": "1e-6"}, (-1, 1)),
+# Offsets of the behavioural latch in V: both signs in each bracket, just past each bracket's end, and near the widest end
+KNOWN = [
+    ("0.0123456789", "first_plus", 1), ("-0.02", "first_minus", 1),
+    ("0.0401", "just_past_40mv", 2), ("-0.0401", "just_past_minus_40mv", 2),
+    ("0.123456789", "second_plus", 2), ("-0.1601", "just_past_minus_160mv", 3),
+    ("0.3001", "third_plus", 3), ("-0.6399", "near_the_widest_end", 3),
 ]
 
 
-@pytest.mark.parametrize("params, ends", [case[1:] for case in UNDECIDED], ids=[case[0] for case in UNDECIDED])
-def test_undecided_search_prints_no_offset(tmp_path, params, ends):
-    print(f"behavioural latch: {params}, expecting no offset_mv")
-    text = run_ngspice(tmp_path, BENCH, params, BEHAVIOURAL)
-    print(f"behavioural latch: window ends give winners {read_window_ends(text)}")
-    assert read_window_ends(text) == ends
+@pytest.mark.parametrize("offset, brackets", [case[::2] for case in KNOWN], ids=[case[1] for case in KNOWN])
+def test_search_finds_a_known_offset(tmp_path, offset, brackets):
+    text, tried, ends = run_behavioural(tmp_path, {"latch_offset": offset})
+    found = read_offset(text)
+    error = found - float(offset) * 1e3
+    print(f"behavioural latch: offset {offset} V gives {found:.10g} mV, off by {error * 1e3:+.3f} uV, "
+          f"half step {RESOLUTION_MV / 2 * 1e3:.2f} uV")
+    assert tried == pytest.approx(BRACKETS[:brackets])
+    assert ends[-1] == (-1, 1)
+    assert all(low == high for low, high in ends[:-1])
+    assert abs(error) <= RESOLUTION_MV / 2 + PRINT_MV
+
+
+@pytest.mark.parametrize("offset, winner", [("0.6401", -1), ("-0.6401", 1)], ids=["past_plus", "past_minus"])
+def test_offset_past_the_widest_bracket_prints_no_offset(tmp_path, offset, winner):
+    print(f"behavioural latch: offset {offset} V, past the widest bracket of 640 mV")
+    text, tried, ends = run_behavioural(tmp_path, {"latch_offset": offset})
+    assert tried == pytest.approx(BRACKETS)
+    assert ends == [(winner, winner)] * 3
     assert read_figures(text, (), ("offset_mv",)) == {}
+
+
+# Deadbands in V that leave a decision undecided, the brackets tried and the window ends of the last
+UNDECIDED = [
+    ("both_window_ends", {"latch_deadband": "0.041"}, 1, (0, 0)),
+    ("high_window_end", {"latch_offset": "0.0399", "latch_deadband": "2e-4"}, 1, (-1, 0)),
+    ("widened_low_end", {"latch_offset": "-0.1599", "latch_deadband": "2e-4"}, 2, (0, 1)),
+    ("first_step", {"latch_deadband": "1e-6"}, 1, (-1, 1)),
+    ("late_step", {"latch_offset": "0.0123456789", "latch_deadband": "1e-5"}, 1, (-1, 1)),
+    ("widened_late_step", {"latch_offset": "0.123456789", "latch_deadband": "1e-5"}, 2, (-1, 1)),
+]
+
+
+@pytest.mark.parametrize("params, brackets, ends", [case[1:] for case in UNDECIDED], ids=[case[0] for case in UNDECIDED])
+def test_undecided_search_prints_no_offset(tmp_path, params, brackets, ends):
+    text, tried, seen = run_behavioural(tmp_path, params)
+    assert tried == pytest.approx(BRACKETS[:brackets])
+    assert seen[-1] == ends
+    assert read_figures(text, (), ("offset_mv",)) == {}
+
+
+def test_a_decision_stops_early(tmp_path):
+    print("offset bench: each decision on the schematic at tt stops once A and B stand half the supply apart")
+    assert NETLIST.exists(), "build/netlist/latch.spice is missing: make it with `make build`"
+    text = run_ngspice(tmp_path, BENCH, {}, NETLIST)
+    stops = re.findall(r"condition met: stop\s+when v\(decision\) ([<>]) ", (tmp_path / "run.log").read_text())
+    decisions = 2 + 13
+    print(f"offset bench: {len(stops)} early stops in {decisions} decisions, offset {read_offset(text):+.6f} mV")
+    assert len(stops) == decisions
+    assert set(stops) == {"<", ">"}
 
 
 def write_shifted_netlist(folder, extra_mv):
@@ -132,12 +181,28 @@ def test_extra_rail_difference_moves_the_offset(real_offsets, extra_mv):
     assert abs(moved + extra_mv) <= EXTRA_TOLERANCE_MV
 
 
-GOOD = "window ends give winners -1 and 1\noffset_mv = 1.2345685959e+02\n"
+def test_full_length_search_agrees_on_mismatch_samples(tmp_path):
+    print(f"offset bench: this search against the full-length one on the schematic at tt, seeds {AGREEMENT_SEEDS}")
+    assert NETLIST.exists(), "build/netlist/latch.spice is missing: make it with `make build`"
+    for seed in AGREEMENT_SEEDS:
+        offsets = {}
+        for name, deck in (("full", FULL_BENCH), ("fast", BENCH)):
+            offsets[name] = read_offset(run_deck(tmp_path / f"{name}_{seed}", deck, netlist=NETLIST, seed=seed))
+        difference = offsets["fast"] - offsets["full"]
+        print(f"offset bench: seed {seed}: full {offsets['full']:+.6f} mV, fast {offsets['fast']:+.6f} mV, "
+              f"difference {difference * 1e3:+.2f} uV")
+        assert abs(offsets["full"]) >= 0.1, "a sample without mismatch cannot show the agreement"
+        assert abs(difference) <= AGREEMENT_MV
+
+
+GOOD = "search bracket +-4.0e-02 V in 13 steps\nwindow ends give winners -1 and -1\n" \
+       "search bracket +-1.6e-01 V in 15 steps\nwindow ends give winners -1 and 1\noffset_mv = 1.2345685959e+02\n"
 
 
 def test_parser_reads_ngspice_lines():
     assert read_offset(GOOD) == 123.45685959
-    assert read_window_ends(GOOD) == (-1, 1)
+    assert read_window_ends(GOOD) == [(-1, -1), (-1, 1)]
+    assert read_brackets(GOOD) == [0.04, 0.16]
 
 
 @pytest.mark.parametrize("old, new", [
@@ -162,12 +227,16 @@ def test_parser_rejects_a_missing_offset(text):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("offset_mv = 1\n", "expected one window-end line, got 0"),
-    (GOOD + GOOD, "expected one window-end line, got 2"),
+    ("offset_mv = 1\n", "expected a window-end line, got none"),
     (GOOD.replace("-1 and 1", "-1 and x"), "garbled"),
     (GOOD.replace("-1 and 1", "-1 and 2"), "garbled"),
-], ids=["missing", "twice", "not_a_number", "not_a_winner"])
+], ids=["missing", "not_a_number", "not_a_winner"])
 def test_parser_rejects_a_missing_or_garbled_window_end_line(text, message):
     print(f"parser: expecting {message!r}")
     with pytest.raises(SpiceError, match=message):
         read_window_ends(text)
+
+
+def test_parser_rejects_a_garbled_bracket_line():
+    with pytest.raises(SpiceError, match="garbled bracket"):
+        read_brackets(GOOD.replace("+-4.0e-02 V", "+-4.0e-0x2 V"))

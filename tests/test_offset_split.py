@@ -86,7 +86,7 @@ def test_shares_refuse_a_zero_total():
 
 
 def test_a_sample_without_an_offset_fails(tmp_path):
-    print("behavioural latch 310 mV off, past the window: the sample must fail, not count as zero")
+    print("behavioural latch 650 mV off, past the widest bracket: the sample must fail, not count as zero")
     with pytest.raises(SpiceError, match="no offset_mv"):
         sample_offset(tmp_path, PAST_WINDOW, "all", 1, CONSTANTS)
     assert "window ends give winners -1 and -1" in (tmp_path / "run.log").read_text()
