@@ -28,7 +28,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(TOP_SCHEMATICS))
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build netlists layouts check-layout signoff test venv clean hand-model buffer-study \
-	offset-compare offset-long flip-long
+	offset-compare offset-long flip-long flip-check
 
 all: build check-layout signoff
 
@@ -112,6 +112,27 @@ offset-compare: build
 # Run the offset rows' long form on seeds 1 to 300
 offset-long: build
 	signoff sim signoff/latch.toml offset --samples 300 2>&1 | tee build/offset-long.txt
+
+# Run the flip bench's long form at the five corners, outside signoff
+# Its seeds are offset from CI's, and each corner's figures go to build/flip-long/CORNER.txt.
+FLIP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+flip-long: build
+	signoff extract signoff/latch.toml latch
+	@mkdir -p build/flip-long
+	printf '%s\n' $(FLIP_CORNERS) | xargs -P $$(nproc) -I CORNER sh -c \
+		'$(PYTHON) -m maglatchlib.flip --netlist build/extracted/latch.spice --corner CORNER --form long \
+		--folder build/flip-long > build/flip-long/CORNER.txt'
+	@for corner in $(FLIP_CORNERS); do echo "flip-long: $$corner"; grep -E '^(noise|pilot|p_zero|decisions|cpu)' build/flip-long/$$corner.txt; done
+
+# Hold early-stopped decisions against the full strobe at tt and ss_hot
+flip-check: build
+	signoff extract signoff/latch.toml latch
+	@mkdir -p build/flip-check
+	printf '%s\n' tt ss_hot | xargs -P 2 -I CORNER sh -c \
+		'$(PYTHON) -m maglatchlib.flip --netlist build/extracted/latch.spice --corner CORNER --check 300 \
+		--folder build/flip-check > build/flip-check/CORNER.txt'
+	@for corner in tt ss_hot; do echo "flip-check: $$corner"; cat build/flip-check/$$corner.txt; done
 
 clean:
 	rm -rf build maglatchlib.egg-info .pytest_cache

@@ -27,6 +27,9 @@ Cqa QA 0 10f
 * Add the rail and node noise sources
 .include flip_sources.inc
 
+* Sense the node difference for the early stop
+Bdecision decision 0 V = (v(a) - v(b)) / {vdd}
+
 * Switch a differential current on at release for the sensor axis
 * Vsensor's value in V is the current dI in A, half into A and half out of B while CLK is high.
 Vsensor sensor 0 dc 0
@@ -34,8 +37,8 @@ Bsensor_a 0 A I = v(sensor) / 2 * 0.5 * (1 + tanh((v(clk) - {vdd / 2}) / {window
 Bsensor_b B 0 I = v(sensor) / 2 * 0.5 * (1 + tanh((v(clk) - {vdd / 2}) / {window_width}))
 
 .control
-set numdgt=6
-save v(a) v(b) v(qa) v(qb)
+set numdgt=12
+save v(a) v(b) v(qa) v(qb) v(prea) v(preb) v(decision)
 
 * Run the decisions that flip.py writes into flip_cycles.inc
 .include flip_cycles.inc

@@ -159,10 +159,19 @@ class FlipFit:
     sigma: float
     mean_se: float
     sigma_se: float
+    covariance: float = 0.0   # of mean and sigma
 
     def probability(self, level):
         """The fitted probability of a one at level."""
         return _normal_cdf((float(level) - self.mean) / self.sigma)
+
+    def probability_se(self, level):
+        """The standard error of the fitted probability at level, carried from mean and sigma to first order."""
+        score = (float(level) - self.mean) / self.sigma
+        density = math.exp(-0.5 * score * score - _LOG_ROOT_TWO_PI)
+        gradient = np.array([-density / self.sigma, -density * score / self.sigma])
+        covariance = np.array([[self.mean_se ** 2, self.covariance], [self.covariance, self.sigma_se ** 2]])
+        return float(math.sqrt(gradient @ covariance @ gradient))
 
 
 def _flip_counts(levels, ones, cycles):
@@ -306,6 +315,7 @@ def flip_fit(levels, ones, cycles, iterations=FLIP_ITERATIONS):
         sigma=float(half_span / slope),
         mean_se=float(half_span * math.sqrt(mean_gradient @ covariance @ mean_gradient)),
         sigma_se=float(half_span * math.sqrt(sigma_gradient @ covariance @ sigma_gradient)),
+        covariance=float(half_span ** 2 * (mean_gradient @ covariance @ sigma_gradient)),
     )
 
 

@@ -228,6 +228,52 @@ def test_flip_fit_probability():
     assert fit.probability(2.5) == pytest.approx(normal_cdf(1.0), rel=1e-12)
 
 
+def test_flip_fit_probability_se_at_the_mean():
+    # Work the error at the mean out by hand
+    # There the probability moves with the mean alone, by phi(0) / sigma per mV.
+    fit = FlipFit(mean=2.0, sigma=0.5, mean_se=0.1, sigma_se=0.05, covariance=0.002)
+    expected = 0.1 / 0.5 / math.sqrt(2.0 * math.pi)
+    print(f"flip fit: se of the probability at the mean {fit.probability_se(2.0):.6f} against {expected:.6f}")
+    assert fit.probability_se(2.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_flip_fit_probability_se_takes_the_covariance():
+    # Work the error one sigma above the mean out by hand, with and without covariance
+    phi = math.exp(-0.5) / math.sqrt(2.0 * math.pi)
+    alone = FlipFit(mean=0.0, sigma=1.0, mean_se=0.2, sigma_se=0.1)
+    joined = FlipFit(mean=0.0, sigma=1.0, mean_se=0.2, sigma_se=0.1, covariance=0.01)
+    assert alone.probability_se(1.0) == pytest.approx(phi * math.sqrt(0.04 + 0.01), rel=1e-9)
+    assert joined.probability_se(1.0) == pytest.approx(phi * math.sqrt(0.04 + 0.01 + 2 * 0.01), rel=1e-9)
+    print("flip fit: a positive covariance of mean and sigma widens the error above the mean")
+
+
+def test_flip_fit_probability_se_against_redrawn_counts():
+    # Redraw the counts of one design 400 times
+    # The spread of the fitted probability at 0 must match the carried error within 15 %,
+    # and the covariance of mean and sigma must match the spread's. The levels stand above
+    # the mean on balance, which gives the two a positive covariance.
+    mean, sigma = -0.3, 1.0
+    levels = [-1.5, 1.5, -1.57, 1.57]
+    cycles = [50, 50, 250, 250]
+    generator = np.random.default_rng(7)
+    probabilities, means, sigmas, carried, covariances = [], [], [], [], []
+    for _ in range(400):
+        ones = generator.binomial(cycles, [normal_cdf((level - mean) / sigma) for level in levels])
+        fit = flip_fit(levels, ones, cycles)
+        probabilities.append(fit.probability(0.0))
+        means.append(fit.mean)
+        sigmas.append(fit.sigma)
+        carried.append(fit.probability_se(0.0))
+        covariances.append(fit.covariance)
+    spread = float(np.std(probabilities, ddof=1))
+    covariance = float(np.cov(means, sigmas)[0, 1])
+    print(f"flip fit: spread {spread:.5f} against a carried error of {np.mean(carried):.5f}; "
+          f"covariance {covariance:.5f} against {np.mean(covariances):.5f}")
+    assert np.mean(carried) == pytest.approx(spread, rel=0.15)
+    assert np.mean(covariances) == pytest.approx(covariance, rel=0.35)
+    assert covariance > 0
+
+
 def test_flip_fit_in_either_order_of_levels():
     levels, ones, cycles = flip_counts(21, 0.5, 1.0)
     increasing = flip_fit(levels, ones, cycles)

@@ -91,6 +91,15 @@ To rerun the study of the first buffer stage and rewrite its tables in `doc/latc
 
     make buffer-study
 
+Four targets run the latch benches' long forms and checks for the study, outside CI. Their figures are in `doc/latch_study.rst`.
+
+| Target | What it runs |
+|---|---|
+| `make offset-long` | the offset bench on seeds 1 to 300, through `signoff sim` |
+| `make offset-compare` | the offset bench beside the full-length search `benches/offset_full.sp` on seeds 1 to 30, with the CPU time of each |
+| `make flip-long` | the flip bench at the five corners with 700 decisions at each main level and seeds offset by 1000, into `build/flip-long/` |
+| `make flip-check` | 300 early-stopped decisions of the flip bench at tt and at ss_hot against the same decisions run to the full strobe, into `build/flip-check/` |
+
 ## Reading the verdict
 
 A configuration is signed off only when the last line of its run is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, the list of open items, with the reason it is still open. `make` runs every configuration and then fails if any run ended in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
