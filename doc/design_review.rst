@@ -21,7 +21,7 @@ Findings of the first review
      - The white noise currents at A and B stay on while the nodes sit behind the precharge switches, so the noise row reads well above the true figure.
      - high
      - Each current source is a behavioural source, the ``trnoise`` value times a smooth window taken from V(CLK), so it acts only during evaluation.
-     - The flip bench prints the sampled difference at release beside sqrt(kT/C) at every corner (``doc/flip.rst``). It reads 28 to 41 % above, as much as the rails' density from ``.noise`` gives, since the kit's PMOS model makes 1.89 times 4kT·g_ds of channel noise at zero drain voltage. The 10 % aim is not met, and the cause is not the current sources, which are windowed.
+     - The flip bench prints the sampled difference at release beside sqrt(kT/C) at every corner (``doc/flip.rst``). It reads 32 to 39 % above, as much as the rails' density from ``.noise`` gives, since the kit's PMOS model makes 1.89 times 4kT·g_ds of channel noise at zero drain voltage. The 10 % aim is not met, and the cause is not the current sources, which are windowed.
    * - R2. The Verilog-A view cannot draw random noise
      - OpenVAF refuses the random-number functions and ``white_noise`` acts only in ``.noise``, so the model either fails to build or decides the same way every cycle.
      - high
@@ -45,8 +45,8 @@ Findings of the first review
    * - R6. The mis-size fault pins the offset search
      - A halved MN1 gives a systematic offset near the edge of the old ±40 mV search, so samples print the clamp value and the fault catches nothing.
      - high
-     - The bisection takes 20 steps within ±300 mV, and prints no ``offset_mv`` where both ends of the window give the same winner.
-     - ``tests/test_offset.py`` runs the offset bench with a behavioural latch 0.1 mV past its window at either end and gets no value. The ``missized_cross_device`` fault in ``signoff/latch.toml`` reads a mean ± 3 sigma of -60.3 to -31.3 mV, inside the ±300 mV window, and fails offset_3sigma.
+     - The bisection starts with a ±40 mV bracket and widens it to ±160 mV and then ±640 mV where both ends give the same winner (R21). It prints no ``offset_mv`` where even the ±640 mV bracket gives one winner.
+     - ``tests/test_offset.py`` runs the offset bench with a behavioural latch 0.1 mV past ±40 mV and past ±160 mV and gets the offset within half a step, and 0.1 mV past ±640 mV at either end and gets no value. The ``missized_cross_device`` fault in ``signoff/latch.toml`` is in the Findings of the third review, under R21.
    * - R7. A fault whose target row fails has no legal pending row
      - While offset_3sigma fails on the clean design, ``signoff`` asks for a pending row for the fault that the project may not add, so CI cannot pass.
      - high
@@ -56,7 +56,7 @@ Findings of the first review
      - A systematic offset that the plan allowed puts the true p_zero near the band's edge, so the row fails in about half of all runs.
      - high
      - The row uses 1000 cycles at zero input at tt, the design aims for a systematic offset below 0.1 sigma, and the bench prints the count and standard error beside p_zero.
-     - The p_zero row in CI, 1000 decisions at 0 V at tt: 55.5 ± 1.6 % at commit bd69ab7. The fitted offset is 0.14 sigma of the noise, above the 0.1 sigma target.
+     - The p_zero row in CI, 1000 decisions at 0 V at tt: 56.0 ± 1.6 % with the flip bench of commit 46795ea (``doc/flip.rst``). The layout's systematic offset of -0.28 mV from the ``load_shift`` bench is 0.21 sigma of the noise, above the 0.1 sigma target.
    * - R9. The regen stimulus is smaller than a tolerated systematic offset
      - At ss, -40 °C a small systematic offset towards B outweighs the 0.1 mV input, V(A) - V(B) never reaches the window, and tau has no value.
      - high
@@ -81,7 +81,7 @@ Findings of the first review
      - ``trnoise`` forces several timepoints per noise sample, so the short form at NT = tau/10 may not finish within its CI budget on two cores.
      - medium
      - The cycle is 4 ns or less and NT is tau/5. The time per timepoint is measured on the first extracted cell before the cycle counts are fixed, and the corners are balanced across the cores.
-     - The time per timepoint was measured on the extracted latch (0.48 ms, about 930 timepoints per decision at tt), and the counts were cut to 36 decisions per level, with the 1000 decisions at 0 V split into two runs. The bench took 10 min 55 s on 2 cores (``doc/flip.rst``).
+     - The time per decision is measured on the extracted latch at every corner. Each decision stops once it is decided, about 460 timepoints at tt against 935 to the strobe, and the 1000 decisions at 0 V run in two parts. The CI form of 4000 decisions took 10 min 7 s on 2 cores at commit 46795ea, within the 12 minutes of its budget (``doc/flip.rst``).
 
 Cases from the second review
 ----------------------------
@@ -136,3 +136,63 @@ Findings of the review of the changed plan
      - medium
      - The first buffer stage is skewed so that its threshold lies below the latch's lowest common mode at every corner.
      - The buffer study of ``doc/latch_study.rst`` (``make buffer-study``), run at the five corners and at sf and fs. In the extracted cell the winner's first-stage output peaks at 0.045 V at most and its QA stays at 1.19 V, so only the loser's chain switches with the symmetric 0.3/0.13 µm stage. The two skewed sizes that keep the threshold below the common mode at every corner and save energy save at most 1.4 fJ at ff_hot, with margins of 4 and 10 mV at ss, -40 °C, and need a 0.15 µm PMOS finger that the buffer rows cannot draw. Stages with the 0.3 µm PMOS finger that the rows can draw either stay above the common mode at ss, -40 °C, or add 2.0 to 6.4 fJ, and the other 0.15 µm sizes add 1.8 to 13.2 fJ. The cell keeps the symmetric stage, and the fix as written, a skewed stage, is not built.
+
+Findings of the third review
+----------------------------
+
+Review runs on the extracted cell of commit 1fa8dbc took more draws than CI does. Over seeds 1 to 200 the offset sigma read 5.03 mV, and four draws of new flip seeds at ss_hot pooled to 1.585 ± 0.054 mV. A second, separately written bisection deck agreed with the offset bench sample by sample, and a second energy deck with the energy bench within 0.9 % at all five corners. The runs also found the carried-over noise of R18 and the circular p_zero agreement of R19. A review of the changed plan then added R21 to R25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R17. The 30-sample offset rows pass a cell whose sigma sits at the limit
+     - Seeds 1 to 30 read 3.63 mV and seeds 1 to 300 read 4.88 mV, so a redraw of the extracted devices fails the row.
+     - high
+     - The offset rows take 200 samples, and the offset bench takes 7.8 times less CPU time a sample, so that they fit in CI. The next size aims at a 300-sample sigma of at most 4.6 mV.
+     - The offset rows in CI read 5.03 mV and -15.49 to 14.67 mV over seeds 1 to 200, both outside their limits, and stand on the pending list. ``make offset-long`` reads 4.88 mV over seeds 1 to 300 (``doc/latch_study.rst``). The next size is not built yet.
+   * - R18. A trrandom source carries its last value into the next transient
+     - Every decision after the first starts its precharge with a random A - B difference, and 8 % of it is left at release at ss_hot, which raises the noise figure by 2 to 3 %.
+     - medium
+     - Each rail source is held off at time zero, each decision draws with a seed of its own, and every decision prints its start difference less its level, which must lie within 1 nV.
+     - ``tests/test_flip.py`` finds the release difference of a decision the same to 1 µV after another decision and alone, and a patch that removes the hold makes the start check fail.
+   * - R19. The p_zero agreement of the fit and the count is circular
+     - The fit included the 1000 zero-input decisions. Without them the curve at tt predicted 59.5 % against a count of 54.8 ± 1.1 %.
+     - low
+     - The fit leaves the zero-input decisions out, and the bench prints the fitted curve at 0 V, its standard error and its distance from the count.
+     - The CI run at tt: a count of 56.0 ± 1.6 % against 50.8 ± 3.7 % from the fit, 1.3 standard errors apart and of the other sign than the review's gap. The cause of the review's gap is not found (``doc/flip.rst``).
+   * - R20. The pulse is too long at ss, -40 °C, 1.14 V with the passives at wcs
+     - 6.32 ns against the 6 ns limit at that crossing.
+     - medium
+     - The limits file holds four crossings as corners, and the delay is to be centred between the limits.
+     - The pulse generator's rows at its nine locked corners in CI read 6.32 ns at that crossing, which stands on the pending list. The centred delay and the project's crossing table are not built yet.
+   * - R21. A ±40 mV offset window loses the mis-size fault's samples
+     - The faulted cell's samples lie near -30 to -45 mV, so a ±40 mV window leaves some without a value.
+     - high
+     - The ±40 mV bracket widens to ±160 mV and then ±640 mV where both ends give the same winner.
+     - R6's test, in which offsets 0.1 mV past ±40 and ±160 mV return their value. The ``missized_cross_device`` fault in CI gives every one of its 200 samples a value, from -50.0 to -22.1 mV with 49 of them in a widened bracket, and a mean ± 3 sigma of -53.3 to -17.0 mV. It cannot count as caught while offset_3sigma fails on the clean cell, so its locked row stands on the pending list.
+   * - R22. The CI budget table adds up to 62 minutes
+     - The budget's lines summed to 62 minutes on 2 cores with the pulse generator at 5 of its 9 corners.
+     - high
+     - Every line is costed at its locked corner count.
+     - The CI time on 2 cores, which each closing note gives. The flip bench's share is in ``doc/flip.rst``.
+   * - R23. A noise aim of 1.4 mV sits only 1.2 standard errors inside the limit
+     - At a 6 % standard error, a cell with a true 1.4 mV at ss_hot reads over 1.5 mV in 12 % of draws.
+     - medium
+     - A design holds the noise row by two of its standard errors at every corner, about 1.34 mV in CI, and reads at most 1.40 mV in the long form.
+     - ``noise_se_mv`` at every corner in CI, 5.4 to 5.5 % of sigma, and the long form in ``doc/latch_study.rst``. The present sizes read 1.513 ± 0.083 mV at ss_hot and do not hold the aim. The next size is not built yet.
+   * - R24. The flip levels come from a hand sigma that is about 40 % low
+     - Levels at ±1 to ±2 hand sigmas sit where a decision carries about 0.35 of the best information on sigma, so a 6 % standard error needs about 800 decisions a corner.
+     - medium
+     - A pilot of 100 decisions at ±1.5 hand sigmas gives a sigma, and the main 500 decisions sit at ±1.57 times it, every count fixed in advance.
+     - The CI run, in which the main levels stood at ±1.40 to ±1.84 fitted sigmas and 600 decisions a corner gave standard errors of 5.4 to 5.5 % (``doc/flip.rst``).
+   * - R25. The Pierce swing formula understated the swing about 5.5 times
+     - The plan gave the swing as 2·I_bias/(ω·C1), while the loop sets the fundamental current to the critical transconductance times the swing.
+     - low
+     - The swing is about 2·I_bias/0.29 mS, limited by the supply.
+     - The oscillation bench's amplitude against this estimate. Not built yet.

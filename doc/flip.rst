@@ -23,10 +23,8 @@ To run one corner on a netlist of your own, outside ``signoff``, type
 
    * - Option
      - Meaning
-   * - ``--cycles N``
-     - decisions at each input level, 36 by default
-   * - ``--levels K``
-     - input levels, 7 by default
+   * - ``--form long``
+     - 700 decisions at each main level in place of 250, with every seed offset by 1000, for the study (``make flip-long``)
    * - ``--zero-cycles N``
      - decisions at 0 V, 1000 by default at tt and none elsewhere
    * - ``--workers N``
@@ -35,6 +33,8 @@ To run one corner on a netlist of your own, outside ``signoff``, type
      - the sensor axis, with a differential current switched on at release in place of PREA - PREB
    * - ``--energy``
      - the energy bench at zero input with this corner's noise sources, in place of the curve
+   * - ``--check N``
+     - N early-stopped decisions against the same decisions run to the full strobe, in place of the curve (``make flip-check``)
 
 How the bench sizes its noise
 -----------------------------
@@ -56,16 +56,46 @@ ngspice has no device noise in a transient, so the bench adds noise sources whos
    * - ``flip_growth.sp``
      - the growth g(t) of a small input from the release, from two copies of the latch with opposite inputs, and its integrals W of 1/g² and I of 1/g
 
-The transient deck ``benches/flip.sp`` takes its noise sources from ``benches/flip_sources.inc``, which the zero-input energy deck shares. It puts a source of rms sqrt(S_v / 2NT) in series with PREA and another with PREB. At A and at B a behavioural current source carries a white current of rms sqrt(S_i / NT), twice the density between the nodes, times a smooth window taken from V(CLK), so that it acts only while CLK is high (finding R1). QA is loaded with the counter's 10 fF and QB is unloaded.
+The transient deck ``benches/flip.sp`` takes its noise sources from ``benches/flip_sources.inc``, which the zero-input energy deck shares. It puts a source of rms sqrt(S_v / 2NT) in series with PREA and another with PREB. At A and at B a behavioural current source carries a white current of rms sqrt(S_i / NT), twice the density between the nodes, times a smooth window taken from V(CLK), so that it acts only while CLK is high (finding R1). The rail sources act only while CLK stands more than 0.1 V below VDD, since the switches whose channel noise they carry are off above that. QA is loaded with the counter's 10 fF and QB is unloaded.
 
-Each noise source is a Gaussian ``trrandom`` value held for NT. Its density at low frequency is that of a ``trnoise`` source of the same rms, and it repeats with its seed. ``trnoise`` in the installed ngspice-45 draws anew in every run, whatever ``.option seed`` or ``setseed`` say, which ``tests/test_flip.py`` keeps as a strict expected failure. The bench needs fixed seeds, so it uses ``trrandom``.
+Each noise source is a Gaussian ``trrandom`` value held for NT. Its density at low frequency is that of a ``trnoise`` source of the same rms, and it repeats with its seed. ``trnoise`` in the installed ngspice-45 draws anew in every run, whatever ``.option seed`` or ``setseed`` say, which ``tests/test_flip.py`` keeps as a strict expected failure. The bench needs fixed seeds, so it uses ``trrandom``. All four sources share one grid of NT. Breakpoints that lie a femtosecond apart, as a rail grid of 3 NT written as a time gives, cost about 20 timepoints each, and in one trial they stopped ngspice with "Timestep too small".
 
-Decisions and the fit
+Decisions
+---------
+
+Every decision is its own transient, started from the precharge operating point, as after the 58 ns of precharge in a 16 MHz cycle. The precharge lasts 0.45 ns and CLK then rises. The transient stops once A and B stand half the supply apart, a swing that regeneration cannot undo, and the sign of V(A) - V(B) there is the decision. A is high for a one. A transient that reaches the strobe, 1.2 ns after the release, without that swing is undecided and stops the bench.
+
+``trrandom`` in ngspice-45 keeps its last value from one transient into the next, and the operating point of the next transient uses it (finding R18). The bench therefore holds each rail source off at time zero, so that every decision starts with PREA - PREB at exactly its level. Each decision prints that difference less the rails' set difference, and any value beyond 1 nV stops the bench. The node sources are windowed off while CLK is low, so what they keep does not reach the nodes. Each decision also restarts ngspice's generator with a seed of its own, so its noise depends on that seed alone, whether the transient stops early or runs to the strobe.
+
+``tests/test_flip.py`` runs two decisions in one ngspice run, and the second of them alone with the same seed. The second releases with the same A - B difference to 1 µV in both runs. With the gate at time zero removed by a patch that the test applies to a copy of the benches, the differences part and the start check fails.
+
+``python -m maglatchlib.flip --check 300`` (``make flip-check``) runs 300 decisions at 0 and ±1.5 hand sigmas with early stops, and then the same decisions on the same seeds to the full strobe. Every early decision must give the strobe's verdict, and in the strobe run V(A) - V(B) must cross half the supply one way only.
+
+The fit and the count
 ---------------------
 
-Every decision is its own transient, started from the precharge operating point, as after the 58 ns of precharge in a 16 MHz cycle. The precharge lasts 0.45 ns, more than three time constants of the switch and node, and the bench reads QA and QB 1.2 ns after the release. QA high and QB low is a one. Outputs that agree or stand near mid-rail are undecided and stop the bench. A decision takes about 930 timepoints at tt.
+The bench places its levels where the curve carries most information on sigma, in two steps with every count fixed in advance.
 
-The input levels lie evenly across ±3 hand sigmas (the next section), seven levels of 36 decisions at every corner. At tt the bench adds 1000 decisions at 0 V, split into two runs side by side with seeds 1 and 2. ``maglatchlib.fit.flip_fit`` fits the normal CDF to all counts by maximum likelihood and gives its mean and sigma with their standard errors. The counts go to ``counts.txt`` in the run folder.
+.. list-table:: Decisions at each corner in CI
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Step
+     - Levels
+     - Decisions
+   * - pilot
+     - ±1.5 hand sigmas
+     - 50 at each level. Sigma comes from the probits of the two counts, each with half a count added each way.
+   * - main
+     - ±1.57 pilot sigmas
+     - 250 at each level, where a decision carries the most information on sigma, 0.61/sigma².
+   * - zero input, tt only
+     - 0 V
+     - 1000, split into two runs side by side
+
+The pilot's sigma has a standard error of about 15 %. In the CI run it read between 11 % under and 17 % over the fitted sigma, so the main levels stood at ±1.40 to ±1.84 fitted sigmas, where a decision carries at least 94 % of the most information. ``maglatchlib.fit.flip_fit`` fits the normal CDF to the pilot and main counts by maximum likelihood and gives its mean and sigma with their standard errors. The counts go to ``counts.txt`` in the run folder. Each part of a run has a seed of its own, and decision n of part k draws with seed k × 100000 + n. The long form adds 1000 to k.
+
+The fit and the zero-input count are separate figures. The fit takes no zero-input decision, so ``p_zero_fit_pct``, the fitted curve at 0 V, is an estimate apart from the count ``p_zero_pct``, and ``p_zero_gap_se`` gives their distance in combined standard errors.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -77,18 +107,20 @@ The input levels lie evenly across ±3 hand sigmas (the next section), seven lev
      - sigma of the fitted curve and its standard error, judged by the noise row
    * - ``fit_offset_mv``, ``fit_offset_se_mv``
      - mean of the fitted curve, the input at which A and B win equally often
+   * - ``pilot_noise_mv``
+     - the pilot's sigma, which placed the main levels
    * - ``p_zero_pct``, ``p_zero_se_pct``, ``ones``
      - at tt only, the share of ones in the 1000 decisions at 0 V and its binomial standard error, judged by the p_zero row
-   * - ``p_zero_fit_pct``
-     - at tt only, the probability that the fitted curve gives at 0 V
+   * - ``p_zero_fit_pct``, ``p_zero_fit_se_pct``, ``p_zero_gap_se``
+     - at tt only, the fitted curve at 0 V with its standard error from the fit's covariance, and the count less the fit over their combined standard error
    * - ``hand_noise_mv``, ``hand_precharge_mv``, ``hand_regeneration_mv``, ``hand_noise_tau_mv``
      - the hand calculation of the next section
-   * - ``release_noise_mv``, ``ktc_mv``
-     - the sampled difference A - B at the release over all decisions, and sqrt(kT/C_p)
+   * - ``release_noise_mv``, ``ktc_mv``, ``precharge_time_ps``
+     - the sampled difference A - B at the release over all decisions, sqrt(kT/C_p), and the precharge time constant 2C_p/G
    * - ``current_density_pa``, ``voltage_density_nv``, ``nt_ps``
      - the densities in pA/√Hz and nV/√Hz and the sample time that sized the sources
-   * - ``decisions``, ``timepoints``, ``timepoint_us``
-     - the run's size and its time per timepoint on one thread
+   * - ``decisions``, ``timepoints``, ``timepoints_per_decision``, ``cpu_per_decision_s``, ``timepoint_us``
+     - the run's size, and its CPU time per decision and per timepoint, from the ngspice runs' own CPU time
 
 Hand calculation
 ----------------
@@ -97,58 +129,77 @@ The rail sources reach each node through the switch's conductance G, and the dif
 
 A run at tt with the pair's sources turned off read a sigma of 0.55 ± 0.07 mV against 0.64 mV from the rails' part, and one with the rails' sources turned off read 0.95 ± 0.10 mV against 0.97 mV from the pair's part with W. These were runs of 7 levels of 40 decisions with ``trnoise`` sources, from a scratch script that is not in the repository.
 
+Which term decides ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_hot the pair's part decides. It gives 1.17 mV of the hand figure of 1.39 mV, 71 % of its variance, against 0.74 mV from the rails. The slow first fall through the NMOS pair gives W = 117 ps against tau/2 = 26 ps, so the pair's noise acts over more than four times the span that tau alone would give. The rails' part follows the kit's PMOS model, whose channel noise at zero drain voltage is 1.89 times 4kT·g_ds (the last check below). With the textbook 4kT·g_ds, the rails' variance would be 1/1.89 of what it is, and the CI figure of 1.513 mV at ss_hot would read 1.42 mV, since sqrt(1.513² - 0.742² × (1 - 1/1.89)) = 1.42. The noise row at ss_hot therefore turns on the pair, and then on the kit's switch noise model.
+
 Results
 -------
 
-The figures come from ``signoff sim signoff/latch.toml flip`` at commit bd69ab7 on the chosen latch. The seeds are fixed, so every run of that commit gives the same figures.
+The figures come from ``signoff sim signoff/latch.toml flip`` on the chosen latch, with the bench of commit 46795ea. The seeds are fixed, so every run of that bench on the same netlist gives the same figures.
 
-.. list-table:: Noise, offset and hand calculation
+.. list-table:: Noise, offset and hand calculation, CI form
    :header-rows: 1
 
    * - Corner
      - noise_mv
+     - noise_se_mv / noise_mv
+     - pilot_noise_mv
      - fit_offset_mv
      - hand (mV)
      - hand, tau only (mV)
      - release_noise_mv
      - ktc_mv
    * - tt
-     - 1.30 ± 0.14
-     - -0.18 ± 0.05
+     - 1.311 ± 0.071
+     - 5.4 %
+     - 1.53
+     - -0.03 ± 0.12
      - 1.16
      - 0.79
-     - 0.64
+     - 0.65
      - 0.46
    * - ss_cold
-     - 1.08 ± 0.12
-     - -0.08 ± 0.13
+     - 1.103 ± 0.060
+     - 5.4 %
+     - 1.29
+     - -0.07 ± 0.10
      - 0.98
      - 0.70
-     - 0.55
+     - 0.56
      - 0.41
    * - ss_hot
-     - 1.60 ± 0.17
-     - -0.14 ± 0.18
+     - 1.513 ± 0.083
+     - 5.5 %
+     - 1.53
+     - -0.38 ± 0.12
      - 1.39
      - 0.92
-     - 0.76
+     - 0.74
      - 0.54
    * - ff_cold
-     - 1.05 ± 0.12
-     - 0.01 ± 0.13
+     - 1.060 ± 0.059
+     - 5.5 %
+     - 0.95
+     - -0.29 ± 0.08
      - 0.99
      - 0.68
-     - 0.53
+     - 0.56
      - 0.41
    * - ff_hot
-     - 1.27 ± 0.15
-     - -0.41 ± 0.16
+     - 1.420 ± 0.076
+     - 5.4 %
+     - 1.27
+     - -0.22 ± 0.11
      - 1.33
      - 0.91
-     - 0.68
+     - 0.71
      - 0.53
 
-The noise row (at most 1.5 mV) is met at four corners and missed at ss_hot, where the fitted sigma of 1.60 mV lies 0.6 standard errors above the limit. At 36 decisions a level the fit gives sigma to about ±11 %, and the hot corners' sigma lies near the limit. The bench's first form, at commit 3ab78fb with 40 decisions a level and a 0.6 ns precharge, drew other noise and read 1.29 mV at ss_hot and 1.45 mV at ff_hot. The row therefore stays on the pending list with its figure. The p_zero row is met at tt with 55.5 ± 1.6 % (555 ones in 1000), against 55.4 % from the fitted curve at 0 V. The fitted offset of -0.18 mV is 0.14 sigma of the noise, above the plan's design target of 0.1 sigma.
+The noise row (at most 1.5 mV) is met at four corners and missed at ss_hot by 0.013 mV, 0.16 of its standard error, so the row stays on the pending list with its figure. Every corner's standard error lies within 6 % of its sigma. The long form of the study (``doc/latch_study.rst``) draws other noise on the same sizes.
+
+The p_zero row is met at tt with 56.0 ± 1.6 % (560 ones in 1000). The curve fitted without those decisions gives 50.8 ± 3.7 % at 0 V, 1.3 combined standard errors below the count. In the long form (``make flip-long``) the count of 58.4 ± 1.6 % lies 1.2 combined standard errors below the fit's 62.3 ± 2.7 %. The review of commit 1fa8dbc found the fit above the count, 59.5 % against 54.8 ± 1.1 %, 2.8 standard errors apart, with the bench's earlier levels and its carried-over rail noise. This bench's two runs give gaps of both signs and within 1.3 standard errors, which sampling explains. The cause of the review's larger gap has not been found. The count is the figure that the p_zero row judges. It agrees with the layout's systematic offset, -0.274 mV with QA loaded from the ``load_shift`` bench, which with the fitted sigma of 1.311 mV gives 58.3 %, 1.5 standard errors of the count above it.
 
 Checks of the noise model
 -------------------------
@@ -162,28 +213,53 @@ Checks of the noise model
    * - A source sized by the rule gives its variance (``tests/test_flip.py``)
      - Behind an RC of 25 NT, both a ``trnoise`` and a ``trrandom`` source of sqrt(S / 2NT) give S / 4RC within 10 %.
    * - noise_mv at tt against the hand calculation
-     - 1.30 ± 0.14 mV against 1.16 mV, 12 % above it, and 0.79 mV from tau alone.
-   * - p_zero_pct against the fitted curve at 0 V
-     - 55.5 % against 55.4 %, both above 50 % as the negative offset says.
+     - 1.311 ± 0.071 mV against 1.16 mV, 13 % above it, and 0.79 mV from tau alone.
+   * - p_zero_pct against the curve fitted without the zero-input decisions
+     - 56.0 ± 1.6 % against 50.8 ± 3.7 %, 1.3 combined standard errors apart (the Results section).
+   * - Early stops against the full strobe (``make flip-check``)
+     - 300 decisions at tt and 300 at ss_hot each give the strobe's verdict, with the same A - B difference at release to the printed digit. A decision took 458 against 935 timepoints at tt and 408 against 736 at ss_hot.
+   * - The release difference after a previous decision (``tests/test_flip.py``)
+     - Equal to the same decision's alone, to 1 µV. A patch that lets the rails' noise reach them at time zero makes the two differ, and the start check fails.
    * - The sampled difference at release against sqrt(kT/C) (finding R1)
-     - Not met. At tt 0.64 mV against 0.46 mV, 38 % above, and 28 to 41 % above at the other corners. At tt it equals the 0.64 mV that the rails' density gives. The kit's PMOS model makes more channel noise at zero drain voltage than a conductance in thermal equilibrium. At the switch's size and bias its density is 1.89 times 4kT·g_ds (``tests/test_flip.py``), and the square root of that is the 37 % by which the bench's precharge noise exceeds kT/C. The current sources are windowed, so this is not the failing case of R1.
+     - Not met. At tt 0.65 mV against 0.46 mV, 39 % above, and 32 to 39 % above at the other corners. At tt it lies within 2 % of the 0.64 mV that the rails' density gives. The kit's PMOS model makes more channel noise at zero drain voltage than a conductance in thermal equilibrium. At the switch's size and bias its density is 1.89 times 4kT·g_ds (``tests/test_flip.py``), and the square root of that is the 37 % by which the bench's precharge noise exceeds kT/C. The current sources are windowed, so this is not the failing case of R1.
 
 Sensor axis
 -----------
 
-``python -m maglatchlib.flip --netlist build/extracted/latch.spice --corner tt --axis current --cycles 60 --zero-cycles 0 --folder build/flip_current`` at commit bd69ab7 counts the same curve against a differential current dI switched on at release, half into A and half out of B, at seven levels of 60 decisions. The fit gives a sensor-referred noise of 0.380 ± 0.036 µA and an offset of -0.089 ± 0.040 µA. A current switched on at release is worth I / (2 C_m) of precharge difference, where I, the integral of 1/g, is 111 ps at tt, which gives 2.54 mV per µA. The sigmas of the two curves give 1.30 / 0.380 = 3.4 ± 0.5 mV per µA, 35 % above the calculation and 1.8 of its standard errors away.
+``python -m maglatchlib.flip --netlist build/extracted/latch.spice --corner tt --axis current --zero-cycles 0 --folder build/flip_current`` at commit 46795ea counts the same curve against a differential current dI switched on at release, half into A and half out of B, with the pilot and main levels of the CI form. The fit gives a sensor-referred noise of 0.420 ± 0.023 µA and an offset of -0.106 ± 0.037 µA. A current switched on at release is worth I / (2 C_m) of precharge difference, where I, the integral of 1/g, is 111 ps at tt, which gives 2.54 mV per µA. The sigmas of the two curves in CI form give 1.311 / 0.420 = 3.12 ± 0.24 mV per µA, 23 % above the calculation and 2.4 of its standard errors away. The cause of the gap has not been found.
 
 Energy at zero input
 --------------------
 
-``python -m maglatchlib.flip --netlist build/extracted/latch.spice --corner tt --energy --folder build/flip_energy`` at commit 3ab78fb runs ``benches/energy_noise.sp``, the energy bench's 16 cycles at zero input with the flip bench's noise sources, for finding R3. It reads 110.9 fJ per decision (VDD 56.7, PREA and PREB 46.8, CLK 7.4 fJ) with 10 of the 16 decisions for A. The CI figure of the energy bench at ±1 mV is 109.4 fJ at tt, 1.5 fJ or 1.4 % below.
+``python -m maglatchlib.flip --netlist build/extracted/latch.spice --corner tt --energy --folder build/flip_energy`` at commit 46795ea runs ``benches/energy_noise.sp``, the energy bench's 16 cycles at zero input with the flip bench's noise sources, for finding R3. It reads 110.9 fJ per decision (VDD 56.7, PREA and PREB 46.8, CLK 7.4 fJ) with 10 of the 16 decisions for A, as at commit 3ab78fb. The energy bench in CI, at ±1 mV, reads 109.4 fJ at tt at commit 46795ea, 1.5 fJ or 1.4 % below.
 
 Run time
 --------
 
-On the extracted latch a timepoint takes 0.48 ms on one thread with nothing else running, from a run of 178 decisions at tt with an earlier, uncommitted form of the bench that used ``trnoise`` sources. With a 0.6 ns precharge a decision took about 1,030 timepoints at tt, and the plan's short form, seven levels of 60 decisions at five corners and 1000 at 0 V, came to 3100 decisions and about 26 CPU minutes, more than the 24 core-minutes that a budget of 12 minutes on 2 cores holds. The first form of the bench, with 40 decisions a level, took 12 min 10 s under ``taskset -c 0,1`` (commit 3ab78fb), just over the budget. The bench therefore precharges for 0.45 ns, about 930 timepoints a decision at tt, takes 36 decisions a level, 2260 decisions in all, and splits the 1000 at tt into two runs. ``taskset -c 0,1 signoff sim signoff/latch.toml flip`` at commit bd69ab7 took 10 min 55 s and 21.1 CPU minutes, with other work running on the machine, and 2.10 million timepoints.
+The early stop halves the timepoints of a decision, and the grid that all four sources share keeps them there. The table gives runs of the bench of commit 470fd01, seven levels of 12 decisions, and of the bench of commit 46795ea, a pilot and main pair of 30 decisions each, side by side on one thread each at tt and ss_hot on the extracted cell. The CPU seconds are the ngspice runs' own.
+
+.. list-table:: Time per decision, extracted cell, one thread
+   :header-rows: 1
+
+   * - Corner
+     - Timepoints before
+     - CPU s before
+     - Timepoints after
+     - CPU s after
+   * - tt
+     - 935
+     - 0.55
+     - 454
+     - 0.245
+   * - ss_hot
+     - 736
+     - 0.45
+     - 403
+     - 0.225
+
+The CI form takes 600 decisions at each corner and 1000 more at tt, 4000 in all, against 2260 before. ``taskset -c 0,1 signoff sim signoff/latch.toml flip`` at commit 46795ea took 10 min 7 s and 19.8 CPU minutes, with the latch's whole sign-off run on the machine's other six cores. The bench of commit bd69ab7 took 10 min 55 s and 21.1 CPU minutes for its 2260 decisions. The CPU time per decision in CI reads 0.24 to 0.32 s over the corners, a little above the single runs of the table, which had cores to spare.
 
 What the bench leaves out
 -------------------------
 
-The densities are read at one frequency each, 100 MHz for the rails and 1 GHz for the pair, and the pair's density is that of the metastable point while it acts through the whole evaluation, the fall of the common mode included. Each decision starts from a settled precharge, so the bench sees no memory of the previous decision, as the 58 ns precharge of the 16 MHz cycle intends. The noise row at ff_hot and the p_zero row at tt are met with little margin, so a redraw after a layout change can move either past its limit.
+The densities are read at one frequency each, 100 MHz for the rails and 1 GHz for the pair, and the pair's density is that of the metastable point while it acts through the whole evaluation, the fall of the common mode included. Each decision starts from a settled precharge at its level, so the bench sees no memory of the previous decision, as the 58 ns precharge of the 16 MHz cycle intends. The noise row at ss_hot and ff_hot and the p_zero row at tt lie near their limits, so a redraw after a layout change can move any of them across.

@@ -100,7 +100,7 @@ The NMOS region lies inside a closed p-tap ring on VSS, and the PMOS region insi
 Results
 -------
 
-These figures come from ``signoff run signoff/latch.toml`` on the extracted cell at the sizes above, at commit 3eeeb15. The schematic columns come from ``signoff sim signoff/latch.toml energy regen --schematic`` at each corner.
+The extracted figures come from ``signoff run signoff/latch.toml`` on the extracted cell at the sizes above, at commit 46795ea. The schematic columns come from ``signoff sim signoff/latch.toml energy regen --schematic`` at each corner, at commit 3eeeb15.
 
 .. list-table::
    :header-rows: 1
@@ -146,11 +146,11 @@ The limits are 60 ps for tau and 100 fJ for the energy at every corner.
    * - Figure at tt, 27 °C
      - Value
      - Limit
-   * - offset sigma, seeds 1 to 30
-     - 3.63 mV
+   * - offset sigma, seeds 1 to 200
+     - 5.03 mV
      - 5 mV
-   * - offset mean ± 3 sigma, seeds 1 to 30
-     - -10.75 to 11.03 mV
+   * - offset mean ± 3 sigma, seeds 1 to 200
+     - -15.49 to 14.67 mV
      - ±15 mV
    * - ``load_shift_mv``
      - +0.010 mV
@@ -158,16 +158,16 @@ The limits are 60 ps for tau and 100 fJ for the energy at every corner.
    * - ``offset_unloaded_mv``
      - -0.284 mV
      - none yet
-   * - ``noise_mv`` (flip bench, commit bd69ab7)
-     - 1.30 mV
+   * - ``noise_mv``
+     - 1.311 ± 0.071 mV
      - 1.5 mV
-   * - ``p_zero_pct`` (flip bench, commit bd69ab7)
-     - 55.5 ± 1.6 %
+   * - ``p_zero_pct``
+     - 56.0 ± 1.6 %
      - 40 to 60 %
    * - area
      - 109.16 µm²
      - 120 µm²
 
-DRC, LVS and extraction pass. tau, both offset rows, the p_zero row, the area and ``load_shift`` are met. The noise row is met at four corners and missed at ss_hot with 1.60 ± 0.17 mV, as ``doc/flip.rst`` gives, and stays on the pending list. The energy row is met at ss_cold only and stays on the pending list. Without wiring the same sizes meet it at every corner, so the row now turns on the wiring of A and B. The latch study gives the attempts and the analysis.
+DRC, LVS and extraction pass. tau, the p_zero row, the area and ``load_shift`` are met. Both offset rows are missed over their 200 samples, the sigma by 0.03 mV and the band by 0.49 mV, and stay on the pending list. The 300 samples of the study's long form read 4.88 mV. The noise row is met at four corners and missed at ss_hot with 1.513 ± 0.083 mV, as ``doc/flip.rst`` gives, and stays on the pending list. The energy row is met at ss_cold only and stays on the pending list. Without wiring the same sizes meet it at every corner, so the row now turns on the wiring of A and B. The latch study gives the attempts and the analysis.
 
 The project's own row ``load_shift`` holds the offset shift that 10 fF on QA alone causes. Its bench, ``benches/load_shift.sp``, finds the input-referred offset by the offset bench's bisection with QA loaded and with both outputs unloaded. The unloaded offset is the layout's own systematic offset, with A favoured. The schematic's offset lies within one search step of zero (``tests/test_offset.py``), so this one comes from the two node links, the only part of the cell that is not mirrored. It lies above the design target of 0.1 mV that keeps p_zero within 50 ± 4 %.

@@ -6,7 +6,9 @@ This study sizes the latch cell against the rows that pull against each other: t
 Benches
 -------
 
-The ``offset`` bench (``benches/offset.sp``) finds the input-referred offset by a noise-free bisection on PREA - PREB. It decides at both ends of a ±300 mV window, then halves the window 20 times, which leaves a step of 0.57 µV. Each decision releases the latch after 200 ps of precharge and reads QA - QB at the end of a 4 ns evaluation. The whole search runs in one ngspice run with ``alterparam`` and ``reset``, so a Monte Carlo sample keeps its mismatch. Where both window ends give the same winner, or a step gives no decision, the bench prints no ``offset_mv``, and that sample has no value. ``benches/load_shift.sp`` uses the same search.
+The ``offset`` bench (``benches/offset.sp``) finds the input-referred offset by a noise-free bisection on PREA - PREB. It decides at both ends of a ±40 mV bracket and halves the bracket 13 times, which leaves a step of 9.8 µV. Where both ends give the same winner, it widens the bracket to ±160 mV and then to ±640 mV, with two more steps each time, so that every search ends at the same step. Each decision releases the latch after 200 ps of precharge and stops once A and B stand half the supply apart, which regeneration cannot undo, or at 4 ns at the latest. The bench alters the two rail sources in place, so the whole search runs in one ngspice run and a Monte Carlo sample keeps its mismatch. Where even the ±640 mV bracket gives one winner, or a step gives no decision, the bench prints no ``offset_mv``, and that sample has no value. ``benches/load_shift.sp`` uses the same search.
+
+The bench's first form, kept as ``benches/offset_full.sp``, searched ±300 mV in 20 steps and read QA - QB at the end of each 4 ns evaluation. ``make offset-compare`` runs both forms on seeds 1 to 30 of the extracted cell at tt, side by side on eight cores. At commit 46795ea the new form took 1.90 CPU seconds a sample against 14.79 s, 7.8 times less, and the two agreed within 4.98 µV on every sample (seed 25), inside the 10 µV that the comparison holds them to.
 
 The ``energy`` bench (``benches/energy.sp``) runs 16 cycles of 62.5 ns with CLK high for 4 ns in each and the input alternating between +1 mV and -1 mV. It integrates the power from VDD and from the two precharge rails over the whole cycles, adds the charge that flows into CLK from the start of each rising edge to the start of its fall times VDD, and divides by the 16 decisions. It prints the three parts and their sum.
 
@@ -17,7 +19,9 @@ The ``energy`` bench (``benches/energy.sp``) runs 16 cycles of 62.5 ns with CLK 
    * - Test
      - What it holds
    * - ``tests/test_offset.py``
-     - A behavioural latch with a known offset of either sign, and one just inside the window, is found within half a step. Offsets 0.1 mV past the window, and undecided steps, give no value. On the schematic at tt, an extra 20 mV in series with PREA moves the offset by -20 mV within 0.01 mV, in both signs.
+     - A behavioural latch with a known offset of either sign is found within half a step, inside the ±40 mV bracket and just past ±40 and ±160 mV, where the bracket widens. An offset just past ±640 mV, and undecided steps, give no value. On the schematic at tt, every decision stops early, an extra 20 mV in series with PREA moves the offset by -20 mV within 0.01 mV in both signs, and seeds 1 to 3 agree with the full-length search within 0.01 mV.
+   * - ``tests/test_offset_compare.py``
+     - The comparison picks the largest difference in either order of samples, fails a difference of 10.1 µV and passes 9.9 µV, and fails a sample without a value and a missing netlist.
    * - ``tests/test_energy.py``
      - A network of one capacitor and three resistors in place of the latch reads back C·VDD² and VDD²/R·62.5 ns within 1 %, and five faults planted in a copy of the bench (a doubled part, a swapped sign, a wrong clock window, half the cycles, a wrong divisor) each fail.
    * - ``tests/test_energy.py``, hand calculation
@@ -546,10 +550,91 @@ The offset row sets the device capacitance. The NMOS threshold carries nearly al
 
 The levers that remain lie in the layout. The wiring that is left (the section on node wiring) sits mostly in the Metal3 drop and riser columns through both pair rows and in the two tracks of each row. Two changes that the second round did not try are one riser per node, with A's riser in the left half only and B's in the right, which needs a second pair of links over the PMOS row, and a lower far track in each row, for about 5 % more cell height. Neither reaches 2.3 fF per node by estimate. A skewed first buffer stage is no lever in this cell (the section above). The energy row therefore stays on the pending list with its figure of 127.1 fJ at ff_hot. The plan gives the offset row precedence where the two cannot both hold, since the offset sets the sensor's range without trim.
 
+Long forms
+----------
+
+CI draws 200 offset samples and 600 flip decisions a corner. Two make targets draw more on the same benches for the study. Both ran on the present sizes, the cell of the second layout round at attempt 7.
+
+``make offset-long`` runs the offset bench through ``signoff sim`` on seeds 1 to 300, with the bench of commit 470fd01. It took 1 min 14 s on 8 cores. Every sample has a value, and each subset of the seeds reads as the review of commit 1fa8dbc gave it.
+
+.. list-table:: Offset at tt over subsets of seeds 1 to 300, ``make offset-long``
+   :header-rows: 1
+
+   * - Seeds
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+   * - 1 to 30
+     - 0.14 mV
+     - 3.63 mV
+     - -10.76 mV
+     - 11.04 mV
+   * - 1 to 100
+     - -0.32 mV
+     - 4.52 mV
+     - -13.89 mV
+     - 13.25 mV
+   * - 1 to 200, as in CI
+     - -0.41 mV
+     - 5.03 mV
+     - -15.49 mV
+     - 14.67 mV
+   * - 1 to 300
+     - -0.32 mV
+     - 4.88 mV
+     - -14.95 mV
+     - 14.31 mV
+   * - 101 to 300
+     - -0.32 mV
+     - 5.05 mV
+     - -15.48 mV
+     - 14.84 mV
+
+A sigma from n samples has a standard error of about sigma/√(2n), 0.25 mV at 200 samples and 0.20 mV at 300. The offset sigma therefore lies at the 5 mV limit within its standard error, and both offset rows stand on the pending list until the next size.
+
+``make flip-long`` runs the flip bench outside ``signoff`` at the five corners with 700 decisions at each main level and the seeds offset by 1000, with the bench of commit 46795ea. It took 8 min 23 s on 6 cores and 41 CPU minutes.
+
+.. list-table:: Noise of the present sizes, ``make flip-long`` beside the CI form
+   :header-rows: 1
+
+   * - Corner
+     - noise_mv, long form
+     - Standard error
+     - fit_offset_mv, long form
+     - noise_mv, CI form
+   * - tt
+     - 1.212 ± 0.046
+     - 3.8 %
+     - -0.38 ± 0.08
+     - 1.311 ± 0.071
+   * - ss_cold
+     - 1.010 ± 0.040
+     - 4.0 %
+     - -0.24 ± 0.08
+     - 1.103 ± 0.060
+   * - ss_hot
+     - 1.488 ± 0.053
+     - 3.6 %
+     - -0.30 ± 0.09
+     - 1.513 ± 0.083
+   * - ff_cold
+     - 1.094 ± 0.038
+     - 3.5 %
+     - -0.29 ± 0.05
+     - 1.060 ± 0.059
+   * - ff_hot
+     - 1.419 ± 0.048
+     - 3.4 %
+     - -0.15 ± 0.08
+     - 1.420 ± 0.076
+
+At ss_hot the long form reads 1.488 ± 0.053 mV, under the 1.5 mV limit by a quarter of its standard error, and the CI form reads 1.513 ± 0.083 mV. The two lie within one combined standard error of each other. The review of commit 1fa8dbc pooled 1.585 ± 0.054 mV there with the bench's carried-over rail noise, 1.3 combined standard errors above the long form. The design aim of finding R23, at most 1.40 mV in the long form, is not met at ss_hot or ff_hot, so the next size has to lower the noise at the hot corners. At tt the long form counts 584 ones in 1000 decisions at 0 V, 58.4 ± 1.6 %, against 62.3 ± 2.7 % from its fitted curve.
+
 Planted faults
 --------------
 
-Two faults in ``signoff/latch.toml`` show that the rows and LVS catch the errors they are meant to. Each is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project, rebuilds with ``make build`` and runs against its target. ``tests/test_faults.py`` checks that each patch still applies to the tree without fuzz.
+Two faults in ``signoff/latch.toml`` show that the rows and LVS catch the errors they are meant to, once their target rows pass on the clean design. Each is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project, rebuilds with ``make build`` and runs against its target. ``tests/test_faults.py`` checks that each patch still applies to the tree without fuzz.
 
 .. list-table:: Faults, from ``signoff run signoff/latch.toml`` at the chosen size
    :header-rows: 1
@@ -560,9 +645,9 @@ Two faults in ``signoff/latch.toml`` show that the rows and LVS catch the errors
      - Caught by
    * - ``missized_cross_device``
      - MN1 at half width, 3.2 / 0.18 µm with two fingers, in the schematic and the layout, where one of its finger pairs is drawn as a shorted dummy pair
-     - offset_3sigma, with a mean ± 3 sigma of -51.1 to -16.8 mV
+     - offset_3sigma, with a mean ± 3 sigma of -53.3 to -17.0 mV over 200 samples (commit 46795ea), every sample with a value and 49 of them in a widened bracket. The clean design misses the same row, so the fault does not count as caught yet.
    * - ``precharge_drain_open``
      - the drain of MPA left unconnected in the layout only
      - LVS, which finds node A one PMOS source or drain short
 
-The clean design passes both targets, so the locked rows ``latch:faults:missized_cross_device`` and ``latch:faults:precharge_drain_open`` are not on the project's pending list. Two more faults, ``dummies_removed`` and ``guard_ring_removed``, are caught by the project's layout check, which ``doc/layout_check.rst`` describes.
+The clean design passes LVS, so the locked row ``latch:faults:precharge_drain_open`` is not on the project's pending list. It misses offset_3sigma over 200 samples, so ``latch:faults:missized_cross_device`` stays on the list until the next size meets that row. Two more faults, ``dummies_removed`` and ``guard_ring_removed``, are caught by the project's layout check, which ``doc/layout_check.rst`` describes.
