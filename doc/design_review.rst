@@ -185,12 +185,12 @@ Review runs on the extracted cell of commit 1fa8dbc took more draws than CI does
      - At a 6 % standard error, a cell with a true 1.4 mV at ss_hot reads over 1.5 mV in 12 % of draws.
      - medium
      - A design holds the noise row by two of its standard errors at every corner, about 1.34 mV in CI, and reads at most 1.40 mV in the long form.
-     - ``noise_se_mv`` at every corner in CI, 5.4 to 5.5 % of sigma, and the long form in ``doc/latch_study.rst``. The present sizes read 1.513 ± 0.083 mV at ss_hot and do not hold the aim. The next size is not built yet.
+     - ``noise_se_mv`` at every corner in CI and the row ``noise_se`` (R24), and the long form in ``doc/latch_study.rst``. The present sizes read 1.513 ± 0.083 mV at ss_hot and do not hold the aim. The next size is not built yet.
    * - R24. The flip levels come from a hand sigma that is about 40 % low
      - Levels at ±1 to ±2 hand sigmas sit where a decision carries about 0.35 of the best information on sigma, so a 6 % standard error needs about 800 decisions a corner.
      - medium
      - A pilot of 100 decisions at ±1.5 hand sigmas gives a sigma, and the main 500 decisions sit at ±1.57 times it, every count fixed in advance.
-     - The CI run, in which the main levels stood at ±1.40 to ±1.84 fitted sigmas and 600 decisions a corner gave standard errors of 5.4 to 5.5 % (``doc/flip.rst``).
+     - The project's row ``noise_se`` in CI, which holds the standard error of sigma to at most 6 % of it at every corner and reads 5.38 to 5.52 %. The main levels stood at ±1.40 to ±1.84 fitted sigmas (``doc/flip.rst``).
    * - R25. The Pierce swing formula understated the swing about 5.5 times
      - The plan gave the swing as 2·I_bias/(ω·C1), while the loop sets the fundamental current to the critical transconductance times the swing.
      - low

@@ -103,8 +103,8 @@ The fit and the zero-input count are separate figures. The fit takes no zero-inp
 
    * - Figure
      - Meaning
-   * - ``noise_mv``, ``noise_se_mv``
-     - sigma of the fitted curve and its standard error, judged by the noise row
+   * - ``noise_mv``, ``noise_se_mv``, ``noise_se_pct``
+     - sigma of the fitted curve, judged by the noise row, and its standard error in mV and in percent of sigma, judged by the project's row ``noise_se``
    * - ``fit_offset_mv``, ``fit_offset_se_mv``
      - mean of the fitted curve, the input at which A and B win equally often
    * - ``pilot_noise_mv``
@@ -197,7 +197,7 @@ The figures come from ``signoff sim signoff/latch.toml flip`` on the chosen latc
      - 0.71
      - 0.53
 
-The noise row (at most 1.5 mV) is met at four corners and missed at ss_hot by 0.013 mV, 0.16 of its standard error, so the row stays on the pending list with its figure. Every corner's standard error lies within 6 % of its sigma. The long form of the study (``doc/latch_study.rst``) draws other noise on the same sizes.
+The noise row (at most 1.5 mV) is met at four corners and missed at ss_hot by 0.013 mV, 0.16 of its standard error, so the row stays on the pending list with its figure. The project's row ``noise_se`` holds the standard error to at most 6 % of sigma at every corner, and is met with 5.38 to 5.52 %. The long form of the study (``doc/latch_study.rst``) draws other noise on the same sizes.
 
 The p_zero row is met at tt with 56.0 ± 1.6 % (560 ones in 1000). The curve fitted without those decisions gives 50.8 ± 3.7 % at 0 V, 1.3 combined standard errors below the count. In the long form (``make flip-long``) the count of 58.4 ± 1.6 % lies 1.2 combined standard errors below the fit's 62.3 ± 2.7 %. The review of commit 1fa8dbc found the fit above the count, 59.5 % against 54.8 ± 1.1 %, 2.8 standard errors apart, with the bench's earlier levels and its carried-over rail noise. This bench's two runs give gaps of both signs and within 1.3 standard errors, which sampling explains. The cause of the review's larger gap has not been found. The count is the figure that the p_zero row judges. It agrees with the layout's systematic offset, -0.274 mV with QA loaded from the ``load_shift`` bench, which with the fitted sigma of 1.311 mV gives 58.3 %, 1.5 standard errors of the count above it.
 

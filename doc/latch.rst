@@ -168,6 +168,6 @@ The limits are 60 ps for tau and 100 fJ for the energy at every corner.
      - 109.16 µm²
      - 120 µm²
 
-DRC, LVS and extraction pass. tau, the p_zero row, the area and ``load_shift`` are met. Both offset rows are missed over their 200 samples, the sigma by 0.03 mV and the band by 0.49 mV, and stay on the pending list. The 300 samples of the study's long form read 4.88 mV. The noise row is met at four corners and missed at ss_hot with 1.513 ± 0.083 mV, as ``doc/flip.rst`` gives, and stays on the pending list. The energy row is met at ss_cold only and stays on the pending list. Without wiring the same sizes meet it at every corner, so the row now turns on the wiring of A and B. The latch study gives the attempts and the analysis.
+DRC, LVS and extraction pass. tau, the p_zero row, the area and the project's rows ``load_shift`` and ``noise_se`` are met. Both offset rows are missed over their 200 samples, the sigma by 0.03 mV and the band by 0.49 mV, and stay on the pending list. The 300 samples of the study's long form read 4.88 mV. The noise row is met at four corners and missed at ss_hot with 1.513 ± 0.083 mV, as ``doc/flip.rst`` gives, and stays on the pending list. The energy row is met at ss_cold only and stays on the pending list. Without wiring the same sizes meet it at every corner, so the row now turns on the wiring of A and B. The latch study gives the attempts and the analysis.
 
 The project's own row ``load_shift`` holds the offset shift that 10 fF on QA alone causes. Its bench, ``benches/load_shift.sp``, finds the input-referred offset by the offset bench's bisection with QA loaded and with both outputs unloaded. The unloaded offset is the layout's own systematic offset, with A favoured. The schematic's offset lies within one search step of zero (``tests/test_offset.py``), so this one comes from the two node links, the only part of the cell that is not mirrored. It lies above the design target of 0.1 mV that keeps p_zero within 50 ± 4 %.

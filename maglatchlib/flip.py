@@ -494,7 +494,8 @@ def flip_corner(corner, netlist, folder, form=FORMS["short"], zero_cycles=0, rep
                                       for decision in decisions])
     points = sum(decision.points for decision in decisions)
     figures = {
-        f"noise_{unit}": fit.sigma, f"noise_se_{unit}": fit.sigma_se, f"fit_offset_{unit}": fit.mean,
+        f"noise_{unit}": fit.sigma, f"noise_se_{unit}": fit.sigma_se, "noise_se_pct": 100 * fit.sigma_se / fit.sigma,
+        f"fit_offset_{unit}": fit.mean,
         f"fit_offset_se_{unit}": fit.mean_se, f"pilot_noise_{unit}": sigma * scale,
         "current_factor_mv_per_ua": sizing.current_factor * 1e-3,
         "hand_noise_mv": sizing.hand_noise * 1e3, "hand_precharge_mv": sizing.precharge_noise * 1e3,

@@ -282,6 +282,7 @@ def test_short_run_on_the_schematic(tmp_path):
                  "current_density_pa", "voltage_density_nv", "timepoints_per_decision", "cpu_per_decision_s"):
         assert name in figures and math.isfinite(figures[name]), name
     assert figures["decisions"] == 58
+    assert figures["noise_se_pct"] == pytest.approx(100 * figures["noise_se_mv"] / figures["noise_mv"])
 
     # Hold the decisions' CPU time within the whole run's
     # The four sizing runs take less than the 58 decisions, so the decisions hold more than half.
