@@ -21,7 +21,7 @@ Cqb QB 0 5f
 Bdecision decision 0 V = (v(a) - v(b)) / {vdd}
 
 .control
-* Search +-40 mV in 13 steps, widening four times where both ends agree
+* Search +-40 mV in 13 steps, widening fourfold at most twice where both ends agree
 * Each widening adds two steps, so every bracket ends at a step of 9.8 uV. A
 * decision stops once A and B stand half the supply apart, and at 4 ns at the latest.
 let span = 40m

@@ -482,7 +482,7 @@ def flip_corner(corner, netlist, folder, form=FORMS["short"], zero_cycles=0, rep
     runs = pilot + main
     ones = pilot_ones + main_ones[:len(main)]
     (folder / "counts.txt").write_text(f"# level_{unit} ones cycles\n" + "".join(
-        f"{level * scale:.6f} {count} {cycles}\n" for (level, cycles), count in zip(runs + zero, ones + main_ones[2:])))
+        f"{level * scale:.6f} {count} {cycles}\n" for (level, cycles), count in zip(runs + zero, pilot_ones + main_ones)))
 
     # Fit the curve to the pilot and main counts
     try:

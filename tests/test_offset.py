@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from maglatchlib.ngspice import run_deck
+from maglatchlib.offset_compare import AGREEMENT_MV, timed_offset
 from spice import SpiceError, read_figures, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,9 +26,8 @@ BRACKETS = (0.04, 0.16, 0.64)
 EXTRA_MV = 20
 EXTRA_TOLERANCE_MV = 0.01
 
-# The seeds on which the full-length search and this one must agree, and how closely, in mV
+# The seeds on which the full-length search and this one must agree, within offset_compare's bound
 AGREEMENT_SEEDS = (1, 2, 3)
-AGREEMENT_MV = 0.01
 
 
 def read_window_ends(text):
@@ -185,9 +184,8 @@ def test_full_length_search_agrees_on_mismatch_samples(tmp_path):
     print(f"offset bench: this search against the full-length one on the schematic at tt, seeds {AGREEMENT_SEEDS}")
     assert NETLIST.exists(), "build/netlist/latch.spice is missing: make it with `make build`"
     for seed in AGREEMENT_SEEDS:
-        offsets = {}
-        for name, deck in (("full", FULL_BENCH), ("fast", BENCH)):
-            offsets[name] = read_offset(run_deck(tmp_path / f"{name}_{seed}", deck, netlist=NETLIST, seed=seed))
+        offsets = {name: timed_offset(tmp_path / f"{name}_{seed}", deck, NETLIST, seed)[0]
+                   for name, deck in (("full", FULL_BENCH), ("fast", BENCH))}
         difference = offsets["fast"] - offsets["full"]
         print(f"offset bench: seed {seed}: full {offsets['full']:+.6f} mV, fast {offsets['fast']:+.6f} mV, "
               f"difference {difference * 1e3:+.2f} uV")
