@@ -190,7 +190,7 @@ Review runs on the extracted cell of commit 1fa8dbc took more draws than CI does
      - Levels at ±1 to ±2 hand sigmas sit where a decision carries about 0.35 of the best information on sigma, so a 6 % standard error needs about 800 decisions a corner.
      - medium
      - A pilot of 100 decisions at ±1.5 hand sigmas gives a sigma, and the main 500 decisions sit at ±1.57 times it, every count fixed in advance.
-     - The project's row ``noise_se`` in CI, which holds the standard error of sigma to at most 6 % of it at every corner and reads 5.38 to 5.52 %. The main levels stood at ±1.40 to ±1.84 fitted sigmas (``doc/flip.rst``).
+     - The project's row ``noise_se`` in CI, which holds the standard error of sigma to at most 6 % of it at every corner and reads 5.38 to 5.52 % at commit 714ea6e. The main levels stood at ±1.40 to ±1.84 fitted sigmas (``doc/flip.rst``).
    * - R25. The Pierce swing formula understated the swing about 5.5 times
      - The plan gave the swing as 2·I_bias/(ω·C1), while the loop sets the fundamental current to the critical transconductance times the swing.
      - low

@@ -197,7 +197,7 @@ The figures come from ``signoff sim signoff/latch.toml flip`` on the chosen latc
      - 0.71
      - 0.53
 
-The noise row (at most 1.5 mV) is met at four corners and missed at ss_hot by 0.013 mV, 0.16 of its standard error, so the row stays on the pending list with its figure. The project's row ``noise_se`` holds the standard error to at most 6 % of sigma at every corner, and is met with 5.38 to 5.52 %. The long form of the study (``doc/latch_study.rst``) draws other noise on the same sizes.
+The noise row (at most 1.5 mV) is met at four corners and missed at ss_hot by 0.013 mV, 0.16 of its standard error, so the row stays on the pending list with its figure. The project's row ``noise_se`` holds the standard error to at most 6 % of sigma at every corner, and is met with 5.38 to 5.52 % (``.ci/run`` at commit 714ea6e). The long form of the study (``doc/latch_study.rst``) draws other noise on the same sizes.
 
 The p_zero row is met at tt with 56.0 ± 1.6 % (560 ones in 1000). The curve fitted without those decisions gives 50.8 ± 3.7 % at 0 V, 1.3 combined standard errors below the count. In the long form (``make flip-long``) the count of 58.4 ± 1.6 % lies 1.2 combined standard errors below the fit's 62.3 ± 2.7 %. The review of commit 1fa8dbc found the fit above the count, 59.5 % against 54.8 ± 1.1 %, 2.8 standard errors apart, with the bench's earlier levels and its carried-over rail noise. This bench's two runs give gaps of both signs and within 1.3 standard errors, which sampling explains. The cause of the review's larger gap has not been found. The count is the figure that the p_zero row judges. It agrees with the layout's systematic offset, -0.274 mV with QA loaded from the ``load_shift`` bench, which with the fitted sigma of 1.311 mV gives 58.3 %, 1.5 standard errors of the count above it.
 
@@ -216,7 +216,7 @@ Checks of the noise model
      - 1.311 ± 0.071 mV against 1.16 mV, 13 % above it, and 0.79 mV from tau alone.
    * - p_zero_pct against the curve fitted without the zero-input decisions
      - 56.0 ± 1.6 % against 50.8 ± 3.7 %, 1.3 combined standard errors apart (the Results section).
-   * - Early stops against the full strobe (``make flip-check``)
+   * - Early stops against the full strobe (``make flip-check`` at commit aa48391)
      - 300 decisions at tt and 300 at ss_hot each give the strobe's verdict, with the same A - B difference at release to the printed digit. A decision took 458 against 935 timepoints at tt and 408 against 736 at ss_hot.
    * - The release difference after a previous decision (``tests/test_flip.py``)
      - Equal to the same decision's alone, to 1 µV. A patch that lets the rails' noise reach them at time zero makes the two differ, and the start check fails.
