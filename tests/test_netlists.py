@@ -22,11 +22,11 @@ PULSE_GEN_PORTS = ["VDD", "VSS", "CK", "EN", "CLK", "STB"]
 
 # Latch devices as in the design's table, pins in the order D G S B
 LATCH_TABLE = [
-    ("MN1", "sg13_lv_nmos", "A B F VSS", "8.32u", "0.18u", 4),
-    ("MN2", "sg13_lv_nmos", "B A F VSS", "8.32u", "0.18u", 4),
-    ("MP1", "sg13_lv_pmos", "A B VDD VDD", "5.6u", "0.13u", 4),
-    ("MP2", "sg13_lv_pmos", "B A VDD VDD", "5.6u", "0.13u", 4),
-    ("MF", "sg13_lv_nmos", "F CLK VSS VSS", "0.9u", "0.13u", 2),
+    ("MN1", "sg13_lv_nmos", "A B F VSS", "9.2u", "0.18u", 4),
+    ("MN2", "sg13_lv_nmos", "B A F VSS", "9.2u", "0.18u", 4),
+    ("MP1", "sg13_lv_pmos", "A B VDD VDD", "5.2u", "0.13u", 4),
+    ("MP2", "sg13_lv_pmos", "B A VDD VDD", "5.2u", "0.13u", 4),
+    ("MF", "sg13_lv_nmos", "F CLK VSS VSS", "1.0u", "0.13u", 2),
     ("MPA", "sg13_lv_pmos", "A CLK PREA VDD", "0.5u", "0.13u", 1),
     ("MPB", "sg13_lv_pmos", "B CLK PREB VDD", "0.5u", "0.13u", 1),
     ("MNA1", "sg13_lv_nmos", "NA A VSS VSS", "0.3u", "0.13u", 1),
@@ -382,8 +382,8 @@ DIFFERENCES = [
     ("model", changed("MF", model="sg13_lv_pmos"), ["MF: model sg13_lv_pmos, table sg13_lv_nmos"]),
     ("gate and drain swapped", changed("MN1", pins=("B", "A", "F", "VSS")),
      ["MN1: pins B A F VSS, table A B F VSS"]),
-    ("w just over", changed("MN1", w="8.3200001u"), ["MN1: w=8.3200001u, table w=8.32u"]),
-    ("w just under", changed("MN2", w="8.3199999u"), ["MN2: w=8.3199999u, table w=8.32u"]),
+    ("w just over", changed("MN1", w="9.2000001u"), ["MN1: w=9.2000001u, table w=9.2u"]),
+    ("w just under", changed("MN2", w="9.1999999u"), ["MN2: w=9.1999999u, table w=9.2u"]),
     ("l", changed("MP1", l="0.14u"), ["MP1: l=0.14u, table l=0.13u"]),
     ("ng", changed("MF", ng="3"), ["MF: ng=3, table ng=2"]),
     ("m", changed("MPA", m="2"), ["MPA: m=2, table m=1"]),

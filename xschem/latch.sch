@@ -92,7 +92,7 @@ N -260 -160 -260 -130 {lab=PREA}
 N 260 -160 260 -130 {lab=PREB}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 -100 0 1 {name=MP1
 l=0.13u
-w=5.6u
+w=5.2u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -100,7 +100,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 0 0 1 {name=MN1
 l=0.18u
-w=8.32u
+w=9.2u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -108,7 +108,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -100 0 0 {name=MP2
 l=0.13u
-w=5.6u
+w=5.2u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -116,7 +116,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=MN2
 l=0.18u
-w=8.32u
+w=9.2u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -124,7 +124,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 90 0 0 {name=MF
 l=0.13u
-w=0.9u
+w=1.0u
 ng=2
 m=1
 model=sg13_lv_nmos

@@ -16,9 +16,9 @@ PORTS = ["VDD", "VSS", "CLK", "PREA", "PREB", "A", "B", "QA", "QB"]
 class LatchSizes:
     """Device sizes of the latch, as the kit's strings (w and l) and finger counts."""
 
-    pair_n: tuple = ("8.32u", "0.18u", 4)
-    pair_p: tuple = ("5.6u", "0.13u", 4)
-    foot: tuple = ("0.9u", "0.13u", 2)
+    pair_n: tuple = ("9.2u", "0.18u", 4)
+    pair_p: tuple = ("5.2u", "0.13u", 4)
+    foot: tuple = ("1.0u", "0.13u", 2)
     precharge: tuple = ("0.5u", "0.13u", 1)
     buffer_n: tuple = ("0.3u", "0.13u")
     buffer_p: tuple = ("0.3u", "0.13u")
