@@ -26,7 +26,7 @@ LATCH_TABLE = [
     ("MN2", "sg13_lv_nmos", "B A F VSS", "9.2u", "0.18u", 4),
     ("MP1", "sg13_lv_pmos", "A B VDD VDD", "5.2u", "0.13u", 4),
     ("MP2", "sg13_lv_pmos", "B A VDD VDD", "5.2u", "0.13u", 4),
-    ("MF", "sg13_lv_nmos", "F CLK VSS VSS", "1.0u", "0.13u", 2),
+    ("MF", "sg13_lv_nmos", "F CLK VSS VSS", "1.4u", "0.13u", 2),
     ("MPA", "sg13_lv_pmos", "A CLK PREA VDD", "0.5u", "0.13u", 1),
     ("MPB", "sg13_lv_pmos", "B CLK PREB VDD", "0.5u", "0.13u", 1),
     ("MNA1", "sg13_lv_nmos", "NA A VSS VSS", "0.3u", "0.13u", 1),

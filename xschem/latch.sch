@@ -124,7 +124,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 90 0 0 {name=MF
 l=0.13u
-w=1.0u
+w=1.4u
 ng=2
 m=1
 model=sg13_lv_nmos

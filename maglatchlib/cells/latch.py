@@ -18,7 +18,7 @@ class LatchSizes:
 
     pair_n: tuple = ("9.2u", "0.18u", 4)
     pair_p: tuple = ("5.2u", "0.13u", 4)
-    foot: tuple = ("1.0u", "0.13u", 2)
+    foot: tuple = ("1.4u", "0.13u", 2)
     precharge: tuple = ("0.5u", "0.13u", 1)
     buffer_n: tuple = ("0.3u", "0.13u")
     buffer_p: tuple = ("0.3u", "0.13u")
