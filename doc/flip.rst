@@ -93,7 +93,7 @@ The bench places its levels where the curve carries most information on sigma, i
      - 0 V
      - 1000, split into two runs side by side
 
-The pilot's sigma has a standard error of about 15 %. In the CI run it read between 11 % under and 17 % over the fitted sigma, so the main levels stood at ±1.40 to ±1.84 fitted sigmas, where a decision carries at least 94 % of the most information. ``maglatchlib.fit.flip_fit`` fits the normal CDF to the pilot and main counts by maximum likelihood and gives its mean and sigma with their standard errors. The counts go to ``counts.txt`` in the run folder. Each part of a run has a seed of its own, and decision n of part k draws with seed k × 100000 + n. The long form adds 1000 to k.
+The pilot's sigma has a standard error of about 15 %. In the CI run of commit 2c26f08 it read between 12 % under and 1 % over the fitted sigma, so the main levels stood at ±1.39 to ±1.59 fitted sigmas, where a decision carries at least 96 % of the most information. ``maglatchlib.fit.flip_fit`` fits the normal CDF to the pilot and main counts by maximum likelihood and gives its mean and sigma with their standard errors. The counts go to ``counts.txt`` in the run folder. Each part of a run has a seed of its own, and decision n of part k draws with seed k × 100000 + n. The long form adds 1000 to k.
 
 The fit and the zero-input count are separate figures. The fit takes no zero-input decision, so ``p_zero_fit_pct``, the fitted curve at 0 V, is an estimate apart from the count ``p_zero_pct``, and ``p_zero_gap_se`` gives their distance in combined standard errors.
 
@@ -125,19 +125,21 @@ The fit and the zero-input count are separate figures. The fit takes no zero-inp
 Hand calculation
 ----------------
 
-The rail sources reach each node through the switch's conductance G, and the difference A - B sees C_p. They leave a difference of variance S_v G / (4 C_p) at the release. A white current of one-sided density S_i between the nodes, injected at time s after the release, counts as 1/g(s) of itself at the release, which adds S_i W / (2 C_m²). Growth as exp(t/tau) from the release would give W = tau/2 and the plain form S_i tau / (4 C_m²), which ``hand_noise_tau_mv`` uses. The latch first falls through the NMOS pair, where the difference grows slowly, so W is 87 ps at tt against tau/2 = 20 ps.
+The figures of this section come from the flip bench's logs of ``signoff run signoff/latch.toml`` at commit 2c26f08, unless a paragraph names another run.
 
-A run at tt with the pair's sources turned off read a sigma of 0.55 ± 0.07 mV against 0.64 mV from the rails' part, and one with the rails' sources turned off read 0.95 ± 0.10 mV against 0.97 mV from the pair's part with W. These were runs of 7 levels of 40 decisions with ``trnoise`` sources, from a scratch script that is not in the repository.
+The rail sources reach each node through the switch's conductance G, and the difference A - B sees C_p. They leave a difference of variance S_v G / (4 C_p) at the release. A white current of one-sided density S_i between the nodes, injected at time s after the release, counts as 1/g(s) of itself at the release, which adds S_i W / (2 C_m²). Growth as exp(t/tau) from the release would give W = tau/2 and the plain form S_i tau / (4 C_m²), which ``hand_noise_tau_mv`` uses. The latch first falls through the NMOS pair, where the difference grows slowly, so W is 65 ps at tt against tau/2 = 17 ps.
+
+Each part was checked alone on the previous size, attempt 7, and not again on this one. There a run at tt with the pair's sources turned off read a sigma of 0.55 ± 0.07 mV against 0.64 mV from the rails' part, and one with the rails' sources turned off read 0.95 ± 0.10 mV against 0.97 mV from the pair's part with W. These were runs of 7 levels of 40 decisions with ``trnoise`` sources, from a scratch script that is not in the repository.
 
 Which term decides ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss_hot the pair's part decides. It gives 1.17 mV of the hand figure of 1.39 mV, 71 % of its variance, against 0.74 mV from the rails. The slow first fall through the NMOS pair gives W = 117 ps against tau/2 = 26 ps, so the pair's noise acts over more than four times the span that tau alone would give. The rails' part follows the kit's PMOS model, whose channel noise at zero drain voltage is 1.89 times 4kT·g_ds (the last check below). With the textbook 4kT·g_ds, the rails' variance would be 1/1.89 of what it is, and the CI figure of 1.513 mV at ss_hot would read 1.42 mV, since sqrt(1.513² - 0.742² × (1 - 1/1.89)) = 1.42. The noise row at ss_hot therefore turns on the pair, and then on the kit's switch noise model.
+ss_hot has the highest hand figure of the five corners, and there the pair's part decides. It gives 0.97 mV of the hand figure of 1.17 mV, 68 % of its variance, against 0.66 mV from the rails. The slow first fall through the NMOS pair gives W = 86 ps against tau/2 = 22 ps, so the pair's noise acts over nearly four times the span that tau alone would give. The rails' part follows the kit's PMOS model, whose channel noise at zero drain voltage is 1.89 times 4kT·g_ds (the last check below). With the textbook 4kT·g_ds, the rails' variance would be 1/1.89 of what it is, and the CI figure of 1.282 mV at ss_hot would read 1.20 mV, since sqrt(1.282² - 0.662² × (1 - 1/1.89)) = 1.20. The noise at ss_hot therefore turns on the pair, and then on the kit's switch noise model.
 
 Results
 -------
 
-The figures come from ``signoff sim signoff/latch.toml flip`` on the chosen latch, with the bench of commit 46795ea. The seeds are fixed, so every run of that bench on the same netlist gives the same figures.
+The figures come from the flip bench of ``signoff run signoff/latch.toml`` at commit 2c26f08, on the chosen latch, attempt 12 of the latch study. The seeds are fixed, so every run of that bench on the same netlist gives the same figures.
 
 .. list-table:: Noise, offset and hand calculation, CI form
    :header-rows: 1
@@ -152,54 +154,54 @@ The figures come from ``signoff sim signoff/latch.toml flip`` on the chosen latc
      - release_noise_mv
      - ktc_mv
    * - tt
-     - 1.311 ± 0.071
-     - 5.4 %
-     - 1.53
-     - -0.03 ± 0.12
-     - 1.16
-     - 0.79
-     - 0.65
-     - 0.46
-   * - ss_cold
-     - 1.103 ± 0.060
-     - 5.4 %
-     - 1.29
-     - -0.07 ± 0.10
+     - 1.031 ± 0.055
+     - 5.3 %
+     - 0.91
+     - -0.03 ± 0.08
      - 0.98
      - 0.70
      - 0.56
      - 0.41
+   * - ss_cold
+     - 0.825 ± 0.043
+     - 5.3 %
+     - 0.84
+     - -0.08 ± 0.07
+     - 0.83
+     - 0.62
+     - 0.51
+     - 0.37
    * - ss_hot
-     - 1.513 ± 0.083
-     - 5.5 %
-     - 1.53
-     - -0.38 ± 0.12
-     - 1.39
-     - 0.92
-     - 0.74
-     - 0.54
+     - 1.282 ± 0.068
+     - 5.3 %
+     - 1.16
+     - 0.14 ± 0.10
+     - 1.17
+     - 0.82
+     - 0.65
+     - 0.48
    * - ff_cold
-     - 1.060 ± 0.059
-     - 5.5 %
-     - 0.95
-     - -0.29 ± 0.08
-     - 0.99
-     - 0.68
-     - 0.56
-     - 0.41
+     - 0.924 ± 0.049
+     - 5.3 %
+     - 0.85
+     - 0.13 ± 0.07
+     - 0.86
+     - 0.61
+     - 0.47
+     - 0.36
    * - ff_hot
-     - 1.420 ± 0.076
-     - 5.4 %
-     - 1.27
-     - -0.22 ± 0.11
-     - 1.33
-     - 0.91
-     - 0.71
-     - 0.53
+     - 1.302 ± 0.069
+     - 5.3 %
+     - 1.18
+     - 0.00 ± 0.10
+     - 1.14
+     - 0.81
+     - 0.66
+     - 0.48
 
-The noise row (at most 1.5 mV) is met at four corners and missed at ss_hot by 0.013 mV, 0.16 of its standard error, so the row stays on the pending list with its figure. The project's row ``noise_se`` holds the standard error to at most 6 % of sigma at every corner, and is met with 5.38 to 5.52 % (``.ci/run`` at commit 714ea6e). The long form of the study (``doc/latch_study.rst``) draws other noise on the same sizes.
+The noise row (at most 1.5 mV) is met at every corner. Its worst figure, at ff_hot, lies 2.9 of its standard errors under the limit, and the figure at ss_hot 3.2. The project's row ``noise_se`` holds the standard error to at most 6 % of sigma at every corner, and is met with 5.27 to 5.33 %. The long form of the study (``doc/latch_study.rst``) draws other noise on the same sizes.
 
-The p_zero row is met at tt with 56.0 ± 1.6 % (560 ones in 1000). The curve fitted without those decisions gives 50.8 ± 3.7 % at 0 V, 1.3 combined standard errors below the count. In the long form (``make flip-long``) the count of 58.4 ± 1.6 % lies 1.2 combined standard errors below the fit's 62.3 ± 2.7 %. The review of commit 1fa8dbc found the fit above the count, 59.5 % against 54.8 ± 1.1 %, 2.8 standard errors apart, with the bench's earlier levels and its carried-over rail noise. This bench's two runs give gaps of both signs and within 1.3 standard errors, which sampling explains. The cause of the review's larger gap has not been found. The count is the figure that the p_zero row judges. It agrees with the layout's systematic offset, -0.274 mV with QA loaded from the ``load_shift`` bench, which with the fitted sigma of 1.311 mV gives 58.3 %, 1.5 standard errors of the count above it.
+The p_zero row is met at tt with 49.1 ± 1.6 % (491 ones in 1000). The curve fitted without those decisions gives 51.3 ± 3.0 % at 0 V, 0.66 combined standard errors above the count. In the long form (``make flip-long`` at commit 2c26f08) the count of 48.6 ± 1.6 % (486 ones in 1000) lies 0.18 combined standard errors below the fit's 49.2 ± 2.7 %. The review of commit 1fa8dbc, on the size of attempt 7, found the fit above the count, 59.5 % against 54.8 ± 1.1 %, 2.8 standard errors apart, with the bench's earlier levels and its carried-over rail noise. On this size both runs give gaps of the review's sign and within 0.7 standard errors, which sampling explains, and on attempt 7 the bench's two runs gave gaps of both signs within 1.3. The cause of the review's larger gap has not been found. The count is the figure that the p_zero row judges. It agrees with the layout's systematic offset, -0.024 mV with QA loaded from the ``load_shift`` bench, which with the fitted sigma of 1.031 mV gives 50.9 %, 1.2 standard errors of the count above it.
 
 Checks of the noise model
 -------------------------
@@ -213,30 +215,30 @@ Checks of the noise model
    * - A source sized by the rule gives its variance (``tests/test_flip.py``)
      - Behind an RC of 25 NT, both a ``trnoise`` and a ``trrandom`` source of sqrt(S / 2NT) give S / 4RC within 10 %.
    * - noise_mv at tt against the hand calculation
-     - 1.311 ± 0.071 mV against 1.16 mV, 13 % above it, and 0.79 mV from tau alone.
+     - 1.031 ± 0.055 mV against 0.98 mV, 5 % above it, and 0.70 mV from tau alone.
    * - p_zero_pct against the curve fitted without the zero-input decisions
-     - 56.0 ± 1.6 % against 50.8 ± 3.7 %, 1.3 combined standard errors apart (the Results section).
-   * - Early stops against the full strobe (``make flip-check`` at commit aa48391)
+     - 49.1 ± 1.6 % against 51.3 ± 3.0 %, 0.66 combined standard errors apart (the Results section).
+   * - Early stops against the full strobe (``make flip-check`` at commit aa48391, on the size of attempt 7, not rerun on this size)
      - 300 decisions at tt and 300 at ss_hot each give the strobe's verdict, with the same A - B difference at release to the printed digit. A decision took 458 against 935 timepoints at tt and 408 against 736 at ss_hot.
    * - The release difference after a previous decision (``tests/test_flip.py``)
      - Equal to the same decision's alone, to 1 µV. A patch that lets the rails' noise reach them at time zero makes the two differ, and the start check fails.
    * - The sampled difference at release against sqrt(kT/C) (finding R1)
-     - Not met. At tt 0.65 mV against 0.46 mV, 39 % above, and 32 to 39 % above at the other corners. At tt it lies within 2 % of the 0.64 mV that the rails' density gives. The kit's PMOS model makes more channel noise at zero drain voltage than a conductance in thermal equilibrium. At the switch's size and bias its density is 1.89 times 4kT·g_ds (``tests/test_flip.py``), and the square root of that is the 37 % by which the bench's precharge noise exceeds kT/C. The current sources are windowed, so this is not the failing case of R1.
+     - Not met. At tt 0.56 mV against 0.41 mV, 36 % above, and 30 to 40 % above at the other corners. At tt it lies within 2 % of the 0.57 mV that the rails' density gives. The kit's PMOS model makes more channel noise at zero drain voltage than a conductance in thermal equilibrium. At the switch's size and bias its density is 1.89 times 4kT·g_ds (``tests/test_flip.py``), and the square root of that is the 37 % by which the bench's precharge noise exceeds kT/C. The current sources are windowed, so this is not the failing case of R1.
 
 Sensor axis
 -----------
 
-``python -m maglatchlib.flip --netlist build/extracted/latch.spice --corner tt --axis current --zero-cycles 0 --folder build/flip_current`` at commit 46795ea counts the same curve against a differential current dI switched on at release, half into A and half out of B, with the pilot and main levels of the CI form. The fit gives a sensor-referred noise of 0.420 ± 0.023 µA and an offset of -0.106 ± 0.037 µA. A current switched on at release is worth I / (2 C_m) of precharge difference, where I, the integral of 1/g, is 111 ps at tt, which gives 2.54 mV per µA. The sigmas of the two curves in CI form give 1.311 / 0.420 = 3.12 ± 0.24 mV per µA, 23 % above the calculation and 2.4 of its standard errors away. The cause of the gap has not been found.
+This section belongs to the previous size, attempt 7, and was not rerun on this one. ``python -m maglatchlib.flip --netlist build/extracted/latch.spice --corner tt --axis current --zero-cycles 0 --folder build/flip_current`` at commit 46795ea counts the same curve against a differential current dI switched on at release, half into A and half out of B, with the pilot and main levels of the CI form. The fit gives a sensor-referred noise of 0.420 ± 0.023 µA and an offset of -0.106 ± 0.037 µA. A current switched on at release is worth I / (2 C_m) of precharge difference, where I, the integral of 1/g, is 111 ps at tt, which gives 2.54 mV per µA. The sigmas of the two curves in CI form on attempt 7 give 1.311 / 0.420 = 3.12 ± 0.24 mV per µA, 23 % above the calculation and 2.4 of its standard errors away. The cause of the gap has not been found. On this size the CI run prints the calculation alone, ``current_factor_mv_per_ua``, 1.48 mV per µA at tt from I = 83 ps, and the current curve has not been counted.
 
 Energy at zero input
 --------------------
 
-``python -m maglatchlib.flip --netlist build/extracted/latch.spice --corner tt --energy --folder build/flip_energy`` at commit 46795ea runs ``benches/energy_noise.sp``, the energy bench's 16 cycles at zero input with the flip bench's noise sources, for finding R3. It reads 110.9 fJ per decision (VDD 56.7, PREA and PREB 46.8, CLK 7.4 fJ) with 10 of the 16 decisions for A, as at commit 3ab78fb. The energy bench in CI, at ±1 mV, reads 109.4 fJ at tt at commit 46795ea, 1.5 fJ or 1.4 % below.
+This section belongs to the previous size, attempt 7, and was not rerun on this one. ``python -m maglatchlib.flip --netlist build/extracted/latch.spice --corner tt --energy --folder build/flip_energy`` at commit 46795ea runs ``benches/energy_noise.sp``, the energy bench's 16 cycles at zero input with the flip bench's noise sources, for finding R3. It reads 110.9 fJ per decision (VDD 56.7, PREA and PREB 46.8, CLK 7.4 fJ) with 10 of the 16 decisions for A, as at commit 3ab78fb. The energy bench in CI, at ±1 mV, reads 109.4 fJ at tt at commit 46795ea, 1.5 fJ or 1.4 % below. On this size it reads 136.5 fJ at tt (``signoff run`` at commit 2c26f08), with no zero-input figure beside it.
 
 Run time
 --------
 
-The early stop halves the timepoints of a decision, and the grid that all four sources share keeps them there. The table gives runs of the bench of commit 470fd01, seven levels of 12 decisions, and of the bench of commit 46795ea, a pilot and main pair of 30 decisions each, side by side on one thread each at tt and ss_hot on the extracted cell. The CPU seconds are the ngspice runs' own.
+The early stop halves the timepoints of a decision, and the grid that all four sources share keeps them there. The table gives runs of the bench of commit 470fd01, seven levels of 12 decisions, and of the bench of commit 46795ea, a pilot and main pair of 30 decisions each, side by side on one thread each at tt and ss_hot on the extracted cell of the previous size, attempt 7. The CPU seconds are the ngspice runs' own.
 
 .. list-table:: Time per decision, extracted cell, one thread
    :header-rows: 1
@@ -257,9 +259,9 @@ The early stop halves the timepoints of a decision, and the grid that all four s
      - 403
      - 0.225
 
-The CI form takes 600 decisions at each corner and 1000 more at tt, 4000 in all, against 2260 before. ``taskset -c 0,1 signoff sim signoff/latch.toml flip`` at commit 46795ea took 10 min 7 s and 19.8 CPU minutes, with the latch's whole sign-off run on the machine's other six cores. The bench of commit bd69ab7 took 10 min 55 s and 21.1 CPU minutes for its 2260 decisions. The CPU time per decision in CI reads 0.24 to 0.32 s over the corners, a little above the single runs of the table, which had cores to spare.
+The CI form takes 600 decisions at each corner and 1000 more at tt, 4000 in all, against 2260 before. On attempt 7, ``taskset -c 0,1 signoff sim signoff/latch.toml flip`` at commit 46795ea took 10 min 7 s and 19.8 CPU minutes, with the latch's whole sign-off run on the machine's other six cores. The bench of commit bd69ab7 took 10 min 55 s and 21.1 CPU minutes for its 2260 decisions. On attempt 7 the CPU time per decision in CI read 0.24 to 0.32 s over the corners, a little above the single runs of the table, which had cores to spare. On this size, in ``signoff run`` at commit 2c26f08, it reads 0.26 to 0.36 s, and the ngspice runs' own CPU time over the five corners adds up to 21.2 minutes, which 2 cores cannot finish in less than 10.6 minutes. The bench's time on 2 cores has not been measured on this size.
 
 What the bench leaves out
 -------------------------
 
-The densities are read at one frequency each, 100 MHz for the rails and 1 GHz for the pair, and the pair's density is that of the metastable point while it acts through the whole evaluation, the fall of the common mode included. Each decision starts from a settled precharge at its level, so the bench sees no memory of the previous decision, as the 58 ns precharge of the 16 MHz cycle intends. The noise row at ss_hot and ff_hot and the p_zero row at tt lie near their limits, so a redraw after a layout change can move any of them across.
+The densities are read at one frequency each, 100 MHz for the rails and 1 GHz for the pair, and the pair's density is that of the metastable point while it acts through the whole evaluation, the fall of the common mode included. Each decision starts from a settled precharge at its level, so the bench sees no memory of the previous decision, as the 58 ns precharge of the 16 MHz cycle intends. On this size the noise row holds by at least 2.9 standard errors and the p_zero count lies within one of 50 %, so a redraw after a layout change would have to move a figure by about three of its standard errors or more to cross a limit.

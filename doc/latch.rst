@@ -34,7 +34,7 @@ Ports
 Devices
 -------
 
-``LatchSizes`` holds every size, so that you can resize the cell without touching the generator. The sizes below come from the latch study, ``doc/latch_study.rst``, which also records the sizes it tried.
+``LatchSizes`` holds every size, so that you can resize the cell without touching the generator. The sizes below are attempt 12 of the latch study, ``doc/latch_study.rst``, at commit 2c26f08. The study also records the sizes it tried.
 
 .. list-table::
    :header-rows: 1
@@ -45,15 +45,15 @@ Devices
      - Fingers
      - Connection
    * - MN1, MN2
-     - 6.4 / 0.18
+     - 9.2 / 0.18
      - 4 each
      - cross-coupled NMOS, sources on F
    * - MP1, MP2
-     - 4.4 / 0.13
+     - 5.2 / 0.13
      - 4 each
      - cross-coupled PMOS, sources on VDD
    * - MF
-     - 0.7 / 0.13
+     - 1.4 / 0.13
      - 2
      - foot switch, F to VSS
    * - MPA, MPB
@@ -68,7 +68,7 @@ Devices
 Layout
 ------
 
-The cell is 8.32 µm wide and 13.12 µm tall. From the bottom edge up it holds these bands.
+The cell is 8.32 µm wide and 14.02 µm tall. From the bottom edge up it holds these bands.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +100,7 @@ The NMOS region lies inside a closed p-tap ring on VSS, and the PMOS region insi
 Results
 -------
 
-The extracted figures come from ``signoff run signoff/latch.toml`` on the extracted cell at the sizes above, at commit 46795ea. The schematic columns come from ``signoff sim signoff/latch.toml energy regen --schematic`` at each corner, at commit 3eeeb15.
+The extracted figures come from ``signoff run signoff/latch.toml`` on the extracted cell at the sizes above, at commit 2c26f08. The schematic columns come from ``signoff sim signoff/latch.toml energy regen --schematic -j 2`` at each corner, on the schematic netlist of commit 2c26f08.
 
 .. list-table::
    :header-rows: 1
@@ -112,30 +112,30 @@ The extracted figures come from ``signoff run signoff/latch.toml`` on the extrac
      - Energy, extracted
      - Energy, schematic
    * - tt, 27 °C
-     - 40.1 ps
-     - 32.3 ps
-     - 109.4 fJ
-     - 74.5 fJ
-   * - ss, -40 °C
-     - 56.9 ps
-     - 45.2 ps
-     - 98.7 fJ
-     - 65.2 fJ
-   * - ss, 125 °C
-     - 52.1 ps
-     - 40.9 ps
-     - 113.2 fJ
-     - 75.5 fJ
-   * - ff, -40 °C
-     - 31.5 ps
-     - 26.1 ps
-     - 109.0 fJ
-     - 76.5 fJ
-   * - ff, 125 °C
-     - 35.4 ps
+     - 33.9 ps
      - 28.7 ps
-     - 127.1 fJ
-     - 90.0 fJ
+     - 136.5 fJ
+     - 99.0 fJ
+   * - ss, -40 °C
+     - 49.2 ps
+     - 40.9 ps
+     - 121.7 fJ
+     - 85.2 fJ
+   * - ss, 125 °C
+     - 43.4 ps
+     - 35.8 ps
+     - 141.7 fJ
+     - 100.7 fJ
+   * - ff, -40 °C
+     - 26.7 ps
+     - 23.2 ps
+     - 136.2 fJ
+     - 101.6 fJ
+   * - ff, 125 °C
+     - 29.1 ps
+     - 24.8 ps
+     - 160.5 fJ
+     - 121.2 fJ
 
 The limits are 60 ps for tau and 100 fJ for the energy at every corner.
 
@@ -147,27 +147,27 @@ The limits are 60 ps for tau and 100 fJ for the energy at every corner.
      - Value
      - Limit
    * - offset sigma, seeds 1 to 200
-     - 5.03 mV
+     - 3.94 mV
      - 5 mV
    * - offset mean ± 3 sigma, seeds 1 to 200
-     - -15.49 to 14.67 mV
+     - -11.55 to 12.09 mV
      - ±15 mV
    * - ``load_shift_mv``
-     - +0.010 mV
+     - +0.027 mV
      - ±0.1 mV
    * - ``offset_unloaded_mv``
-     - -0.284 mV
+     - -0.051 mV
      - none yet
    * - ``noise_mv``
-     - 1.311 ± 0.071 mV
+     - 1.031 ± 0.055 mV
      - 1.5 mV
    * - ``p_zero_pct``
-     - 56.0 ± 1.6 %
+     - 49.1 ± 1.6 %
      - 40 to 60 %
    * - area
-     - 109.16 µm²
+     - 116.65 µm²
      - 120 µm²
 
-DRC, LVS and extraction pass. tau, the p_zero row, the area and the project's rows ``load_shift`` and ``noise_se`` are met. Both offset rows are missed over their 200 samples, the sigma by 0.03 mV and the band by 0.49 mV, and stay on the pending list. The 300 samples of the study's long form read 4.88 mV. The noise row is met at four corners and missed at ss_hot with 1.513 ± 0.083 mV, as ``doc/flip.rst`` gives, and stays on the pending list. The energy row is met at ss_cold only and stays on the pending list. Without wiring the same sizes meet it at every corner, so the row now turns on the wiring of A and B. The latch study gives the attempts and the analysis.
+DRC, LVS and extraction pass. tau, both offset rows, the noise row, the p_zero row, the area and the project's rows ``load_shift`` and ``noise_se`` are met. The offset rows hold over their 200 samples, and the 300 samples of the study's long form (``make offset-long`` at commit 2c26f08) read a sigma of 4.03 mV. The noise row holds at every corner, with its worst figure at ff_hot, as ``doc/flip.rst`` gives. The energy row is missed at every corner and stays on the pending list. Without wiring the same sizes meet it at tt and ss_cold only, so at this size the row no longer turns on the wiring of A and B alone. The latch study gives the attempts and the analysis.
 
-The project's own row ``load_shift`` holds the offset shift that 10 fF on QA alone causes. Its bench, ``benches/load_shift.sp``, finds the input-referred offset by the offset bench's bisection with QA loaded and with both outputs unloaded. The unloaded offset is the layout's own systematic offset, with A favoured. The schematic's offset lies within one search step of zero (``tests/test_offset.py``), so this one comes from the two node links, the only part of the cell that is not mirrored. It lies above the design target of 0.1 mV that keeps p_zero within 50 ± 4 %.
+The project's own row ``load_shift`` holds the offset shift that 10 fF on QA alone causes. Its bench, ``benches/load_shift.sp``, finds the input-referred offset by the offset bench's bisection with QA loaded and with both outputs unloaded. The unloaded offset is the layout's own systematic offset, with A favoured. The schematic's offset lies within one search step of zero (``tests/test_offset.py``), so this one comes from the two node links, the only part of the cell that is not mirrored. It lies inside the design target of 0.1 mV that keeps p_zero within 50 ± 4 %.

@@ -178,7 +178,7 @@ With the sizes of attempt 3, the cut takes tau down by 13 to 14 % at every corne
 Sizing attempts
 ---------------
 
-Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the same sizes in ``xschem/latch.sch``, and is then built and signed off whole with ``signoff run signoff/latch.toml``. Attempt 0 is the first cell at commit 843cd90. Attempts 1 to 3 used the generator of commit fb718ab and attempt 4 that of commit 398842f, whose latch generator is the same. Attempts 5 to 9 use the generator of commit 772f147, which cuts the node wiring (the section above). Attempt 5 is commit 69c88e0 and attempt 7 commit 3eeeb15, each signed off whole. Attempts 6, 8 and 9 ran the drc, lvs, pex and spec checks (``signoff run signoff/latch.toml --only drc,lvs,pex,spec``) with their sizes applied to that generator and the schematic. The precharge switches stay at 0.5 / 0.13 µm throughout. DRC, LVS and extraction pass in every attempt.
+Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the same sizes in ``xschem/latch.sch``, and is then built and signed off whole with ``signoff run signoff/latch.toml``. Attempt 0 is the first cell at commit 843cd90. Attempts 1 to 3 used the generator of commit fb718ab and attempt 4 that of commit 398842f, whose latch generator is the same. Attempts 5 to 9 use the generator of commit 772f147, which cuts the node wiring (the section above). Attempt 5 is commit 69c88e0 and attempt 7 commit 3eeeb15, each signed off whole. Attempts 6, 8 and 9 ran the drc, lvs, pex and spec checks (``signoff run signoff/latch.toml --only drc,lvs,pex,spec``) with their sizes applied to that generator and the schematic. Attempts 10 to 12 form the third round, on the generator of commit 479165a, whose drawing is that of commit 772f147. Each is a commit of its own, 38df789, 7803880 and 2c26f08, signed off whole with ``signoff run signoff/latch.toml`` in a clean worktree of that commit. The precharge switches stay at 0.5 / 0.13 µm throughout. DRC, LVS and extraction pass in every attempt.
 
 .. list-table:: Sizes, W / L in µm with four fingers per pair device and two in the foot
    :header-rows: 1
@@ -250,6 +250,24 @@ Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the sa
      - 0.7 / 0.13
      - 0.3 and 0.3 / 0.13
      - between attempts 7 and 8
+   * - 10
+     - 8.32 / 0.18
+     - 5.6 / 0.13
+     - 0.9 / 0.13
+     - 0.3 and 0.3 / 0.13
+     - attempt 7's pair and foot scaled by 1.3, for the noise and offset rows
+   * - 11
+     - 9.2 / 0.18
+     - 5.2 / 0.13
+     - 1 / 0.13
+     - 0.3 and 0.3 / 0.13
+     - more NMOS area for offset, less PMOS width for energy
+   * - 12
+     - 9.2 / 0.18
+     - 5.2 / 0.13
+     - 1.4 / 0.13
+     - 0.3 and 0.3 / 0.13
+     - a larger foot for noise
 
 .. list-table:: tau in ps at each corner (limit 60 ps)
    :header-rows: 1
@@ -321,6 +339,24 @@ Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the sa
      - 51.3
      - 30.9
      - 34.5
+   * - 10
+     - 37.6
+     - 52.6
+     - 48.6
+     - 29.7
+     - 33.4
+   * - 11
+     - 37.4
+     - 52.7
+     - 48.2
+     - 29.6
+     - 33.0
+   * - 12
+     - 33.9
+     - 49.2
+     - 43.4
+     - 26.7
+     - 29.1
 
 .. list-table:: Energy per decision in fJ at each corner (limit 100 fJ)
    :header-rows: 1
@@ -392,6 +428,24 @@ Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the sa
      - 108.2
      - 104.2
      - 121.4
+   * - 10
+     - 127.1
+     - 114.3
+     - 131.7
+     - 126.3
+     - 148.2
+   * - 11
+     - 132.4
+     - 118.9
+     - 137.5
+     - 131.6
+     - 155.1
+   * - 12
+     - 136.5
+     - 121.7
+     - 141.7
+     - 136.2
+     - 160.5
 
 .. list-table:: Offset at tt over seeds 1 to 30, area, and sigma² × E
    :header-rows: 1
@@ -464,13 +518,115 @@ Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the sa
      - 107.49 µm²
      - 1711, 1545, 1769, 1704, 1985
 
-Meeting both the offset and the energy rows needs sigma² × E of at most 2500 fJ·mV². Attempts 2 and 3 stay below that at every corner, ff_hot included, and still miss the energy row, because their offset lies well under its limit and their energy well over. Trading one for the other along the NMOS pair's area is the move that attempt 4 makes, and it buys little energy.
+Meeting both the offset and the energy rows needs sigma² × E of at most 2500 fJ·mV². Attempts 2 and 3 stay below that at every corner, ff_hot included, and still miss the energy row, because their offset lies well under its limit and their energy well over. Trading one for the other along the NMOS pair's area is the move that attempt 4 makes, and it buys little energy. These products use the 30-sample sigmas of the table. Over seeds 1 to 200 attempts 0 to 9 all lie above 2500 fJ·mV² at ff_hot (the energy bound below).
 
 Attempt 1 cut the energy at ff_hot by 34 fJ with the smaller foot and the shorter PMOS pair together, but tau at ss_cold grew to 82.5 ps. Attempt 2 doubled the PMOS width at the shortest length and took tau at ss_cold to 57.6 ps, while its smaller NMOS pair kept the energy at 156 fJ. This fits the slow cold corner, where the PMOS threshold is highest and the pair conducts little at the common mode of about 0.5 V at which regeneration starts, so the PMOS pair's gm sets the pace there. The offset sigma fell rather than rose with the smaller NMOS pair. This study did not separate why; a PMOS pair that joins the regeneration sooner leaves the NMOS threshold difference less time to act, which would explain it. Attempt 3 adds PMOS width for margin on tau and halves the buffer PMOS, which saves 4 fJ at ff_hot and lowers the buffers' threshold towards the latch's common mode. Attempt 4 pushed towards the offset limit. It saved 10 fJ at ff_hot, but the mean and 3 sigma of its 30 samples reached 14.8 mV against the ±15 mV limit.
 
 The second round starts from attempt 3's sizes in the layout with the cut wiring. That is attempt 5, which meets tau at ss_cold with 12 ps to spare. Attempts 6 and 7 spend the margin on a smaller foot, which limits the current that flows through the pair while both of its halves conduct. The foot of 0.7 µm saves 15 fJ at ff_hot against attempt 5 and takes tau at ss_cold to 56.9 ps. Attempts 8 and 9 then trade the NMOS pair's area for energy, as attempt 4 did. Attempt 8 reads 116.4 fJ at ff_hot, the lowest of all attempts, but its sigma of 4.86 mV and its mean + 3 sigma of 14.84 mV lie at their limits.
 
-The chosen size is attempt 7. It meets tau, the offset rows and the area at every corner, it meets the energy row at ss_cold, and it has the lowest sigma² × E of all the attempts at ff_hot. A run of the same bench over seeds 1 to 100 (``signoff sim signoff/latch.toml offset --samples 100``) gives a sigma of 4.52 mV and a mean of -0.32 mV. The 30-sample figure of 3.63 mV therefore reads a fifth low, which lies within the 0.74 to 1.26 of the true value that a 30-sample sigma reaches 95 % of the time. With a true sigma of 4.5 mV, a fresh draw of 30 samples reads up to 5.7 mV in 95 % of cases, so a change that reorders the devices of the extracted netlist, and so redraws the samples, can fail the offset row. The same 100-sample run of attempt 3 in the first layout gave 3.79 mV, and of attempts 5 and 6 gives 4.36 and 4.47 mV, so most of the rise came with the new layout rather than with the smaller foot. The new layout changes no device, but it redraws every sample. Two 100-sample estimates of one sigma differ by up to about 20 % in 95 % of cases, so this study cannot tell a true change of the offset from a redraw.
+The second round chose attempt 7. It meets tau, the offset rows and the area at every corner, it meets the energy row at ss_cold, and it has the lowest sigma² × E of all the attempts at ff_hot. A run of the same bench over seeds 1 to 100 (``signoff sim signoff/latch.toml offset --samples 100``) gives a sigma of 4.52 mV and a mean of -0.32 mV. The 30-sample figure of 3.63 mV therefore reads a fifth low, which lies within the 0.74 to 1.26 of the true value that a 30-sample sigma reaches 95 % of the time. With a true sigma of 4.5 mV, a fresh draw of 30 samples reads up to 5.7 mV in 95 % of cases, so a change that reorders the devices of the extracted netlist, and so redraws the samples, can fail the offset row. The same 100-sample run of attempt 3 in the first layout gave 3.79 mV, and of attempts 5 and 6 gives 4.36 and 4.47 mV, so most of the rise came with the new layout rather than with the smaller foot. The new layout changes no device, but it redraws every sample. Two 100-sample estimates of one sigma differ by up to about 20 % in 95 % of cases, so this study cannot tell a true change of the offset from a redraw.
+
+Third round
+~~~~~~~~~~~
+
+Over 200 samples attempt 7 misses both offset rows, and its noise at ss_hot, 1.513 ± 0.083 mV, misses the noise row (the long forms below). The third round sizes the cell up until both hold with margin. The aims are a 300-sample sigma of at most 4.6 mV and a noise figure at least two of its standard errors under 1.5 mV at every corner, about 1.34 mV in CI and 1.40 mV in the long form (finding R23). The energy row cannot hold with them (the energy bound below), so the round takes the least energy that meets those aims.
+
+The flip bench's hand figure (``hand_noise_mv``, ``doc/flip.rst``) has no sampling error, so it ranks sizes more finely than the fitted noise, whose standard error is about 5.3 %. Across the attempts of this round the fitted noise lies 1.00 to 1.15 times the hand figure, 1.07 times on average. Before the recorded attempts, a sweep of sizes ran the regen, energy and load_shift benches, the offset bench on 100 samples and the flip bench at ss_hot and ff_hot on each extracted cell with ``signoff sim``, from a scratch script that is not in the repository. Its figures for the levers are these. With the pairs of attempt 11, a foot of 1, 1.4 and 1.8 µm gives a hand figure of 1.238, 1.172 and 1.146 mV at ss_hot for 155.1, 160.5 and 165.5 fJ at ff_hot. A larger foot shortens the slow first fall through the NMOS pair, over which the pair's noise acts (the span W of ``doc/flip.rst``, 108, 86 and 73 ps), and it costs crowbar energy. Scaling both pairs from 1.3 to 1.45 times attempt 7's widths with the foot (NMOS 9.2 µm, PMOS 6.4 µm, foot 1 µm) took the hand figure from 1.265 to 1.211 mV for 10.8 fJ more and 3.5 µm² more area, 119.1 µm² against the 120 µm² limit. A PMOS pair of 4.4 µm in place of 5.2 µm with the foot of 1.4 µm saves 2.6 fJ and raises the hand figure to 1.194 mV. Per fJ, the foot is the cheaper lever on noise up to about 1.4 µm, and the NMOS pair's area is needed for the offset in any case.
+
+.. list-table:: Noise in mV with its standard error, CI form, ``signoff run signoff/latch.toml`` at each attempt's commit (limit 1.5 mV)
+   :header-rows: 1
+   :widths: 12 18 18 18 18 16
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 10
+     - 1.173 ± 0.062
+     - 0.927 ± 0.049
+     - 1.334 ± 0.070
+     - 1.017 ± 0.055
+     - 1.287 ± 0.068
+   * - 11
+     - 1.137 ± 0.061
+     - 0.923 ± 0.049
+     - 1.307 ± 0.069
+     - 0.973 ± 0.052
+     - 1.235 ± 0.065
+   * - 12
+     - 1.031 ± 0.055
+     - 0.825 ± 0.043
+     - 1.282 ± 0.068
+     - 0.924 ± 0.049
+     - 1.302 ± 0.069
+
+.. list-table:: Hand noise figure in mV at each corner, from the same runs
+   :header-rows: 1
+   :widths: 12 18 18 18 18 16
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 10
+     - 1.061
+     - 0.899
+     - 1.265
+     - 0.904
+     - 1.206
+   * - 11
+     - 1.039
+     - 0.875
+     - 1.238
+     - 0.886
+     - 1.174
+   * - 12
+     - 0.985
+     - 0.828
+     - 1.172
+     - 0.862
+     - 1.137
+
+.. list-table:: Offset over seeds 1 to 200 at tt, area and the tt rows, from the same runs
+   :header-rows: 1
+   :widths: 10 14 12 20 14 10 20
+
+   * - Attempt
+     - Sigma (limit 5 mV)
+     - Mean
+     - Mean ± 3 sigma (limit ±15 mV)
+     - Area (limit 120 µm²)
+     - p_zero
+     - offset_unloaded_mv and load_shift_mv
+   * - 10
+     - 4.24 mV
+     - -0.05 mV
+     - -12.78 to 12.67 mV
+     - 115.65 µm²
+     - 51.9 %
+     - -0.102 and +0.012 mV
+   * - 11
+     - 3.96 mV
+     - +0.27 mV
+     - -11.62 to 12.17 mV
+     - 116.65 µm²
+     - 50.4 %
+     - -0.052 and +0.015 mV
+   * - 12
+     - 3.94 mV
+     - +0.27 mV
+     - -11.55 to 12.09 mV
+     - 116.65 µm²
+     - 49.1 %
+     - -0.051 and +0.027 mV
+
+All three attempts meet every row but the energy at every corner, and each catches the planted fault of the offset rows. Attempt 10 scales attempt 7's pairs and foot by 1.3. It is the cheapest of the three, but its noise at ss_hot, 1.334 ± 0.070 mV, sits on the 1.34 mV aim, and its hand figure of 1.265 mV, the highest of the three, times that mean ratio gives 1.36 mV, so another draw would more likely read above the aim than below. Attempt 11 adds NMOS area for the offset and takes PMOS width back for energy. Its hand figure at ss_hot, 1.238 mV, times the mean ratio gives 1.33 mV, on the aim. Attempt 12 enlarges the foot to 1.4 µm, which lowers the hand figure by 5 % at ss_hot and by 3 % at ff_hot for 5.4 fJ, and takes tau at ss_cold to 49.2 ps.
+
+The chosen size is attempt 12. Its worst noise figure in CI is 1.302 ± 0.069 mV at ff_hot, 2.9 of its standard errors under the limit, and the long form below reads at most 1.214 ± 0.040 mV, at ss_hot. Its 300-sample sigma is 4.03 mV against the aim of 4.6 mV. A sigma from 300 samples has a standard error of about 0.16 mV, and one from 200 samples about 0.20 mV, so a redraw that reads 5 mV is more than four standard errors away. The layout's systematic offset, ``offset_unloaded_mv`` of the ``load_shift`` bench, is -0.051 mV at tt, and -0.024 mV with QA loaded. It lies inside the 0.1 mV target that the p_zero row asks for, where attempt 7 read -0.284 mV. The larger pair devices shrink the share of the links' unmirrored wiring in the node capacitance, which fits this, but the study did not separate the cause.
 
 Where the energy goes
 ---------------------
@@ -516,48 +672,149 @@ The last five rows keep that 0.3 µm finger and weaken the PMOS by its length. A
 
 The 0.15 µm finger sizes with margins of 44 mV and more add 1.8 to 13.2 fJ at ff_hot and up to 3.6 ps of tau at ss_cold, since their gate capacitance loads A and B, and they slow the loser's output to between 0.9 and 1.7 ns. No stage that the rows can draw meets R16's condition at every corner without adding energy on a row that is already over its limit, and the winner's chain does not switch without one. The cell keeps its symmetric 0.3/0.13 µm first stage, and R16's condition stays unmet at ss_cold by 8 mV.
 
-Why the energy row stays open
------------------------------
+The energy bound
+----------------
 
-The energy row misses at four or five of the five corners in every attempt, and the chosen size meets it at ss_cold only. At ff_hot the chosen size reads 127.1 fJ, of which 67.7 fJ come from VDD, 51.9 fJ from the precharge rails and 7.5 fJ from the clock pin (the split above).
+The energy row misses at every corner with the chosen size, and no attempt that meets the offset and noise rows comes near it. This section shows why no size of this topology can meet the energy row together with those two.
 
-.. list-table:: Energy of the chosen size in fJ, schematic netlist against extracted netlist
+Energy, noise and offset all follow the node capacitance. The energy grows with it, the noise variance falls as kT/C, and the offset variance falls as one over the NMOS pair's area, which is most of the device capacitance. A cell scaled up or down therefore keeps the products E × noise² and E × sigma² roughly fixed, and scaling down leaves the buffers and the clock pin, which do not scale, a larger share. Meeting 100 fJ with both rows needs E × noise² of at most 100 fJ × (1.5 mV)² = 225 fJ·mV² at ss_hot and E × sigma² of at most 100 fJ × (5 mV)² = 2500 fJ·mV², both at ff_hot's energy. With the margins that the rows need against a redraw, a noise of 1.34 mV and a sigma of 4.6 mV, the bounds are 180 and 2116 fJ·mV².
+
+The table gives both products for every attempt with one form of each bench. Attempts 10 to 12 come from their whole sign-off runs. For attempts 0 to 9, each attempt's cell was built again from its generator and sizes and extracted with ``signoff extract``, and the benches of commit 479165a ran on it, the flip bench in its CI form at ss_hot, the offset bench on seeds 1 to 200 at tt and the energy bench at ff_hot, from a scratch script that is not in the repository. Their energy figures equal those of the table above to 0.1 fJ. Each product's error is that of its noise² or sigma² alone.
+
+.. list-table:: Energy products of every attempt, energy at ff_hot, sigma over seeds 1 to 200 at tt, noise at ss_hot in CI form
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 10 16 16 20 18 20
 
-   * - Netlist
+   * - Attempt
+     - Energy (fJ)
+     - Sigma
+     - Noise
+     - E × noise² (fJ·mV²)
+     - E × sigma² (fJ·mV²)
+   * - 0
+     - 190.5
+     - 4.52 mV
+     - 0.850 ± 0.046 mV
+     - 138
+     - 3888
+   * - 1
+     - 156.2
+     - 4.39 mV
+     - 1.078 ± 0.058 mV
+     - 181
+     - 3007
+   * - 2
+     - 156.3
+     - 4.21 mV
+     - 1.100 ± 0.060 mV
+     - 189
+     - 2771
+   * - 3
+     - 152.1
+     - 4.16 mV
+     - 1.262 ± 0.069 mV
+     - 242
+     - 2629
+   * - 4
+     - 141.9
+     - 5.14 mV
+     - 1.143 ± 0.065 mV
+     - 185
+     - 3752
+   * - 5
+     - 142.3
+     - 4.90 mV
+     - 1.248 ± 0.072 mV
+     - 222
+     - 3421
+   * - 6
+     - 131.5
+     - 4.98 mV
+     - 1.523 ± 0.081 mV
+     - 305
+     - 3266
+   * - 7
+     - 127.1
+     - 5.03 mV
+     - 1.513 ± 0.083 mV
+     - 291
+     - 3211
+   * - 8
+     - 116.4
+     - 4.99 mV
+     - 1.505 ± 0.081 mV
+     - 264
+     - 2900
+   * - 9
+     - 121.4
+     - 5.02 mV
+     - 1.428 ± 0.080 mV
+     - 248
+     - 3060
+   * - 10
+     - 148.2
+     - 4.24 mV
+     - 1.334 ± 0.070 mV
+     - 264
+     - 2667
+   * - 11
+     - 155.1
+     - 3.96 mV
+     - 1.307 ± 0.069 mV
+     - 265
+     - 2437
+   * - 12
+     - 160.5
+     - 3.94 mV
+     - 1.282 ± 0.068 mV
+     - 264
+     - 2492
+
+Each product's standard error is about a tenth of it. No attempt lies under both bounds. Only attempt 3 comes within one standard error of both, 242 ± 26 and 2629 ± 264 fJ·mV². Scaled to 100 fJ it would read about 1.56 mV of noise and a sigma of 5.13 mV, on both limits with no margin, and against the bounds with margin it lies 2.4 and 1.9 standard errors over. The attempts split into two groups. Attempts 0, 1, 2, 4 and 5 lie under 225 fJ·mV² in E × noise², with feet of 1 to 3 µm and, for attempts 0 and 1, more node wiring and a weak PMOS pair, but all of them lie at 2771 fJ·mV² or more in E × sigma². Attempts 11 and 12 lie under 2500 fJ·mV² in E × sigma², but at 265 and 264 fJ·mV² in E × noise². The lever that separates the groups is the foot. A large foot shortens the first fall through the NMOS pair, over which the pair's noise acts, and pays for it in crowbar current, which does nothing for the offset. A small foot saves that energy and lengthens the fall. Attempt 7 to attempt 6 to attempt 5 show it at fixed pairs, a foot of 0.7, 1 and 2 µm giving 1.513, 1.523 and 1.248 mV of noise for 127.1, 131.5 and 142.3 fJ.
+
+The split of the chosen size at ff_hot shows where the energy goes (the tables in the section above, at commit 2c26f08). Of 160.5 fJ, the rails' recharge of the loser and of F takes 66.8 fJ, the winner's climb back from its dip through the PMOS pair 20.4 fJ, the crowbar in the pair 38.4 fJ, the output buffers 25.6 fJ and the clock pin 9.4 fJ. The node part, 87.3 fJ, charges 32.9 fF on each node, 9.1 fF of wiring and 23.8 fF of devices, about 2.7 fJ for each fF added to both nodes. The overheads, 73.3 fJ, take 46 % of the total. Against attempt 7, the third round added 14.9 fJ in the rails, 3.6 fJ in the dip, 12.2 fJ in the crowbar, 0.9 fJ in the buffers and 1.9 fJ at the clock pin.
+
+Scaled to 100 fJ, the chosen size would read about sqrt(160.5 / 100) × 1.282 = 1.62 mV of noise at ss_hot, over the limit, even if the buffers and the clock pin scaled with it. The size with the least E × noise², attempt 0, meets the offset rows over 200 samples at 190.5 fJ, but at 100 fJ its E × sigma² of 3888 fJ·mV² gives a sigma of 6.2 mV. To meet both bounds, a size would need the node part and the offset of attempts 11 and 12 with the noise of attempts 0 to 2, 15 % less E × noise² at the same E × sigma², or a third less with the margins. That asks for a foot that conducts strongly during the first fall and not during the crowbar phase, which the levers tried so far do not give. The second round tried a smaller foot, a cut in the node wiring and skewed first buffer stages (the sections above), and the plan records a corner-stable foot and a foot cut on decision, none of which gained more than a few fJ. The energy row is therefore out of reach in this topology with the offset and noise rows met, and it stays on the pending list.
+
+.. list-table:: Least energy per decision in fJ at each corner
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Size
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
-   * - schematic, no wiring (``signoff sim signoff/latch.toml energy regen --schematic`` at commit 3eeeb15)
-     - 74.5
-     - 65.2
-     - 75.5
-     - 76.5
-     - 90.0
-   * - extracted (``signoff run signoff/latch.toml`` at commit 3eeeb15)
-     - 109.4
-     - 98.7
-     - 113.2
-     - 109.0
+   * - attempt 10, the least energy of a size that meets the offset and noise rows (commit 38df789)
      - 127.1
+     - 114.3
+     - 131.7
+     - 126.3
+     - 148.2
+   * - attempt 12, the chosen size (commit 2c26f08)
+     - 136.5
+     - 121.7
+     - 141.7
+     - 136.2
+     - 160.5
+   * - attempt 8, the least energy of any attempt, which misses both offset rows over 200 samples
+     - 100.4
+     - 90.8
+     - 103.7
+     - 100.1
+     - 116.4
 
-Without its wiring the chosen size meets the row at every corner, so the row now turns on the wiring of A and B, which adds 32 to 38 fJ. Each node carries 18.1 fF of device capacitance at ff_hot and 8.4 fF of wiring (the split above). Taken as a straight line through these two points, the energy at ff_hot is about 10 fJ plus 4.4 fJ for each fF on both nodes. The node part alone costs about 2 fJ per fF at 1.2 V, since the loser climbs the whole supply through its rail and the winner climbs back from about 0.7 V through the PMOS pair. In this fit the crowbar and the buffers grow with the same capacitance, which fits a heavier node holding both halves of the pair near the trip voltage for longer. The limit of 100 fJ then allows about 20.4 fF per node, which leaves about 2.3 fF of wiring against the 8.4 fF of this layout and the 6 fF that the second round aimed for.
-
-The offset row sets the device capacitance. The NMOS threshold carries nearly all of the offset, so the NMOS pair's area cannot shrink much: attempt 8, with 25 % less NMOS width, reaches the offset row's limits and saves 10.7 fJ at ff_hot. With no wiring at all the chosen size reads 90.0 fJ at ff_hot, 10 % under the limit, so the floor that the offset row sets at 1.2 V lies 10 to 20 % under the limit, and the wiring has to fit into that. The overheads measured in the split, at ff_hot 26.1 fJ of crowbar, 24.7 fJ in the output buffers and 7.5 fJ at the clock pin, take 58 fJ of the limit in the extracted cell, and the node part the other 69 fJ.
-
-The levers that remain lie in the layout. The wiring that is left (the section on node wiring) sits mostly in the Metal3 drop and riser columns through both pair rows and in the two tracks of each row. Two changes that the second round did not try are one riser per node, with A's riser in the left half only and B's in the right, which needs a second pair of links over the PMOS row, and a lower far track in each row, for about 5 % more cell height. Neither reaches 2.3 fF per node by estimate. A skewed first buffer stage is no lever in this cell (the section above). The energy row therefore stays on the pending list with its figure of 127.1 fJ at ff_hot. The plan gives the offset row precedence where the two cannot both hold, since the offset sets the sensor's range without trim.
+The chosen size spends 12.3 fJ at ff_hot over attempt 10 on margin. Attempt 10 meets the noise row by two standard errors at ss_hot but on the 1.34 mV aim, and its hand figure says that a redraw would more likely read above the aim. The plan gives the offset and noise rows precedence over the energy row, since the offset sets the sensor's range without trim and the noise its resolution.
 
 Long forms
 ----------
 
-CI draws 200 offset samples and 600 flip decisions a corner. Two make targets draw more on the same benches for the study. Both ran on the present sizes, the cell of the second layout round at attempt 7.
+CI draws 200 offset samples and 600 flip decisions a corner. Two make targets draw more on the same benches for the study. Both ran on the second round's size, attempt 7, and on the chosen size, attempt 12.
 
-``make offset-long`` runs the offset bench through ``signoff sim`` on seeds 1 to 300, with the bench of commit 470fd01. It took 1 min 14 s on 8 cores. Every sample has a value, and each subset of the seeds reads as the review of commit 1fa8dbc gave it.
+``make offset-long`` runs the offset bench through ``signoff sim`` on seeds 1 to 300. On attempt 7 it ran with the bench of commit 470fd01 and took 1 min 14 s on 8 cores. Every sample has a value, and each subset of the seeds reads as the review of commit 1fa8dbc gave it.
 
-.. list-table:: Offset at tt over subsets of seeds 1 to 300, ``make offset-long``
+.. list-table:: Offset at tt over subsets of seeds 1 to 300, ``make offset-long``, attempt 7
    :header-rows: 1
 
    * - Seeds
@@ -591,11 +848,47 @@ CI draws 200 offset samples and 600 flip decisions a corner. Two make targets dr
      - -15.48 mV
      - 14.84 mV
 
-A sigma from n samples has a standard error of about sigma/√(2n), 0.25 mV at 200 samples and 0.20 mV at 300. The offset sigma therefore lies at the 5 mV limit within its standard error, and both offset rows stand on the pending list until the next size.
+A sigma from n samples has a standard error of about sigma/√(2n), 0.25 mV at 200 samples and 0.20 mV at 300. The offset sigma therefore lies at the 5 mV limit within its standard error, which is why both offset rows missed at attempt 7.
 
-``make flip-long`` runs the flip bench outside ``signoff`` at the five corners with 700 decisions at each main level and the seeds offset by 1000, with the bench of commit 46795ea. It took 8 min 23 s on 6 cores and 41 CPU minutes.
+The chosen size, at commit 2c26f08, reads a sigma of 4.03 mV over the 300 seeds, and every sample has a value.
 
-.. list-table:: Noise of the present sizes, ``make flip-long`` beside the CI form
+.. list-table:: Offset at tt over subsets of seeds 1 to 300, ``make offset-long`` at commit 2c26f08, attempt 12
+   :header-rows: 1
+
+   * - Seeds
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+   * - 1 to 30
+     - -0.06 mV
+     - 3.86 mV
+     - -11.65 mV
+     - 11.52 mV
+   * - 1 to 100
+     - 0.19 mV
+     - 4.05 mV
+     - -11.97 mV
+     - 12.35 mV
+   * - 1 to 200, as in CI
+     - 0.27 mV
+     - 3.94 mV
+     - -11.55 mV
+     - 12.09 mV
+   * - 1 to 300
+     - 0.51 mV
+     - 4.03 mV
+     - -11.57 mV
+     - 12.59 mV
+   * - 101 to 300
+     - 0.67 mV
+     - 4.02 mV
+     - -11.38 mV
+     - 12.72 mV
+
+``make flip-long`` runs the flip bench outside ``signoff`` at the five corners with 700 decisions at each main level and the seeds offset by 1000, with the bench of commit 46795ea. On attempt 7 it took 8 min 23 s on 6 cores and 41 CPU minutes.
+
+.. list-table:: Noise of attempt 7, ``make flip-long`` beside the CI form
    :header-rows: 1
 
    * - Corner
@@ -631,12 +924,50 @@ A sigma from n samples has a standard error of about sigma/√(2n), 0.25 mV at 2
 
 At ss_hot the long form reads 1.488 ± 0.053 mV, under the 1.5 mV limit by a quarter of its standard error, and the CI form reads 1.513 ± 0.083 mV. The two lie within one combined standard error of each other. The review of commit 1fa8dbc pooled 1.585 ± 0.054 mV there with the bench's carried-over rail noise, 1.3 combined standard errors above the long form. The design aim of finding R23, at most 1.40 mV in the long form, is not met at ss_hot or ff_hot, so the next size has to lower the noise at the hot corners. At tt the long form counts 584 ones in 1000 decisions at 0 V, 58.4 ± 1.6 %, against 62.3 ± 2.7 % from its fitted curve.
 
+On the chosen size, at commit 2c26f08, the long form reads at most 1.214 ± 0.040 mV, at ss_hot, inside the 1.40 mV aim of finding R23 by 4.6 standard errors. At tt it counts 486 ones in 1000 decisions at 0 V, 48.6 ± 1.6 %, against 49.2 % from its fitted curve.
+
+.. list-table:: Noise of the chosen size, attempt 12, ``make flip-long`` beside the CI form
+   :header-rows: 1
+
+   * - Corner
+     - noise_mv, long form
+     - Standard error
+     - fit_offset_mv, long form
+     - noise_mv, CI form
+   * - tt
+     - 1.060 ± 0.038
+     - 3.6 %
+     - +0.02 ± 0.07
+     - 1.031 ± 0.055
+   * - ss_cold
+     - 0.837 ± 0.028
+     - 3.3 %
+     - -0.06 ± 0.05
+     - 0.825 ± 0.043
+   * - ss_hot
+     - 1.214 ± 0.040
+     - 3.3 %
+     - -0.06 ± 0.06
+     - 1.282 ± 0.068
+   * - ff_cold
+     - 0.884 ± 0.029
+     - 3.3 %
+     - -0.02 ± 0.05
+     - 0.924 ± 0.049
+   * - ff_hot
+     - 1.175 ± 0.039
+     - 3.3 %
+     - -0.04 ± 0.06
+     - 1.302 ± 0.069
+
+At ff_hot the CI form reads 1.6 combined standard errors above the long form, and at the other corners the two lie within one. Every fitted offset lies within 0.07 mV of zero, which agrees with the systematic offset of -0.051 mV that the ``load_shift`` bench finds.
+
 Planted faults
 --------------
 
 Two faults in ``signoff/latch.toml`` show that the rows and LVS catch the errors they are meant to, once their target rows pass on the clean design. Each is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project, rebuilds with ``make build`` and runs against its target. ``tests/test_faults.py`` checks that each patch still applies to the tree without fuzz.
 
-.. list-table:: Faults, from ``signoff run signoff/latch.toml`` at the chosen size
+.. list-table:: Faults, from ``signoff run signoff/latch.toml`` at the chosen size, commit 2c26f08
    :header-rows: 1
    :widths: 26 34 40
 
@@ -644,10 +975,10 @@ Two faults in ``signoff/latch.toml`` show that the rows and LVS catch the errors
      - Planted as
      - Caught by
    * - ``missized_cross_device``
-     - MN1 at half width, 3.2 / 0.18 µm with two fingers, in the schematic and the layout, where one of its finger pairs is drawn as a shorted dummy pair
-     - offset_3sigma, with a mean ± 3 sigma of -53.3 to -17.0 mV over 200 samples (commit 46795ea), every sample with a value and 49 of them in a widened bracket. The clean design misses the same row, so the fault does not count as caught yet.
+     - MN1 at half width, 4.6 / 0.18 µm with two fingers, in the schematic and the layout, where one of its finger pairs is drawn as a shorted dummy pair
+     - offset_3sigma, with a mean ± 3 sigma of -46.51 to -16.34 mV over 200 samples. Attempts 10 and 11 catch it as well.
    * - ``precharge_drain_open``
      - the drain of MPA left unconnected in the layout only
      - LVS, which finds node A one PMOS source or drain short
 
-The clean design passes LVS, so the locked row ``latch:faults:precharge_drain_open`` is not on the project's pending list. It misses offset_3sigma over 200 samples, so ``latch:faults:missized_cross_device`` stays on the list until the next size meets that row. Two more faults, ``dummies_removed`` and ``guard_ring_removed``, are caught by the project's layout check, which ``doc/layout_check.rst`` describes.
+The clean design passes LVS and meets offset_3sigma over 200 samples, so neither fault stands on the project's pending list. At attempt 7 the clean design missed offset_3sigma, and ``latch:faults:missized_cross_device`` stood on the list until this size. Two more faults, ``dummies_removed`` and ``guard_ring_removed``, are caught by the project's layout check, which ``doc/layout_check.rst`` describes.

@@ -9,7 +9,8 @@ import pytest
 
 from maglatchlib import hand_compare
 from maglatchlib.fit import FitError
-from maglatchlib.hand_compare import Case, CompareError, Corner, PastThreshold, bench_capacitors, compare_corner, read_start
+from maglatchlib.hand_compare import (Case, CompareError, Corner, CornerResult, PastThreshold, Row, bench_capacitors,
+                                      compare_corner, read_start, table)
 from maglatchlib.ngspice import SpiceError, read_figures, revision, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -164,3 +165,13 @@ def test_revision_names_the_commit_and_refuses_a_folder_without_git(tmp_path):
     assert re.fullmatch(r"[0-9a-f]{7,}( with uncommitted changes)?", commit)
     with pytest.raises(SpiceError, match="git rev-parse failed"):
         revision(tmp_path)
+
+
+def test_table_escapes_the_bars_of_a_listed_miss():
+    print("hand compare: a miss that names |dV| is written with escaped bars")
+    reason = "|dV| is 0.12 V at the start, not below the threshold 0.1 V"
+    row = Row("ss_cold", Case(ratio=0.9), reason=reason)
+    result = CornerResult("ss_cold", 0.52, 0.56, 2e10, 0.001, 53e-15, 53e-15, 2e10, [row])
+    text = table([result], "command", "abc1234")
+    assert "no, a listed miss: \\|dV\\| is 0.12 V" in text
+    assert " |dV| " not in text
