@@ -28,7 +28,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(TOP_SCHEMATICS))
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build netlists layouts check-layout signoff test venv clean hand-model buffer-study \
-	offset-compare offset-long flip-long flip-check
+	offset-compare offset-long flip-long flip-check energy-step
 
 all: build check-layout signoff
 
@@ -108,6 +108,11 @@ buffer-study: build
 offset-compare: build
 	signoff extract signoff/latch.toml latch
 	$(PYTHON) -m maglatchlib.offset_compare build/extracted/latch.spice --samples 30 --workers $$(nproc) --folder build/offset_compare
+
+# Hold the energy bench at its CI step against a 2 ps step at the five corners
+energy-step: build
+	signoff extract signoff/latch.toml latch
+	$(PYTHON) -m maglatchlib.energy_step build/extracted/latch.spice --workers 2 --folder build/energy_step
 
 # Run the offset rows' long form on seeds 1 to 300
 offset-long: build

@@ -7,6 +7,12 @@
 * and edge.
 .param period=62.5n lead=1n pulse=4n edge=25p din=1m tinput=1n
 
+* Set the maximum step, 10 ps in CI
+* A 21 ps step read up to 0.9 % below a 2 ps run, and 10 ps reads within 0.2 % of it at every
+* corner (make energy-step).
+.param max_step=10p
+.csparam max_step={max_step}
+
 * Alternate the input without breakpoints
 * Over 16 cycles, PULSE edges on the rails beside the clock's stopped ngspice with
 * "Timestep too small" at some clock edges, so the rails follow a smooth function of time.
@@ -20,6 +26,14 @@ Bprea PREA 0 V = {vdd} + {din} / 2 * input_sign()
 Bpreb PREB 0 V = {vdd} - {din} / 2 * input_sign()
 Vclk CLK 0 PULSE(0 {vdd} {lead - edge / 2} {edge} {edge} {pulse - edge} {period})
 
+* Split the clock's flat phases with breakpoints at odd femtoseconds
+* Equal steps of 2 or 10 ps through a flat phase landed attoseconds short of the next clock
+* corner, and ngspice stopped on the step to it with "Timestep too small". These corners lie 25 fs
+* off the clock's 50 fs grid, which leaves at least 25 fs before every corner at any step in
+* whole 0.1 ps.
+.param break_high=3.000025n break_low=30.000025n break_ramp=0.5p
+Vbreaks breaks 0 PULSE(0 1 {break_high} {break_ramp} {break_ramp} {break_low - break_high - break_ramp} {period})
+
 xdut VDD VSS CLK PREA PREB A B QA QB latch
 
 * Load both outputs alike
@@ -27,13 +41,12 @@ Cqa QA 0 5f
 Cqb QB 0 5f
 
 .control
-* Simulate 16 cycles at 21 ps maximum step
-* At 10 ps ngspice stopped with "Timestep too small" at a clock edge. 20, 21 and 23 ps ran
-* at all five corners, and 21 ps agreed within 0.1 % at tt with a 5 ps run of a smooth clock.
 set numdgt=6
 let cycles = 16
 let stop = 62.5n * cycles
-tran 10p $&stop 0 21p
+
+* Simulate 16 cycles
+tran 10p $&stop 0 $&max_step
 
 * Integrate the power from VDD and the precharge rails over whole cycles
 let p_vdd = -v(vdd) * i(vsupply)
