@@ -12,6 +12,68 @@ The bench's first form, kept as ``benches/offset_full.sp``, searched ±300 mV in
 
 The ``energy`` bench (``benches/energy.sp``) runs 16 cycles of 62.5 ns with CLK high for 4 ns in each and the input alternating between +1 mV and -1 mV. It integrates the power from VDD and from the two precharge rails over the whole cycles, adds the charge that flows into CLK from the start of each rising edge to the start of its fall times VDD, and divides by the 16 decisions. It prints the three parts and their sum.
 
+The bench reads its maximum step from the parameter ``max_step``, which is 10 ps in CI, and ``signoff sim signoff/latch.toml energy --at max_step=2p`` runs it at 2 ps. After each clock corner, ngspice takes 1.5 steps to regain its full step and then runs through the flat phase in equal steps. Where the rest of the phase is a whole number of steps, as for the phases of 58.475 ns and 3.975 ns at 2 ps and at 10 ps, rounding over thousands of steps leaves the last one attoseconds short of the next corner, and the step of attoseconds to that corner stops ngspice with "Timestep too small". The source ``Vbreaks`` therefore adds breakpoints at 3.000025 ns and 30.000025 ns into every cycle, 25 fs off the grid of the clock's corners, which leaves at least 25 fs before each corner at any step in whole tenths of a picosecond. It drives a node of its own and changes no waveform that the bench measures. At 21 ps it moves the figure at tt from 109.4364 fJ (``signoff sim signoff/latch.toml energy --corner tt`` at commit 479165a) to 109.4357 fJ.
+
+``make energy-step`` runs the bench on the extracted latch at the CI step and at 2 ps at the five corners, two runs at a time, through ``python -m maglatchlib.energy_step``. It prints both figures of each corner with their difference and CPU time, and fails when a corner differs by 0.5 % or more or a run gives no figure. At 21 ps, the step before, the bench read below the 2 ps run at every corner and by more than 0.5 % at ff_cold and ff_hot. CI therefore runs at 10 ps, which holds every corner within the limit for twice the CPU time of 21 ps. The table comes from ``make energy-step`` at commit ee05406, on the latch sizes of that commit, which took 11 min 37 s on two cores. The 21 ps columns come from ``python -m maglatchlib.energy_step build/extracted/latch.spice --fine 21p`` at the same commit, whose figures equal those of ``signoff sim signoff/latch.toml energy --at max_step=21p`` to seven digits.
+
+.. list-table:: Energy per decision in fJ at three maximum steps, with the difference from 2 ps and the CPU seconds of each run
+   :header-rows: 1
+
+   * - Corner
+     - 10 ps (CI)
+     - 2 ps
+     - 10 ps against 2 ps
+     - 21 ps
+     - 21 ps against 2 ps
+     - CPU s at 10 ps
+     - CPU s at 2 ps
+     - CPU s at 21 ps
+   * - tt
+     - 109.776
+     - 109.887
+     - -0.101 %
+     - 109.436
+     - -0.411 %
+     - 42.0
+     - 203.5
+     - 20.6
+   * - ss_cold
+     - 98.844
+     - 98.882
+     - -0.038 %
+     - 98.736
+     - -0.148 %
+     - 45.4
+     - 203.4
+     - 22.0
+   * - ss_hot
+     - 113.426
+     - 113.512
+     - -0.076 %
+     - 113.164
+     - -0.307 %
+     - 40.8
+     - 202.1
+     - 21.2
+   * - ff_cold
+     - 109.642
+     - 109.806
+     - -0.150 %
+     - 109.022
+     - -0.714 %
+     - 41.5
+     - 201.7
+     - 21.6
+   * - ff_hot
+     - 127.939
+     - 128.155
+     - -0.168 %
+     - 127.059
+     - -0.855 %
+     - 40.6
+     - 205.5
+     - 20.6
+
 .. list-table:: Checks of the benches, from ``make test``
    :header-rows: 1
    :widths: 36 64
@@ -26,6 +88,8 @@ The ``energy`` bench (``benches/energy.sp``) runs 16 cycles of 62.5 ns with CLK 
      - A network of one capacitor and three resistors in place of the latch reads back C·VDD² and VDD²/R·62.5 ns within 1 %, and five faults planted in a copy of the bench (a doubled part, a swapped sign, a wrong clock window, half the cycles, a wrong divisor) each fail.
    * - ``tests/test_energy.py``, hand calculation
      - At tt on the schematic, a separate deck measures the capacitances that switch in a decision, and the test computes the switched energy from them with the formulas of a hand calculation. It gives 66.8 fJ against the bench's 83.9 fJ, a ratio of 0.80. The hand calculation leaves out crowbar current and leakage, so it lies below the bench. The test holds the ratio between 0.55 and 1.0, which a bench figure doubled or halved would leave.
+   * - ``tests/test_energy_step.py``
+     - The comparison fails a difference of 0.501 % and passes 0.499 % in both senses, picks the corner furthest off in either order, and fails a run with no figure, a garbled or doubled one, or fewer time points than its step asks for. On the network of ``tests/test_energy.py`` the bench reads the hand value within 1 % at 10 ps and at 2 ps, and its least step is 40 fs at 2, 10 and 21 ps, where without ``Vbreaks`` it takes a step of 0.1 as at 2 ps. On the schematic latch at tt, a breakpoint 1 as before the clock's first corner stops ngspice with "Timestep too small", and one 1 fs before it does not.
 
 tau comes from the ``regen`` bench, which ``doc/latch.rst`` describes. ``doc/hand_model.rst`` holds the thesis's regeneration model against the extracted cell of the chosen size.
 
