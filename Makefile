@@ -28,7 +28,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(TOP_SCHEMATICS))
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build netlists layouts check-layout signoff test venv clean hand-model buffer-study \
-	offset-compare offset-long flip-long flip-check
+	offset-compare offset-long flip-long flip-check foot-junction
 
 all: build check-layout signoff
 
@@ -103,6 +103,13 @@ hand-model: build
 buffer-study: build
 	signoff extract signoff/latch.toml latch
 	$(PYTHON) -m maglatchlib.buffer_study build/extracted/latch.spice --workers $$(nproc) --folder build/buffer_study --table doc/latch_buffer_study_table.rst
+
+# Run the latch's benches with F's junctions at its drawn diffusion, outside CI
+# The tables go to doc/latch_foot_junction_table.rst.
+foot-junction: build
+	signoff extract signoff/latch.toml latch
+	$(PYTHON) -m maglatchlib.foot_junction build/extracted/latch.spice --layout build/gds/latch.gds --folder build/foot_junction \
+		--workers 2 --table doc/latch_foot_junction_table.rst
 
 # Hold the offset bench against the full-length search on seeds 1 to 30
 offset-compare: build

@@ -4,18 +4,23 @@
 * Each copy sweeps one node with its precharge rail and F, so that neither the precharge switch
 * nor the NMOS pair carries channel current from the swept source. The other node stays at VDD
 * and CLK at 0, as in precharge. The netlist is the latch without its wiring capacitors.
+* f_held = 1 holds F at VSS instead, where the foot holds it in evaluation, so that the
+* coupling from the node to F counts. The NMOS pair then conducts from the swept source to F,
+* which adds a conductance to the AC current and leaves its imaginary part to the capacitance.
+.param f_held=0
+Vfollow follow 0 {1 - f_held}
 Vsupply VDD 0 {vdd}
 
 Va a_node 0 DC 0 AC 1
 Vprea_a prea_a 0 DC 0 AC 1
-Vf_a xa.f 0 DC 0 AC 1
+Vf_a xa.f 0 DC 0 AC {1 - f_held}
 Xa VDD 0 0 prea_a VDD a_node VDD qa_a qb_a latch
 Cqa_a qa_a 0 5f
 Cqb_a qb_a 0 5f
 
 Vb b_node 0 DC 0 AC 1
 Vpreb_b preb_b 0 DC 0 AC 1
-Vf_b xb.f 0 DC 0 AC 1
+Vf_b xb.f 0 DC 0 AC {1 - f_held}
 Xb VDD 0 0 VDD preb_b VDD b_node qa_b qb_b latch
 Cqa_b qa_b 0 5f
 Cqb_b qb_b 0 5f
@@ -27,6 +32,8 @@ set numdgt=10
 op
 let supply_level = v(vdd)
 set supply = $&supply_level
+let follow_level = v(follow)
+set follow = $&follow_level
 destroy all
 
 * Sweep both nodes across the swing at 1 MHz
@@ -38,12 +45,13 @@ let sum_b = 0
 let k = 0
 while k <= steps
   let level = k / steps * $supply
+  let f_level = level * $follow
   alter va dc = $&level
   alter vprea_a dc = $&level
-  alter vf_a dc = $&level
+  alter vf_a dc = $&f_level
   alter vb dc = $&level
   alter vpreb_b dc = $&level
-  alter vf_b dc = $&level
+  alter vf_b dc = $&f_level
   ac lin 1 1meg 1meg
 
   * Weigh the end points by half, as the trapezoid rule does

@@ -256,7 +256,11 @@ def devices_only(text):
 
 @dataclass
 class Split:
-    """The figures of one corner in fJ, its node levels in V and its node capacitances in F."""
+    """The figures of one corner in fJ, its node levels in V and its node capacitances in F.
+
+    device holds the nodes' device capacitance with F moving with the node, which the hand
+    calculation takes, and device_held the same with F held at VSS, coupling to F included.
+    """
 
     corner: str
     bench: dict
@@ -264,6 +268,7 @@ class Split:
     parts: dict
     wiring: dict
     device: dict
+    device_held: dict
 
     @property
     def rest(self):
@@ -343,15 +348,18 @@ def run_split(netlist, folder, process="tt", temp=27):
     return read_split(run_deck(folder, DECK, netlist=netlist, process=process, temp=temp, vdd=VDD))
 
 
-def device_capacitance(netlist, folder, process="tt", temp=27):
-    """The device capacitance of A and B in F, from the netlist less its capacitors: one AC run in folder."""
+def device_capacitance(netlist, folder, process="tt", temp=27, f_held=False):
+    """The device capacitance of A and B in F, from the netlist less its capacitors: one AC run in folder.
+
+    F moves with the swept node, or with f_held stays at VSS, so that the coupling to F counts.
+    """
     # Strip the wiring
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     devices = folder / "latch_devices.spice"
     devices.write_text(devices_only(Path(netlist).read_text()))
-    figures = read_figures(run_deck(folder, CAPACITANCE_DECK, netlist=devices, process=process, temp=temp, vdd=VDD),
-                           CAPACITANCE_FIGURES)
+    figures = read_figures(run_deck(folder, CAPACITANCE_DECK, netlist=devices, params={"f_held": int(f_held)},
+                                    process=process, temp=temp, vdd=VDD), CAPACITANCE_FIGURES)
 
     # Check the capacitances
     for name in CAPACITANCE_FIGURES:
@@ -367,9 +375,10 @@ def run_corner(name, netlist, folder):
     process, temp = CORNERS[name]
     bench, split, parts = run_split(netlist, Path(folder) / name / "split", process, temp)
     device = device_capacitance(netlist, Path(folder) / name / "capacitance", process, temp)
+    device_held = device_capacitance(netlist, Path(folder) / name / "capacitance_held", process, temp, f_held=True)
     capacitors = read_netlist(Path(netlist).read_text()).capacitors
     wiring = {node: node_wiring(capacitors, node) for node in SIDES}
-    return Split(name, bench, split, parts, wiring, device)
+    return Split(name, bench, split, parts, wiring, device, device_held)
 
 
 def report(result):
@@ -384,6 +393,8 @@ def report(result):
         f"energy split: {result.corner}: C_A {(result.wiring['A'] + result.device['A']) * 1e15:.2f} fF, "
         f"C_B {(result.wiring['B'] + result.device['B']) * 1e15:.2f} fF, winner low {parts['winner_low_v']:.3f} V, "
         f"loser low {parts['loser_low_v']:.3f} V, A won {parts['a_wins_count']:.0f} of {DECISIONS}",
+        f"energy split: {result.corner}: with F held C_A {(result.wiring['A'] + result.device_held['A']) * 1e15:.2f} fF, "
+        f"C_B {(result.wiring['B'] + result.device_held['B']) * 1e15:.2f} fF",
         f"energy split: {result.corner}: node part {result.node_simulated:.2f} fJ simulated, "
         f"{result.node_hand:.2f} fJ hand calculation, hand / simulated {result.node_hand / result.node_simulated:.3f}",
     ]
@@ -421,10 +432,14 @@ def table(results, command, revision):
     lines += ["", ".. list-table:: Node part, hand calculation against the run",
               "   :header-rows: 1", ""]
     lines += rows([header] + [
-        ("C_A, wiring and devices (fF)",
+        ("C_A with F moving, wiring and devices (fF)",
          [f"{result.wiring['A'] * 1e15:.2f} + {result.device['A'] * 1e15:.2f}" for result in results]),
-        ("C_B, wiring and devices (fF)",
+        ("C_B with F moving, wiring and devices (fF)",
          [f"{result.wiring['B'] * 1e15:.2f} + {result.device['B'] * 1e15:.2f}" for result in results]),
+        ("C_A with F held, wiring and devices (fF)",
+         [f"{result.wiring['A'] * 1e15:.2f} + {result.device_held['A'] * 1e15:.2f}" for result in results]),
+        ("C_B with F held, wiring and devices (fF)",
+         [f"{result.wiring['B'] * 1e15:.2f} + {result.device_held['B'] * 1e15:.2f}" for result in results]),
         ("winner's lowest level (V)", [f"{result.parts['winner_low_v']:.3f}" for result in results]),
         ("loser's lowest level (V)", [f"{result.parts['loser_low_v']:.3f}" for result in results]),
         ("node part, hand calculation (fJ)", [f"{result.node_hand:.2f}" for result in results]),

@@ -108,6 +108,7 @@ class Extraction:
         for key in ("Activ", "GatPoly", "pSD", "NWell") + STACK:
             index = layout.find_layer(*LAYERS[key])
             regions[key] = self.l2n.make_layer(index, key) if index is not None else self.l2n.make_layer(key)
+        self.regions = regions
         self.activ = regions["Activ"]
         self.poly = regions["GatPoly"]
         self.psd = regions["pSD"]
