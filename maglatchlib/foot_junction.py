@@ -22,6 +22,7 @@ BENCHES = ROOT / "benches"
 LIMITS = ROOT / "signoff" / "latch.limits.toml"
 KIT_MODELS = ("libs.tech", "ngspice", "models", "sg13g2_moslv_mod.lib")
 
+# Name the node, the cell and the kit's MOS devices
 NODE = "F"
 CELL = "latch"
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -33,6 +34,15 @@ LABELS = ("extracted", "drawn")
 BENCH_RUNS = (("tau", "regen.sp", "tau_ps"), ("energy", "energy.sp", "energy_fj"))
 FLIP_CORNERS = ("ss_hot", "ff_hot")
 CAPACITANCE_CORNERS = ("tt", "ff_hot")
+HAND_CORNERS = ("tt", "ff_hot")
+LEVEL_DECK = "foot_junction_level.sp"
+CHARGE_DECK = "foot_junction_charge.sp"
+DUMMIES_FILE = "foot_junction_dummies.inc"
+
+# Hold the hand figure of the energy change within this ratio of the run's
+# The hand figure charges the junctions removed from F over F's swing once a cycle, all of
+# it drawn at the supply. It leaves out that the copy's F swings a little higher.
+HAND_RATIO = (0.7, 1 / 0.7)
 
 # Hold the copy's totals to the drawn figures this closely
 MATCH = 1e-9
@@ -286,6 +296,34 @@ def drawn_copy(text, drawn, rules):
     return copy, before, after
 
 
+def dummies_file(devices, before, after):
+    """The charge bench's devices: one for each junction on F, extracted on fe and in the copy on fd.
+
+    Each takes the size of the device that carries the junction, with drain, gate and source
+    tied, so that only the junctions differ between the two sets. A zero area is written as
+    1e-49 m2, since the kit would fill as=0 with its own figures.
+    """
+    by_name = {device.name: device for device in devices}
+    lines = [f"* Junctions on {NODE}, extracted on fe and in the copy on fd"]
+    for prefix, net, terminals in (("Xextracted", "fe", before), ("Xdrawn", "fd", after)):
+        for index, terminal in enumerate(terminals):
+            device = by_name[terminal.device]
+            size = " ".join(f"{key}={device.params[key]}" for key in ("w", "l", "ng") if key in device.params)
+            lines.append(f"{prefix}{index} {net} {net} {net} 0 {device.model} as={max(terminal.area, 1e-49) * 1e12:.9g}p "
+                         f"ps={terminal.perimeter * 1e6:.9g}u ad=0 pd=0 {size}")
+    return "\n".join(lines) + "\n"
+
+
+def check_hand(hand, run, limits=HAND_RATIO):
+    """Fail where the hand figure of the energy change lies outside limits times the run's."""
+    if run <= 0:
+        raise JunctionError(f"the copy's energy is not below the extracted netlist's: change {run:.3f} fJ")
+    if not limits[0] <= hand / run <= limits[1]:
+        raise JunctionError(f"the hand figure of the energy change, {hand:.3f} fJ, is {hand / run:.3f} times the run's "
+                            f"{run:.3f} fJ, outside {limits[0]:.2f} to {limits[1]:.2f}")
+    return hand / run
+
+
 def port_labels(layout, cell):
     """The places of the top cell's own labels by text, each with its metal: {text: [(metal, point)]}."""
     labels = {}
@@ -386,10 +424,11 @@ def check_flip_corners(corners):
 class Runs:
     """The bench runs of both netlists, each in its own folder on one thread."""
 
-    def __init__(self, folder, corners, netlists):
+    def __init__(self, folder, corners, netlists, dummies=None):
         self.folder = Path(folder)
         self.corners = corners
         self.netlists = netlists
+        self.dummies = dummies
 
     def bench(self, label, deck, figure, corner):
         process, temp, vdd = self.corners[corner]
@@ -408,6 +447,22 @@ class Runs:
             raise JunctionError(f"flip bench at {corner} on the {label} netlist exited {done.returncode}: "
                                 f"{done.stderr.strip().splitlines()[-1:]}")
         return read_figures(done.stdout, ("noise_mv", "noise_se_mv"))
+
+    def hand(self, corner):
+        """F's swing in the energy bench and the charge that the removed junctions take over it."""
+        process, temp, vdd = self.corners[corner]
+        folder = self.folder / "hand" / corner
+        text = run_deck(folder / "level", BENCHES / LEVEL_DECK, netlist=self.netlists["extracted"],
+                        process=process, temp=temp, vdd=vdd)
+        levels = read_figures(text, ("f_low_v", "f_high_v"))
+
+        # Charge both sets of junctions over the swing
+        (folder / "charge").mkdir(parents=True, exist_ok=True)
+        (folder / "charge" / DUMMIES_FILE).write_text(self.dummies)
+        text = run_deck(folder / "charge", BENCHES / CHARGE_DECK, params={"f_low": levels["f_low_v"], "f_high": levels["f_high_v"]},
+                        process=process, temp=temp, vdd=vdd)
+        charge = read_figures(text, ("charge_fc",))["charge_fc"]
+        return levels | {"charge_fc": charge, "energy_fj": charge * vdd}
 
     def capacitance(self, corner, held):
         process, temp, _ = self.corners[corner]
@@ -434,6 +489,7 @@ def run_all(netlist, layout, folder, workers=1, limits=LIMITS, report=print):
     report(f"foot junction: drawn {NODE}: {drawn.area * 1e12:.4f} um2, {drawn.perimeter * 1e6:.3f} um "
            f"of which {drawn.gate_edge * 1e6:.3f} um along gates, {drawn.strips} strips")
     copy, before, after = drawn_copy(netlist.read_text(), drawn, rules)
+    dummies = dummies_file(read_devices(netlist.read_text()), before, after)
     area, perimeter = totals(before)
     report(f"foot junction: extracted {NODE}: {area * 1e12:.4f} um2, {perimeter * 1e6:.3f} um on {len(before)} terminals")
     folder.mkdir(parents=True, exist_ok=True)
@@ -442,7 +498,7 @@ def run_all(netlist, layout, folder, workers=1, limits=LIMITS, report=print):
     report(f"foot junction: copy in {copy_path}")
 
     # Run the benches, longest first
-    runs = Runs(folder, corners, {"extracted": netlist, "drawn": copy_path})
+    runs = Runs(folder, corners, {"extracted": netlist, "drawn": copy_path}, dummies)
     jobs = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         for corner in FLIP_CORNERS:
@@ -452,6 +508,8 @@ def run_all(netlist, layout, folder, workers=1, limits=LIMITS, report=print):
             for corner in corners:
                 for label in LABELS:
                     jobs[(label, name, corner)] = pool.submit(runs.bench, label, deck, figure, corner)
+        for corner in HAND_CORNERS:
+            jobs[("extracted", "hand", corner)] = pool.submit(runs.hand, corner)
         for corner in CAPACITANCE_CORNERS:
             for held in (False, True):
                 jobs[("extracted", "held" if held else "moving", corner)] = pool.submit(runs.capacitance, corner, held)
@@ -460,6 +518,13 @@ def run_all(netlist, layout, folder, workers=1, limits=LIMITS, report=print):
         for key, job in jobs.items():
             figures[key] = job.result()
             report(f"foot junction: {' '.join(key)}: {figures[key]}")
+
+    # Hold the energy change against the hand figure
+    for corner in HAND_CORNERS:
+        hand = figures[("extracted", "hand", corner)]["energy_fj"]
+        run = figures[("extracted", "energy", corner)] - figures[("drawn", "energy", corner)]
+        report(f"foot junction: {corner}: energy change {run:.3f} fJ run, {hand:.3f} fJ by hand, "
+               f"ratio {check_hand(hand, run):.3f}")
     return corners, drawn, before, after, figures
 
 
@@ -510,6 +575,17 @@ def table(corners, drawn, before, after, figures, command, commit):
                       f"{new['noise_mv']:.3f} ± {new['noise_se_mv']:.3f}", f"{change(new['noise_mv'], old['noise_mv']):+.2f}"])
     lines += rows(f"Benches on the extracted netlist and on the copy with {NODE} at its drawn diffusion",
                   ["Figure", "Extracted", f"{NODE} drawn", "Change (%)"], cells)
+
+    # Tabulate the hand figure of the energy change
+    cells = []
+    for corner in HAND_CORNERS:
+        hand = figures[("extracted", "hand", corner)]
+        run = figures[("extracted", "energy", corner)] - figures[("drawn", "energy", corner)]
+        cells.append([corner, f"{hand['f_low_v']:.3f} to {hand['f_high_v']:.3f}", f"{hand['charge_fc']:.2f}",
+                      f"{hand['energy_fj']:.2f}", f"{run:.2f}", f"{hand['energy_fj'] / run:.3f}"])
+    lines += rows("Energy saved in the copy, by hand and from the runs",
+                  ["Corner", f"{NODE} swing in the energy bench (V)", "Charge of the removed junctions (fC)",
+                   "Hand, charge times VDD (fJ)", "Runs (fJ)", "Hand / runs"], cells)
 
     # Tabulate the node capacitances
     cells = []

@@ -9,9 +9,10 @@ import pytest
 
 from maglatchlib import foot_junction, pdk
 from maglatchlib.cells import LatchSizes, build_latch
-from maglatchlib.foot_junction import (MODELS, Drawn, JunctionError, Runs, change, check_flip_corners, drawn_copy,
-                                       drawn_diffusion, junctions, kit_rules, main, node_terminals, read_devices,
-                                       share, signoff_corners, table, totals)
+from maglatchlib.foot_junction import (BENCHES, CHARGE_DECK, DUMMIES_FILE, HAND_RATIO, MODELS, Drawn, JunctionError, Runs,
+                                       change, check_flip_corners, check_hand, drawn_copy, drawn_diffusion, dummies_file,
+                                       junctions, kit_rules, main, node_terminals, read_devices, share, signoff_corners,
+                                       table, totals)
 from maglatchlib.ngspice import read_figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -249,6 +250,47 @@ def test_a_layout_whose_clock_gates_touch_no_f_fails(tmp_path):
         drawn_diffusion(path)
 
 
+@pytest.mark.parametrize("factor, fails", [(HAND_RATIO[0] * 0.999, True), (HAND_RATIO[0] * 1.001, False),
+                                           (HAND_RATIO[1] * 0.999, False), (HAND_RATIO[1] * 1.001, True)],
+                         ids=["under_past", "under_inside", "over_inside", "over_past"])
+def test_hand_energy_change_must_lie_near_the_runs(factor, fails):
+    print(f"hand at {factor:.4f} times the run's change, {'fails' if fails else 'passes'}")
+    if fails:
+        with pytest.raises(JunctionError, match="hand figure of the energy change"):
+            check_hand(6.0 * factor, 6.0)
+    else:
+        assert check_hand(6.0 * factor, 6.0) == pytest.approx(factor)
+
+
+@pytest.mark.parametrize("run", [0.0, -1.0], ids=["no_change", "copy_higher"])
+def test_an_energy_change_of_the_wrong_sense_fails(run):
+    with pytest.raises(JunctionError, match="not below"):
+        check_hand(6.0, run)
+
+
+def charge(folder, devices, before, after, high=1.0):
+    (folder).mkdir(parents=True, exist_ok=True)
+    (folder / DUMMIES_FILE).write_text(dummies_file(devices, before, after))
+    text = run_deck(folder, BENCHES / CHARGE_DECK, params={"f_low": 0.0, "f_high": high})
+    return read_figures(text, ("charge_fc",))["charge_fc"]
+
+
+def test_charge_bench_reads_only_the_junctions(tmp_path, rules):
+    devices = read_devices(MADE_UP)
+    copy, before, after = drawn_copy(MADE_UP, DRAWN, rules)
+    text = dummies_file(devices, before, after)
+    print(text)
+    assert text.count(" fe fe fe 0 ") == len(before) and text.count(" fd fd fd 0 ") == len(after)
+
+    # Expect no charge between like sets, and more charge where the extracted set is larger
+    same = charge(tmp_path / "same", devices, before, before)
+    removed = charge(tmp_path / "removed", devices, before, after)
+    added = charge(tmp_path / "added", devices, after, before)
+    print(f"charge bench: like sets {same:.6f} fC, extracted over the copy {removed:.4f} fC, the other way {added:.4f} fC")
+    assert abs(same) < 1e-6
+    assert removed > 0.5 and added == pytest.approx(-removed, rel=1e-6)
+
+
 @pytest.mark.parametrize("new, old, expected", [(105.8, 109.4, -3.2907), (109.4, 105.8, 3.4026)], ids=["lower", "higher"])
 def test_change_keeps_its_sense(new, old, expected):
     print(f"change from {old} to {new}: {change(new, old):+.4f} %")
@@ -305,6 +347,8 @@ def test_table_names_the_command_and_the_commit(rules):
             figures[(label, "energy", corner)] = 110.0 * scale
         for corner in foot_junction.FLIP_CORNERS:
             figures[(label, "flip", corner)] = {"noise_mv": 1.5 * scale, "noise_se_mv": 0.08}
+    for corner in foot_junction.HAND_CORNERS:
+        figures[("extracted", "hand", corner)] = {"f_low_v": 0.0, "f_high_v": 0.964, "charge_fc": 5.0, "energy_fj": 6.0}
     for corner in foot_junction.CAPACITANCE_CORNERS:
         figures[("extracted", "moving", corner)] = {"A": 26.0e-15, "B": 26.1e-15}
         figures[("extracted", "held", corner)] = {"A": 30.7e-15, "B": 30.8e-15}
@@ -315,7 +359,9 @@ def test_table_names_the_command_and_the_commit(rules):
     assert "   * - X6 drain (kit's figures, as=0)" in lines
     assert lines[lines.index("   * - energy at ss_hot (fJ)") + 1:][:3] == ["     - 110.00", "     - 106.70", "     - -3.00"]
     assert lines[lines.index("   * - noise at ff_hot (mV)") + 1] == "     - 1.500 ± 0.080"
-    assert lines[lines.index("   * - tt") + 1:][:4] == ["     - 26.00", "     - 30.70", "     - 26.10", "     - 30.80"]
+    hand = lines.index("   * - tt")
+    assert lines[hand + 1:][:5] == ["     - 0.000 to 0.964", "     - 5.00", "     - 6.00", "     - 3.30", "     - 1.818"]
+    assert lines[lines.index("   * - tt", hand + 1) + 1:][:4] == ["     - 26.00", "     - 30.70", "     - 26.10", "     - 30.80"]
 
 
 def test_command_fails_without_a_netlist(tmp_path, capsys):
