@@ -840,7 +840,7 @@ The split of the chosen size at ff_hot shows where the energy goes (the tables i
 
 Scaled to 100 fJ, the chosen size would read about sqrt(160.5 / 100) × 1.282 = 1.62 mV of noise at ss_hot, over the limit, even if the buffers and the clock pin scaled with it. The size with the least E × noise², attempt 0, meets the offset rows over 200 samples at 190.5 fJ, but at 100 fJ its E × sigma² of 3888 fJ·mV² gives a sigma of 6.2 mV. To meet both bounds, a size would need the node part and the offset of attempts 11 and 12 with the noise of attempts 0 to 2, 15 % less E × noise² at the same E × sigma², or a third less with the margins. That asks for a foot that conducts strongly during the first fall and not during the crowbar phase, which the levers tried so far do not give. The second round tried a smaller foot, a cut in the node wiring and skewed first buffer stages (the sections above), and the plan records a corner-stable foot and a foot cut on decision, none of which gained more than a few fJ. The energy row is therefore out of reach in this topology with the offset and noise rows met, and it stays on the pending list.
 
-.. list-table:: Least energy per decision in fJ at each corner
+.. list-table:: Least energy per decision in fJ at each corner, with the bench's 10 ps step of commit 4a7402c
    :header-rows: 1
    :widths: 34 14 13 13 13 13
 
@@ -851,25 +851,27 @@ Scaled to 100 fJ, the chosen size would read about sqrt(160.5 / 100) × 1.282 = 
      - ff_cold
      - ff_hot
    * - attempt 10, the least energy of a size that meets the offset and noise rows (commit 38df789)
-     - 127.1
-     - 114.3
-     - 131.7
-     - 126.3
-     - 148.2
+     - 127.7
+     - 114.5
+     - 132.1
+     - 127.5
+     - 149.2
+   * - attempt 11 (commit 7803880)
+     - 133.1
+     - 119.0
+     - 137.9
+     - 132.9
+     - 156.2
    * - attempt 12, the chosen size (commit 2c26f08)
-     - 136.5
-     - 121.7
-     - 141.7
-     - 136.2
-     - 160.5
-   * - attempt 8, the least energy of any attempt, which misses both offset rows over 200 samples
-     - 100.4
-     - 90.8
-     - 103.7
-     - 100.1
-     - 116.4
+     - 137.2
+     - 122.0
+     - 142.3
+     - 137.1
+     - 162.3
 
-The chosen size spends 12.3 fJ at ff_hot over attempt 10 on margin. Attempt 10 meets the noise row by two standard errors at ss_hot but on the 1.34 mV aim, and its hand figure says that a redraw would more likely read above the aim. The plan gives the offset and noise rows precedence over the energy row, since the offset sets the sensor's range without trim and the noise its resolution.
+The tables of attempts and this section's products use the figures of the bench's earlier 21 ps step, with which the attempts were signed off. The present bench's 10 ps step (the Benches section) reads 0.2 to 1.1 % more. The figures above come from ``signoff sim signoff/latch.toml energy`` with the deck of commit 4a7402c in each attempt's worktree. Attempt 8 read 116.4 fJ at ff_hot at the 21 ps step, the least of any attempt, but it misses both offset rows over 200 samples.
+
+The chosen size spends 13.1 fJ at ff_hot over attempt 10 on margin. Attempt 10 meets the noise row by two standard errors at ss_hot but on the 1.34 mV aim, and its hand figure says that a redraw would more likely read above the aim. The plan gives the offset and noise rows precedence over the energy row, since the offset sets the sensor's range without trim and the noise its resolution.
 
 Long forms
 ----------
