@@ -135,7 +135,7 @@ Findings of the review of the changed plan
      - A symmetric first buffer stage switches above the common mode at which both nodes sit through the fall, so both chains switch and the winner's switches back.
      - medium
      - The first buffer stage is skewed so that its threshold lies below the latch's lowest common mode at every corner.
-     - The buffer study of ``doc/latch_study.rst`` (``make buffer-study``), run at the five corners and at sf and fs on the extracted cell of the previous size, attempt 7 (design at commit fd7c959), and not rerun on the present size. In that cell the winner's first-stage output peaks at 0.045 V at most and its QA stays at 1.19 V, so only the loser's chain switches with the symmetric 0.3/0.13 µm stage. The two skewed sizes that keep the threshold below the common mode at every corner and save energy save at most 1.4 fJ at ff_hot, with margins of 4 and 10 mV at ss, -40 °C, and need a 0.15 µm PMOS finger that the buffer rows cannot draw. Stages with the 0.3 µm PMOS finger that the rows can draw either stay above the common mode at ss, -40 °C, or add 2.0 to 6.4 fJ, and the other 0.15 µm sizes add 1.8 to 13.2 fJ. The cell keeps the symmetric stage, and the fix as written, a skewed stage, is not built.
+     - The buffer study of ``doc/latch_study.rst`` (``make buffer-study``), run at the five corners and at sf and fs on the extracted cell of the chosen size (design at commit 8a9dcb6). The winner's first-stage output peaks at 0.071 V at most and its QA stays at 1.19 V, so only the loser's chain switches with the symmetric 0.3/0.13 µm stage, whose threshold lies 26 mV above the lowest common mode at ss, -40 °C. No skewed size keeps the threshold below the common mode at every corner and saves energy. The sizes that save energy, at most 1.4 fJ at ff_hot, stay 9 to 37 mV above it at ss or sf, -40 °C, and the one stage that the buffer rows can draw and that clears it, by 12 mV, adds 6.3 fJ. The cell keeps the symmetric stage, and the fix as written, a skewed stage, is not built.
 
 Findings of the third review
 ----------------------------

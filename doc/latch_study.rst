@@ -87,7 +87,7 @@ The bench reads its maximum step from the parameter ``max_step``, which is 10 ps
    * - ``tests/test_energy.py``
      - A network of one capacitor and three resistors in place of the latch reads back C·VDD² and VDD²/R·62.5 ns within 1 %, and five faults planted in a copy of the bench (a doubled part, a swapped sign, a wrong clock window, half the cycles, a wrong divisor) each fail.
    * - ``tests/test_energy.py``, hand calculation
-     - At tt on the schematic, a separate deck measures the capacitances that switch in a decision, and the test computes the switched energy from them with the formulas of a hand calculation. It gives 66.8 fJ against the bench's 83.9 fJ, a ratio of 0.80. The hand calculation leaves out crowbar current and leakage, so it lies below the bench. The test holds the ratio between 0.55 and 1.0, which a bench figure doubled or halved would leave.
+     - At tt on the schematic, a separate deck measures the capacitances that switch in a decision, and the test computes the switched energy from them with the formulas of a hand calculation. On the chosen size at commit 8a9dcb6 it gives 79.4 fJ against the bench's 99.7 fJ, a ratio of 0.80. The hand calculation leaves out crowbar current and leakage, so it lies below the bench. The test holds the ratio between 0.55 and 1.0, which a bench figure doubled or halved would leave.
    * - ``tests/test_energy_step.py``
      - The comparison fails a difference of 0.501 % and passes 0.499 % in both senses, picks the corner furthest off in either order, and fails a run with no figure, a garbled or doubled one, or fewer time points than its step asks for. On the network of ``tests/test_energy.py`` the bench reads the hand value within 1 % at 10 ps and at 2 ps, and its least step is 40 fs at 2, 10 and 21 ps, where without ``Vbreaks`` it takes a step of 0.1 as at 2 ps. On the schematic latch at tt, a breakpoint 1 as before the clock's first corner stops ngspice with "Timestep too small", and one 1 fs before it does not.
 
@@ -728,13 +728,13 @@ The tables come from ``make buffer-study`` on the chosen size, as their first li
 
 .. include:: latch_buffer_study_table.rst
 
-The winner's chain does not switch in this cell. With the present 0.3/0.13 µm stage its NA peaks at 0.045 V and its QA stays at 1.19 V or above at all five chain corners, although the stage's threshold lies 8 mV above the lowest common mode at ss_cold. At a 1 mV input the nodes leave the common mode before the first stage can follow.
+The winner's chain does not switch in this cell. With the present 0.3/0.13 µm stage its NA peaks at 0.071 V and its QA stays at 1.19 V or above at all five chain corners, although the stage's threshold lies 26 mV above the lowest common mode at ss_cold, 13 mV at sf_cold and 7 mV at fs_cold. At a 1 mV input the nodes leave the common mode before the first stage can follow. The larger pair of the chosen size holds the common mode lower than attempt 7 did, where the stage's threshold lay 8 mV above it at ss_cold.
 
-A skewed first stage therefore has little to save. Two sizes keep the threshold below the common mode at all nine corners and still save energy, a PMOS of 0.15/0.13 µm (1.4 fJ at ff_hot) and one of 0.15/0.5 µm (1.0 fJ), both with the present NMOS. Their least margins, 4 mV and 10 mV at ss_cold, lie well inside the threshold spread of so small a stage. The kit's threshold mismatch constant of 3.9 mV·µm alone gives its NMOS device a sigma of about 20 mV. Both also need a PMOS finger of 0.15 µm, which the buffer rows cannot draw: a build with 0.15/0.13 µm buffer PMOS devices failed DRC in nine rules, since the rows' strip contacts and gate pads assume a finger of 0.3 µm.
+A skewed first stage therefore has little to save. No stage of the table keeps its threshold below the common mode at all nine corners and saves energy. The PMOS of 0.15/0.13 µm and of 0.15/0.5 µm with the present NMOS save 1.4 fJ and 1.3 fJ at ff_hot, but sit 16 mV and 9 mV above the common mode at sf_cold and ss_cold. Such margins would lie well inside the threshold spread of so small a stage in any case, since the kit's threshold mismatch constant of 3.9 mV·µm alone gives its NMOS device a sigma of about 20 mV. Both also need a PMOS finger of 0.15 µm, which the buffer rows cannot draw: a build with 0.15/0.13 µm buffer PMOS devices failed DRC in nine rules, since the rows' strip contacts and gate pads assume a finger of 0.3 µm.
 
-The last five rows keep that 0.3 µm finger and weaken the PMOS by its length. A longer PMOS lowers the threshold at every corner but ss_cold, where the stages of 0.3/0.26 µm and 0.3/0.5 µm sit 18 mV and 13 mV above the common mode, further than the present stage. Only the 0.3/0.26 µm stage saves energy, 1.2 fJ at ff_hot. The drawable stages that clear the common mode at ss_cold add 2.0 to 6.4 fJ at ff_hot.
+The last five rows keep that 0.3 µm finger and weaken the PMOS by its length. A longer PMOS lowers the threshold at most corners but not enough at ss_cold, where the stages of 0.3/0.26 µm and 0.3/0.5 µm sit 37 mV and 31 mV above the common mode, further than the present stage. Only the 0.3/0.26 µm stage saves energy, 1.3 fJ at ff_hot. The one drawable stage that clears the common mode at ss_cold, an NMOS of 0.6/0.13 µm with a PMOS of 0.3/1 µm, does so by 12 mV and adds 6.3 fJ at ff_hot.
 
-The 0.15 µm finger sizes with margins of 44 mV and more add 1.8 to 13.2 fJ at ff_hot and up to 3.6 ps of tau at ss_cold, since their gate capacitance loads A and B, and they slow the loser's output to between 0.9 and 1.7 ns. No stage that the rows can draw meets R16's condition at every corner without adding energy on a row that is already over its limit, and the winner's chain does not switch without one. The cell keeps its symmetric 0.3/0.13 µm first stage, and R16's condition stays unmet at ss_cold by 8 mV.
+The 0.15 µm finger sizes with margins of 25 mV and more add 1.6 to 13.3 fJ at ff_hot and up to 2.3 ps of tau at ss_cold, since their gate capacitance loads A and B, and they slow the loser's output to between 0.8 and 1.6 ns. No stage that the rows can draw meets R16's condition at every corner without adding energy on a row that is already over its limit, and the winner's chain does not switch without one. The cell keeps its symmetric 0.3/0.13 µm first stage, and R16's condition stays unmet at ss_cold by 26 mV.
 
 The energy bound
 ----------------
