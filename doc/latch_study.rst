@@ -697,17 +697,17 @@ Where the energy goes
 
 ``python -m maglatchlib.energy_split NETLIST --corners CORNER ...`` splits the energy bench's figures by part. For each corner it makes one transient run of ``benches/energy_split.sp``, which is the energy bench with each device's channel current saved, and one AC run of ``benches/energy_node_capacitance.sp`` for the hand comparison below. The command sorts the netlist's devices into the pair, the precharge switches, the foot, the two buffer stages and the dummies by their type and terminals. It stops on a device that fits no class and on a class that has no device.
 
-VDD's energy splits into three parts. The output buffers take the current that flows from VDD through the PMOS devices of both stages on both sides. The PMOS pair takes its own current from VDD. The rest holds leakage and the wells, and also what remains of the currents of the capacitors on VDD, which cancel over whole cycles only to within the integration error of the bench's time step. That error is larger than the leakage, so the rest reads slightly below zero at both corners. A copy of the bench with a maximum step of 23 ps instead of 21 ps, run at tt at the same commit, moved the rest by 0.16 fJ, the buffers by 0.1 % and the pair by 0.4 %. Within the pair, the crowbar is the current that passes straight through into the NMOS pair. For each node it is VDD times the integral of the smaller of the PMOS current into the node and the NMOS current out of it, taken while both flow that way.
+VDD's energy splits into three parts. The output buffers take the current that flows from VDD through the PMOS devices of both stages on both sides. The PMOS pair takes its own current from VDD. The rest holds leakage and the wells, and also what remains of the currents of the capacitors on VDD, which cancel over whole cycles only to within the integration error of the bench's time step. At the bench's 10 ps step the rest reads +0.01 fJ at tt and +0.04 fJ at ff_hot. At the earlier 21 ps step it read slightly below zero, since the integration error then outweighed the leakage. Within the pair, the crowbar is the current that passes straight through into the NMOS pair. For each node it is VDD times the integral of the smaller of the PMOS current into the node and the NMOS current out of it, taken while both flow that way.
 
 The kit's PSP model reports a device's channel current (``ids``) above zero whichever way the netlist draws the device, and gives the direction in ``sdint``. The extracted netlist draws about half of its fingers with drain and source swapped, so the split reads both. As a check, the command works out the precharge rails' energy from the precharge switches' currents, and the VDD and clock parts by an integration of its own. It stops if any of these, or their total, differs by more than 0.5 % from the figures that the energy bench prints in the same run.
 
 ``tests/test_energy_split.py`` holds the classification on a made-up netlist, the sign of the saved currents against 0 V sources in series, and the split of a latch whose nodes are held by sources, so that every part is known. That split reads back within 1 %, with the smaller current at one node in the PMOS pair and at the other in the NMOS pair.
 
-The tables come from the extracted netlist of the chosen size, made with ``signoff extract signoff/latch.toml latch`` and run with ``python -m maglatchlib.energy_split build/extracted/latch.spice --corners tt ff_hot --folder build/energy_split --workers 2 --table doc/latch_energy_split_table.rst`` at commit 7fabc8f. Only tt and ff_hot were run.
+The tables come from the extracted netlist of the chosen size, made with ``signoff extract signoff/latch.toml latch`` and run with ``python -m maglatchlib.energy_split build/extracted/latch.spice --corners tt ff_hot --folder build/energy_split --workers 2 --table doc/latch_energy_split_table.rst`` at commit ac1bf47, with the bench's 10 ps step. Only tt and ff_hot were run.
 
 .. include:: latch_energy_split_table.rst
 
-At ff_hot the crowbar is the largest part of VDD's energy. It takes three fifths of the pair's energy there, and two thirds of the energy that ff_hot adds over tt. This fits the fast corner's lower PMOS threshold, which turns the pair on earlier in the dip, while the NMOS pair and the foot still conduct. At tt the output buffers take more than the crowbar. They take about a fifth of the total at both corners. The smaller foot of the chosen size cut the crowbar at ff_hot from 41.7 fJ, the figure of the same command on attempt 3's extracted netlist at commit d7c7604.
+At ff_hot the crowbar is the largest part of VDD's energy. It takes two thirds of the pair's energy there, and seven tenths of the energy that ff_hot adds over tt. This fits the fast corner's lower PMOS threshold, which turns the pair on earlier in the dip, while the NMOS pair and the foot still conduct. At tt the output buffers take about as much as the crowbar. They take about a sixth of the total at both corners. The foot of 1.4 µm raised the crowbar at ff_hot from the 26.1 fJ of attempt 7 (the same command at commit 7fabc8f, at the 21 ps step) to 39.8 fJ.
 
 The node part is the energy that charges A and B in a decision. In the run it is the precharge rails' energy plus the pair's energy less its crowbar. The hand calculation takes C_A and C_B as the node's wiring plus its device capacitance. The wiring is the sum of the extracted netlist's wiring capacitors on the node, where the capacitor between A and B counts for both. The device capacitance is the mean AC capacitance of the node across its swing, on the netlist without its wiring, with the node's precharge rail and F moving with it. The loser climbs from its lowest level through its rail and the winner from the lowest level of its dip through the PMOS pair, both to 1.2 V, so each decision costs
 
@@ -716,6 +716,8 @@ The node part is the energy that charges A and B in a decision. In the run it is
     E = VDD · (C_loser · (VDD - V_loser) + C_winner · (VDD - V_winner))
 
 The lowest levels come from the same run, and each node is weighed by the decisions it won and lost. The hand figure lies below the run at both corners, further at ff_hot. It leaves out node F, which the rails recharge through the NMOS pair to its precharge level in every decision, the device capacitance between the node and its rail or F, which the measurement moves with the node, and leakage from the rails while the latch precharges. It also counts the capacitor between A and B at the full swing of both nodes, while in the run the precharge moves much of its charge from one rail to the other.
+
+The table also gives each node's capacitance with F held, which includes the device capacitance between the node and F. It reads 39.0 fF at tt and 40.1 fF at ff_hot, against 32.2 fF and 32.9 fF with F moving. The hand calculation keeps the figure with F moving, since F falls with the nodes in a decision. With F held it would read about a fifth higher.
 
 First buffer stage
 ------------------
@@ -836,7 +838,7 @@ The table gives both products for every attempt with one form of each bench. Att
 
 Each product's standard error is about a tenth of it. No attempt lies under both bounds. Only attempt 3 comes within one standard error of both, 242 ± 26 and 2629 ± 264 fJ·mV². Scaled to 100 fJ it would read about 1.56 mV of noise and a sigma of 5.13 mV, on both limits with no margin, and against the bounds with margin it lies 2.4 and 1.9 standard errors over. The attempts split into two groups. Attempts 0, 1, 2, 4 and 5 lie under 225 fJ·mV² in E × noise², with feet of 1 to 3 µm and, for attempts 0 and 1, more node wiring and a weak PMOS pair, but all of them lie at 2771 fJ·mV² or more in E × sigma². Attempts 11 and 12 lie under 2500 fJ·mV² in E × sigma², but at 265 and 264 fJ·mV² in E × noise². The lever that separates the groups is the foot. A large foot shortens the first fall through the NMOS pair, over which the pair's noise acts, and pays for it in crowbar current, which does nothing for the offset. A small foot saves that energy and lengthens the fall. Attempt 7 to attempt 6 to attempt 5 show it at fixed pairs, a foot of 0.7, 1 and 2 µm giving 1.513, 1.523 and 1.248 mV of noise for 127.1, 131.5 and 142.3 fJ.
 
-The split of the chosen size at ff_hot shows where the energy goes (the tables in the section above, at commit 2c26f08). Of 160.5 fJ, the rails' recharge of the loser and of F takes 66.8 fJ, the winner's climb back from its dip through the PMOS pair 20.4 fJ, the crowbar in the pair 38.4 fJ, the output buffers 25.6 fJ and the clock pin 9.4 fJ. The node part, 87.3 fJ, charges 32.9 fF on each node, 9.1 fF of wiring and 23.8 fF of devices, about 2.7 fJ for each fF added to both nodes. The overheads, 73.3 fJ, take 46 % of the total. Against attempt 7, the third round added 14.9 fJ in the rails, 3.6 fJ in the dip, 12.2 fJ in the crowbar, 0.9 fJ in the buffers and 1.9 fJ at the clock pin.
+The split of the chosen size at ff_hot shows where the energy goes (the tables in the section above, at commit ac1bf47 with the 10 ps step). Of 162.3 fJ, the rails' recharge of the loser and of F takes 66.8 fJ, the winner's climb back from its dip through the PMOS pair 20.5 fJ, the crowbar in the pair 39.8 fJ, the output buffers 25.6 fJ and the clock pin 9.4 fJ. The node part, 87.3 fJ, charges 32.9 fF on each node, 9.1 fF of wiring and 23.8 fF of devices, about 2.7 fJ for each fF added to both nodes. With the coupling from the node to F included, each node carries 40.1 fF. The overheads, 74.9 fJ, take 46 % of the total. Against attempt 7's split at the 21 ps step, the third round added 14.9 fJ in the rails, 3.7 fJ in the dip, 13.7 fJ in the crowbar, 0.9 fJ in the buffers and 2.0 fJ at the clock pin.
 
 Scaled to 100 fJ, the chosen size would read about sqrt(160.5 / 100) × 1.282 = 1.62 mV of noise at ss_hot, over the limit, even if the buffers and the clock pin scaled with it. The size with the least E × noise², attempt 0, meets the offset rows over 200 samples at 190.5 fJ, but at 100 fJ its E × sigma² of 3888 fJ·mV² gives a sigma of 6.2 mV. To meet both bounds, a size would need the node part and the offset of attempts 11 and 12 with the noise of attempts 0 to 2, 15 % less E × noise² at the same E × sigma², or a third less with the margins. That asks for a foot that conducts strongly during the first fall and not during the crowbar phase, which the levers tried so far do not give. The second round tried a smaller foot, a cut in the node wiring and skewed first buffer stages (the sections above), and the plan records a corner-stable foot and a foot cut on decision, none of which gained more than a few fJ. The energy row is therefore out of reach in this topology with the offset and noise rows met, and it stays on the pending list.
 
