@@ -14,7 +14,7 @@ The ``energy`` bench (``benches/energy.sp``) runs 16 cycles of 62.5 ns with CLK 
 
 The bench reads its maximum step from the parameter ``max_step``, which is 10 ps in CI, and ``signoff sim signoff/latch.toml energy --at max_step=2p`` runs it at 2 ps. After each clock corner, ngspice takes 1.5 steps to regain its full step and then runs through the flat phase in equal steps. Where the rest of the phase is a whole number of steps, as for the phases of 58.475 ns and 3.975 ns at 2 ps and at 10 ps, rounding over thousands of steps leaves the last one attoseconds short of the next corner, and the step of attoseconds to that corner stops ngspice with "Timestep too small". The source ``Vbreaks`` therefore adds breakpoints at 3.000025 ns and 30.000025 ns into every cycle, 25 fs off the grid of the clock's corners, which leaves at least 25 fs before each corner at any step in whole tenths of a picosecond. It drives a node of its own and changes no waveform that the bench measures. At 21 ps it moves the figure at tt from 109.4364 fJ (``signoff sim signoff/latch.toml energy --corner tt`` at commit 479165a) to 109.4357 fJ.
 
-``make energy-step`` runs the bench on the extracted latch at the CI step and at 2 ps at the five corners, two runs at a time, through ``python -m maglatchlib.energy_step``. It prints both figures of each corner with their difference and CPU time, and fails when a corner differs by 0.5 % or more or a run gives no figure. At 21 ps, the step before, the bench read below the 2 ps run at every corner and by more than 0.5 % at ff_cold and ff_hot. CI therefore runs at 10 ps, which holds every corner within the limit for twice the CPU time of 21 ps. The table comes from ``make energy-step`` at commit ee05406, on the latch sizes of that commit, which took 11 min 37 s on two cores. The 21 ps columns come from ``python -m maglatchlib.energy_step build/extracted/latch.spice --fine 21p`` at the same commit, whose figures equal those of ``signoff sim signoff/latch.toml energy --at max_step=21p`` to seven digits.
+``make energy-step`` runs the bench on the extracted latch at the CI step and at 2 ps at the five corners, two runs at a time, through ``python -m maglatchlib.energy_step``. It prints both figures of each corner with their difference and CPU time, and fails when a corner differs by 0.5 % or more or a run gives no figure. At 21 ps, the step before, the bench read below the 2 ps run at every corner and by more than 0.5 % at ff_cold and ff_hot. CI therefore runs at 10 ps, which holds every corner within the limit for twice the CPU time of 21 ps. The first table comes from ``make energy-step`` at commit ee05406, on the sizes of attempt 7, which took 11 min 37 s on two cores. The 21 ps columns come from ``python -m maglatchlib.energy_step build/extracted/latch.spice --fine 21p`` at the same commit, whose figures equal those of ``signoff sim signoff/latch.toml energy --at max_step=21p`` to seven digits.
 
 .. list-table:: Energy per decision in fJ at three maximum steps, with the difference from 2 ps and the CPU seconds of each run
    :header-rows: 1
@@ -73,6 +73,36 @@ The bench reads its maximum step from the parameter ``max_step``, which is 10 ps
      - 40.6
      - 205.5
      - 20.6
+
+On the chosen size, ``make energy-step`` at commit 8a9dcb6 took 12 min 21 s with two runs at a time, while other runs shared the machine. Its largest difference is -0.286 %, at ff_cold.
+
+.. list-table:: Energy per decision in fJ of the chosen size at the CI step and at 2 ps, ``make energy-step`` at commit 8a9dcb6
+   :header-rows: 1
+
+   * - Corner
+     - 10 ps (CI)
+     - 2 ps
+     - 10 ps against 2 ps
+   * - tt
+     - 137.245
+     - 137.455
+     - -0.153 %
+   * - ss_cold
+     - 121.997
+     - 122.049
+     - -0.042 %
+   * - ss_hot
+     - 142.296
+     - 142.454
+     - -0.111 %
+   * - ff_cold
+     - 137.071
+     - 137.464
+     - -0.286 %
+   * - ff_hot
+     - 162.282
+     - 162.742
+     - -0.283 %
 
 .. list-table:: Checks of the benches, from ``make test``
    :header-rows: 1
@@ -718,6 +748,17 @@ The node part is the energy that charges A and B in a decision. In the run it is
 The lowest levels come from the same run, and each node is weighed by the decisions it won and lost. The hand figure lies below the run at both corners, further at ff_hot. It leaves out node F, which the rails recharge through the NMOS pair to its precharge level in every decision, the device capacitance between the node and its rail or F, which the measurement moves with the node, and leakage from the rails while the latch precharges. It also counts the capacitor between A and B at the full swing of both nodes, while in the run the precharge moves much of its charge from one rail to the other.
 
 The table also gives each node's capacitance with F held, which includes the device capacitance between the node and F. It reads 39.0 fF at tt and 40.1 fF at ff_hot, against 32.2 fF and 32.9 fF with F moving. The hand calculation keeps the figure with F moving, since F falls with the nodes in a decision. With F held it would read about a fifth higher.
+
+Junctions of the foot node
+--------------------------
+
+The extraction gives the foot node F more junction than the layout draws. One end dummy of the NMOS row carries the node's whole diffusion on its source on top of every other device's share, and the other end dummy is written with as=0, for which the kit's model puts in its own junction figures. In simulation F of the chosen size therefore carries 11.98 µm² and 104.8 µm of junction, against 6.20 µm² and 39.5 µm drawn. The rows are judged on signoff's extraction, and the project does not change it, so ``make foot-junction`` shows what the extra junction costs. It measures F's drawn diffusion from the GDS and writes a copy of the extracted netlist whose junctions on F total the drawn figures. In the copy the pair and foot devices keep their own junctions and the dummies share the rest. The command then runs the regen and energy benches at the five corners, and the flip bench in its CI form at ss_hot and ff_hot, on both netlists. It also checks the energy change against the charge that the removed junctions take over F's swing in the energy bench, times VDD, and fails if the two differ by more than a factor of 1.43.
+
+The table comes from ``make foot-junction`` on the chosen size, at commit 8a9dcb6. Its first line records uncommitted changes, which were edits of the documents only.
+
+.. include:: latch_foot_junction_table.rst
+
+With F at its drawn junction, the energy reads 4.4 to 5.8 % less, 154.6 fJ against 162.3 fJ at ff_hot and 130.3 fJ against 137.2 fJ at tt. The hand figure of the change is 7.45 fJ at tt and 8.19 fJ at ff_hot, against 6.90 and 7.72 fJ from the runs. tau moves by less than 0.01 %. The noise reads 1.196 ± 0.064 mV against 1.282 ± 0.068 mV at ss_hot and 1.172 ± 0.062 mV against 1.302 ± 0.069 mV at ff_hot, 0.9 and 1.4 combined standard errors apart, so a single run of each cannot tell how much of that is real. No row changes its verdict. The energy row misses at every corner either way, and the noise and tau rows are met either way. No pending row therefore takes a 'tool:' reason for it.
 
 First buffer stage
 ------------------
