@@ -91,7 +91,7 @@ To rerun the study of the first buffer stage and rewrite its tables in `doc/latc
 
     make buffer-study
 
-Five targets run the latch benches' long forms and checks for the study, outside CI. Their figures are in `doc/latch_study.rst`.
+Six targets run the latch benches' long forms and checks for the study, outside CI. Their figures are in `doc/latch_study.rst`.
 
 | Target | What it runs |
 |---|---|
@@ -100,6 +100,7 @@ Five targets run the latch benches' long forms and checks for the study, outside
 | `make flip-long` | the flip bench at the five corners with 700 decisions at each main level and seeds offset by 1000, into `build/flip-long/` |
 | `make flip-check` | 300 early-stopped decisions of the flip bench at tt and at ss_hot against the same decisions run to the full strobe, into `build/flip-check/` |
 | `make energy-step` | the energy bench at its CI step beside a 2 ps step at the five corners, with the CPU time of each; it fails at a difference of 0.5 % or more |
+| `make foot-junction` | the regen and energy benches at the five corners and the flip bench at ss_hot and ff_hot, on the extracted latch and on a copy whose foot node carries its drawn junction, into `doc/latch_foot_junction_table.rst` |
 
 ## Reading the verdict
 
