@@ -272,7 +272,7 @@ With the sizes of attempt 3, the cut takes tau down by 13 to 14 % at every corne
 Sizing attempts
 ---------------
 
-Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the same sizes in ``xschem/latch.sch``, and is then built and signed off whole with ``signoff run signoff/latch.toml``. Attempt 0 is the first cell at commit 843cd90. Attempts 1 to 3 used the generator of commit fb718ab and attempt 4 that of commit 398842f, whose latch generator is the same. Attempts 5 to 9 use the generator of commit 772f147, which cuts the node wiring (the section above). Attempt 5 is commit 69c88e0 and attempt 7 commit 3eeeb15, each signed off whole. Attempts 6, 8 and 9 ran the drc, lvs, pex and spec checks (``signoff run signoff/latch.toml --only drc,lvs,pex,spec``) with their sizes applied to that generator and the schematic. Attempts 10 to 12 form the third round, on the generator of commit 479165a, whose drawing is that of commit 772f147. Each is a commit of its own, 38df789, 7803880 and 2c26f08, signed off whole with ``signoff run signoff/latch.toml`` in a clean worktree of that commit. The precharge switches stay at 0.5 / 0.13 µm throughout. DRC, LVS and extraction pass in every attempt.
+Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the same sizes in ``xschem/latch.sch``, and is then built and signed off whole with ``signoff run signoff/latch.toml``. Attempt 0 is the first cell at commit 843cd90. Attempts 1 to 3 used the generator of commit fb718ab and attempt 4 that of commit 398842f, whose latch generator is the same. Attempts 5 to 9 use the generator of commit 772f147, which cuts the node wiring (the section above). Attempt 5 is commit 69c88e0 and attempt 7 commit 3eeeb15, each signed off whole. Attempts 6, 8 and 9 ran the drc, lvs, pex and spec checks (``signoff run signoff/latch.toml --only drc,lvs,pex,spec``) with their sizes applied to that generator and the schematic. Attempts 10 to 12 form the third round, on the generator of commit 479165a. Each is a commit of its own, 38df789, 7803880 and 2c26f08, signed off whole with ``signoff run signoff/latch.toml`` in a clean worktree of that commit. The precharge switches stay at 0.5 / 0.13 µm throughout. DRC, LVS and extraction pass in every attempt.
 
 .. list-table:: Sizes, W / L in µm with four fingers per pair device and two in the foot
    :header-rows: 1
