@@ -518,7 +518,7 @@ C {lab_pin.sym} 3240 -130 2 0 {name=l123 lab=pd}
 C {lab_pin.sym} 3240 -180 2 0 {name=l124 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3220 -180 0 0 {name=Mp2p
 l=0.13u
-w=2u
+w=2.4u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -542,7 +542,7 @@ C {lab_pin.sym} 3460 -130 2 0 {name=l131 lab=CLK}
 C {lab_pin.sym} 3460 -180 2 0 {name=l132 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3440 -180 0 0 {name=Mp3p
 l=0.13u
-w=6u
+w=7u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -554,7 +554,7 @@ C {lab_pin.sym} 3460 50 2 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 3460 0 2 0 {name=l136 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3440 0 0 0 {name=Mp3n
 l=0.13u
-w=3u
+w=3.6u
 ng=4
 m=1
 model=sg13_lv_nmos
