@@ -99,20 +99,22 @@ def spice_number(text):
     return float(match[1]) * SUFFIXES.get(match[2], 1.0)
 
 
-def read_netlist(text, cell="latch"):
-    """The devices and capacitors of one subcircuit. Sources and resistors pass, other elements fail."""
-
-    # Join the continuation lines
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+def logical_lines(text):
+    """The netlist's lines with their continuations joined, each with its first and last line index."""
+    joined = []
+    for index, line in enumerate(text.splitlines()):
+        if line.startswith("+") and joined:
+            words, first, _ = joined[-1]
+            joined[-1] = (words + " " + line[1:], first, index)
         else:
-            lines.append(line)
+            joined.append((line, index, index))
+    return joined
 
-    # Find the cell's lines
+
+def subcircuit_lines(text, cell):
+    """The words of each element line of one subcircuit, with its first and last line index."""
     body = None
-    for line in lines:
+    for line, first, last in logical_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -122,9 +124,15 @@ def read_netlist(text, cell="latch"):
         elif keyword == ".ends" and body is not None:
             break
         elif body is not None:
-            body.append(words)
+            body.append((words, first, last))
     if body is None:
         raise SplitError(f"no .subckt {cell} in the netlist")
+    return body
+
+
+def read_netlist(text, cell="latch"):
+    """The devices and capacitors of one subcircuit. Sources and resistors pass, other elements fail."""
+    body = [words for words, _, _ in subcircuit_lines(text, cell)]
 
     # Read each element
     netlist = Netlist([], [])

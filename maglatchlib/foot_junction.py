@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from maglatchlib import energy_split
-from maglatchlib.energy_split import SplitError, spice_number
+from maglatchlib.energy_split import SplitError, spice_number, subcircuit_lines
 from maglatchlib.layoutcheck import Extraction, LayoutCheckError, read_cell
 from maglatchlib.ngspice import CORNERS, SpiceError, read_figures, revision, run_deck
 from maglatchlib.pdk import LAYERS, KitError, kit_file
@@ -91,36 +91,12 @@ class Drawn:
     strips: int
 
 
-def logical_lines(text):
-    """The netlist's lines with their continuations joined, each with its first and last line index."""
-    joined = []
-    for index, line in enumerate(text.splitlines()):
-        if line.startswith("+") and joined:
-            words, first, _ = joined[-1]
-            joined[-1] = (words + " " + line[1:], first, index)
-        else:
-            joined.append((line, index, index))
-    return joined
-
-
 def read_devices(text, cell=CELL):
     """The MOS devices of one subcircuit. A garbled device line or an unknown element fails."""
-
-    # Find the cell's lines
-    body = None
-    for line, first, last in logical_lines(text):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
-            body = []
-        elif keyword == ".ends" and body is not None:
-            break
-        elif body is not None:
-            body.append((words, first, last))
-    if body is None:
-        raise JunctionError(f"no .subckt {cell} in the netlist")
+    try:
+        body = subcircuit_lines(text, cell)
+    except SplitError as error:
+        raise JunctionError(str(error)) from None
 
     # Read each device line
     devices = []
