@@ -53,7 +53,7 @@ Two inverters buffer CK into ``ckn`` and ``ckb``. From ``ckb`` two branches of a
      - 10 µm by 10 µm
      - ``ds`` rises about 2.4 ns after ``ckb`` rises and raises STB
 
-CLK is ``ckb`` and ``ddn`` and ``enr``, made by a NAND3 and a driver of three inverters that grow to 7 µm by 3.6 µm in four fingers. The driver was widened from 6 µm by 3 µm, with its middle stage from 2 µm to 2.4 µm of PMOS, when the latch of commit 2c26f08 loaded CLK with a larger foot and the rise at ss_hot_low_rc_wcs read 100.02 ps. With it, ``signoff run signoff/pulse_gen.toml`` reads a rise of 98.86 ps and a fall of 89.57 ps there. The other tables of this guide were not rerun with the wider driver. STB is the driver's first stage output ``p`` and ``ds``, made by a NAND2 and one inverter, so a strobe can only rise inside a pulse. ``enr`` is EN retimed by a clocked-inverter latch that is transparent while CK is low and holds while CK is high.
+CLK is ``ckb`` and ``ddn`` and ``enr``, made by a NAND3 and a driver of three inverters that grow to 7 µm by 3.6 µm in four fingers. The driver was widened from 6 µm by 3 µm, with its middle stage from 2 µm to 2.4 µm of PMOS, when the latch of commit 2c26f08 loaded CLK with a larger foot and the rise at ss_hot_low_rc_wcs read 100.02 ps. With it, ``signoff run signoff/pulse_gen.toml`` at commit cb021b8 reads a rise of 98.86 ps and a fall of 89.57 ps there. The other tables of this guide were not rerun with the wider driver. STB is the driver's first stage output ``p`` and ``ds``, made by a NAND2 and one inverter, so a strobe can only rise inside a pulse. ``enr`` is EN retimed by a clocked-inverter latch that is transparent while CK is low and holds while CK is high.
 
 Why an RC delay
 ~~~~~~~~~~~~~~~
