@@ -21,7 +21,7 @@ Findings of the first review
      - The white noise currents at A and B stay on while the nodes sit behind the precharge switches, so the noise row reads well above the true figure.
      - high
      - Each current source is a behavioural source, the ``trnoise`` value times a smooth window taken from V(CLK), so it acts only during evaluation.
-     - The flip bench prints the sampled difference at release beside sqrt(kT/C) at every corner (``doc/flip.rst``). In ``signoff run signoff/latch.toml`` at commit 2c26f08 it reads 30 to 40 % above, as much as the rails' density from ``.noise`` gives, since the kit's PMOS model makes 1.89 times 4kT·g_ds of channel noise at zero drain voltage. The 10 % aim is not met, and the cause is not the current sources, which are windowed.
+     - The flip bench prints the sampled difference at release beside sqrt(kT/C) at every corner (``doc/flip.rst``). In ``signoff run signoff/latch.toml`` at commit 2c26f08 it reads 30 to 40 % above, as much as the rails' density from ``.noise`` gives, since the kit's PMOS model makes 1.89 times 4kT·g_ds of channel noise at zero drain voltage. The 10 % aim is not met, and the cause is not the current sources, which are windowed. The pair's sources carry the metastable density through the first fall, where the pair is off or weak, so ``noise_mv`` bounds the curve's width from above (``doc/flip.rst``).
    * - R2. The Verilog-A view cannot draw random noise
      - OpenVAF refuses the random-number functions and ``white_noise`` acts only in ``.noise``, so the model either fails to build or decides the same way every cycle.
      - high
@@ -66,7 +66,7 @@ Findings of the first review
      - The product sigma² × E has a lower bound set by the NMOS gates, and the starting size after extraction already sits near the most that both rows allow.
      - high
      - The study sizes for the energy row at ff, 125 °C after extraction first and takes the lowest offset that leaves. The evaluation phase is 4 ns of each 62.5 ns cycle. The study reports sigma² × E at every corner and keeps a record of attempts for each row that misses.
-     - The energy and offset rows in CI, and ``doc/latch_study.rst``, which records thirteen sizes, attempts 0 to 12, in two layouts, and the energy bound that the offset and noise rows set. In ``signoff run signoff/latch.toml`` at commit 2c26f08 the offset rows are met, and the energy row is missed at every corner, with 160.5 fJ at ff, 125 °C. It stays on the pending list as out of reach, by the study's bound. Without wiring the same sizes read 121.2 fJ at ff, 125 °C (``signoff sim signoff/latch.toml energy regen --schematic`` at commit 2c26f08), so at this size no wiring lets the row hold.
+     - The energy and offset rows in CI, and ``doc/latch_study.rst``, which records thirteen sizes, attempts 0 to 12, in two layouts, and their products of energy with sigma² and noise². In ``signoff run signoff/latch.toml`` at commit 2c26f08 the offset rows are met, and the energy row is missed at every corner, with 160.5 fJ at ff, 125 °C. Every attempt misses it at ff, 125 °C, and it stays on the pending list as unmet. Without wiring the same sizes read 121.2 fJ at ff, 125 °C (``signoff sim signoff/latch.toml energy regen --schematic`` at commit 2c26f08), so at this size no wiring lets the row hold.
    * - R11. tau at ss, -40 °C fails after extraction at the starting size
      - Wiring capacitance takes tau at the cold slow corner past its 60 ps limit.
      - medium
@@ -170,7 +170,7 @@ Review runs on the extracted cell of commit 1fa8dbc, the size of attempt 7, took
      - 6.32 ns against the 6 ns limit at that crossing.
      - medium
      - The limits file holds four crossings as corners, and the delay is to be centred between the limits.
-     - The pulse generator's rows at its nine locked corners in CI read 6.32 ns at that crossing, which stands on the pending list. The centred delay and the project's crossing table are not built yet.
+     - In ``signoff run signoff/pulse_gen.toml`` at commit 7d80ea1 the pulse row fails at both ss crossings at 1.14 V with the passives at wcs (``doc/pulse_gen.rst``), and it stands on the pending list. The centred delay and the project's crossing table are not built yet.
    * - R21. A ±40 mV offset window loses the mis-size fault's samples
      - The faulted cell's samples lie near -30 to -45 mV, so a ±40 mV window leaves some without a value.
      - high

@@ -127,14 +127,14 @@ Hand calculation
 
 The figures of this section come from the flip bench's logs of ``signoff run signoff/latch.toml`` at commit 2c26f08, unless a paragraph names another run.
 
-The rail sources reach each node through the switch's conductance G, and the difference A - B sees C_p. They leave a difference of variance S_v G / (4 C_p) at the release. A white current of one-sided density S_i between the nodes, injected at time s after the release, counts as 1/g(s) of itself at the release, which adds S_i W / (2 C_m²). Growth as exp(t/tau) from the release would give W = tau/2 and the plain form S_i tau / (4 C_m²), which ``hand_noise_tau_mv`` uses. The latch first falls through the NMOS pair, where the difference grows slowly, so W is 65 ps at tt against tau/2 = 17 ps.
+The rail sources reach each node through the switch's conductance G, and the difference A - B sees C_p. They leave a difference of variance S_v G / (4 C_p) at the release. A white current of one-sided density S_i between the nodes, injected at time s after the release, counts as 1/g(s) of itself at the release, which adds S_i W / (2 C_m²). Growth as exp(t/tau) from the release would give W = tau/2 and the plain form S_i tau / (4 C_m²), which ``hand_noise_tau_mv`` uses. The latch first falls through the NMOS pair, where the difference grows slowly, so W is 65 ps at tt against tau/2 = 17 ps. The calculation gives the pair its metastable density over the whole of W, as the bench does, so it checks how the bench sizes its sources and not the cell's own noise.
 
 Each part was checked alone on the previous size, attempt 7, and not again on this one. There a run at tt with the pair's sources turned off read a sigma of 0.55 ± 0.07 mV against 0.64 mV from the rails' part, and one with the rails' sources turned off read 0.95 ± 0.10 mV against 0.97 mV from the pair's part with W. These were runs of 7 levels of 40 decisions with ``trnoise`` sources, from a scratch script that is not in the repository.
 
 Which term decides ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ss_hot has the highest hand figure of the five corners, and there the pair's part decides. It gives 0.97 mV of the hand figure of 1.17 mV, 68 % of its variance, against 0.66 mV from the rails. The slow first fall through the NMOS pair gives W = 86 ps against tau/2 = 22 ps, so the pair's noise acts over nearly four times the span that tau alone would give. The rails' part follows the kit's PMOS model, whose channel noise at zero drain voltage is 1.89 times 4kT·g_ds (the last check below). With the textbook 4kT·g_ds, the rails' variance would be 1/1.89 of what it is, and the CI figure of 1.282 mV at ss_hot would read 1.20 mV, since sqrt(1.282² - 0.662² × (1 - 1/1.89)) = 1.20. The noise at ss_hot therefore turns on the pair, and then on the kit's switch noise model.
+ss_hot has the highest hand figure of the five corners, and there the pair's part of the bench's figure decides. It gives 0.97 mV of the hand figure of 1.17 mV, 68 % of its variance, against 0.66 mV from the rails. The slow first fall through the NMOS pair gives W = 86 ps against tau/2 = 22 ps, so the pair's noise acts over nearly four times the span that tau alone would give. The rails' part follows the kit's PMOS model, whose channel noise at zero drain voltage is 1.89 times 4kT·g_ds (the last check below). With the textbook 4kT·g_ds, the rails' variance would be 1/1.89 of what it is, and the CI figure of 1.282 mV at ss_hot would read 1.20 mV, since sqrt(1.282² - 0.662² × (1 - 1/1.89)) = 1.20. The bench's figure at ss_hot therefore turns on the pair's sources, and then on the kit's switch noise model.
 
 Results
 -------
@@ -199,7 +199,7 @@ The figures come from the flip bench of ``signoff run signoff/latch.toml`` at co
      - 0.66
      - 0.48
 
-The noise row (at most 1.5 mV) is met at every corner. Its worst figure, at ff_hot, lies 2.9 of its standard errors under the limit, and the figure at ss_hot 3.2. The project's row ``noise_se`` holds the standard error to at most 6 % of sigma at every corner, and is met with 5.27 to 5.33 %. The long form of the study (``doc/latch_study.rst``) draws other noise on the same sizes.
+``noise_mv`` bounds the width of the cell's flip curve from above, for the reason that the last section gives. The noise row (at most 1.5 mV) is met at every corner. Its worst figure, at ff_hot, lies 2.9 of its standard errors under the limit, and the figure at ss_hot 3.2. The project's row ``noise_se`` holds the standard error to at most 6 % of sigma at every corner, and is met with 5.27 to 5.33 %. The long form of the study (``doc/latch_study.rst``) draws other noise on the same sizes.
 
 The p_zero row is met at tt with 49.1 ± 1.6 % (491 ones in 1000). The curve fitted without those decisions gives 51.3 ± 3.0 % at 0 V, 0.66 combined standard errors above the count. In the long form (``make flip-long`` at commit 2c26f08) the count of 48.6 ± 1.6 % (486 ones in 1000) lies 0.18 combined standard errors below the fit's 49.2 ± 2.7 %. The review of commit 1fa8dbc, on the size of attempt 7, found the fit above the count, 59.5 % against 54.8 ± 1.1 %, 2.8 standard errors apart, with the bench's earlier levels and its carried-over rail noise. On this size both runs give gaps of the review's sign and within 0.7 standard errors, which sampling explains, and on attempt 7 the bench's two runs gave gaps of both signs within 1.3. The cause of the review's larger gap has not been found. The count is the figure that the p_zero row judges. It agrees with the layout's systematic offset, -0.024 mV with QA loaded from the ``load_shift`` bench, which with the fitted sigma of 1.031 mV gives 50.9 %, 1.2 standard errors of the count above it.
 
@@ -264,4 +264,8 @@ The CI form takes 600 decisions at each corner and 1000 more at tt, 4000 in all,
 What the bench leaves out
 -------------------------
 
-The densities are read at one frequency each, 100 MHz for the rails and 1 GHz for the pair, and the pair's density is that of the metastable point while it acts through the whole evaluation, the fall of the common mode included. Each decision starts from a settled precharge at its level, so the bench sees no memory of the previous decision, as the 58 ns precharge of the 16 MHz cycle intends. On this size the noise row holds by at least 2.9 standard errors and the p_zero count lies within one of 50 %, so a redraw after a layout change would have to move a figure by about three of its standard errors or more to cross a limit.
+The densities are read at one frequency each, 100 MHz for the rails and 1 GHz for the pair.
+
+The pair's sources carry the density of the metastable point from the release on. Through the first fall, while F falls and the common mode leaves VDD, the pair's devices are off or weak and make less noise than that. A noise charge on A or B in that span counts in full at the decision, since it sees the whole growth, as the bench's own W of several times tau/2 shows. ``noise_mv`` therefore bounds the curve's width from above. The project has not measured how far the cell's own width lies below it, so an imbalance worked out from a count with ``noise_mv`` as sigma reads too large, by the ratio of ``noise_mv`` to the cell's own width.
+
+Each decision starts from a settled precharge at its level, so the bench sees no memory of the previous decision, as the 58 ns precharge of the 16 MHz cycle intends. On this size the noise row holds by at least 2.9 standard errors and the p_zero count lies within one of 50 %, so a redraw after a layout change would have to move a figure by about three of its standard errors or more to cross a limit.

@@ -158,7 +158,7 @@ The limits are 60 ps for tau and 100 fJ for the energy at every corner.
    * - ``offset_unloaded_mv``
      - -0.051 mV
      - none yet
-   * - ``noise_mv``
+   * - ``noise_mv``, an upper bound on the flip curve's width
      - 1.031 ± 0.055 mV
      - 1.5 mV
    * - ``p_zero_pct``
@@ -168,6 +168,6 @@ The limits are 60 ps for tau and 100 fJ for the energy at every corner.
      - 116.65 µm²
      - 120 µm²
 
-DRC, LVS and extraction pass. tau, both offset rows, the noise row, the p_zero row, the area and the project's rows ``load_shift`` and ``noise_se`` are met. The offset rows hold over their 200 samples, and the 300 samples of the study's long form (``make offset-long`` at commit 2c26f08) read a sigma of 4.03 mV. The noise row holds at every corner, with its worst figure at ff_hot, as ``doc/flip.rst`` gives. The energy row is missed at every corner and stays on the pending list. Without wiring the same sizes meet it at tt and ss_cold only, so at this size the row no longer turns on the wiring of A and B alone. The latch study gives the attempts and the analysis.
+DRC, LVS and extraction pass. tau, both offset rows, the noise row, the p_zero row, the area and the project's rows ``load_shift`` and ``noise_se`` are met. The offset rows hold over their 200 samples, and the 300 samples of the study's long form (``make offset-long`` at commit 2c26f08) read a sigma of 4.03 mV. The noise row holds at every corner, with its worst figure at ff_hot, as ``doc/flip.rst`` gives. ``noise_mv`` bounds the flip curve's width from above, since the flip bench gives the pair its noise density at the metastable point through the first fall, where the pair is off or weak. The energy row is missed at every corner and stays on the pending list. Without wiring the same sizes meet it at tt and ss_cold only, so at this size the row no longer turns on the wiring of A and B alone. The latch study gives the attempts and the analysis.
 
 The project's own row ``load_shift`` holds the offset shift that 10 fF on QA alone causes. Its bench, ``benches/load_shift.sp``, finds the input-referred offset by the offset bench's bisection with QA loaded and with both outputs unloaded. The unloaded offset is the layout's own systematic offset, with A favoured. The schematic's offset lies within one search step of zero (``tests/test_offset.py``), so this one comes from the two node links, the only part of the cell that is not mirrored. It lies inside the design target of 0.1 mV that keeps p_zero within 50 ± 4 %.

@@ -612,7 +612,7 @@ Each attempt changes ``LatchSizes`` in ``maglatchlib/cells/latch.py`` and the sa
      - 107.49 µm²
      - 1711, 1545, 1769, 1704, 1985
 
-Meeting both the offset and the energy rows needs sigma² × E of at most 2500 fJ·mV². Attempts 2 and 3 stay below that at every corner, ff_hot included, and still miss the energy row, because their offset lies well under its limit and their energy well over. Trading one for the other along the NMOS pair's area is the move that attempt 4 makes, and it buys little energy. These products use the 30-sample sigmas of the table. Over seeds 1 to 200 attempts 0 to 9 all lie above 2500 fJ·mV² at ff_hot (the energy bound below).
+Meeting both the offset and the energy rows needs sigma² × E of at most 2500 fJ·mV². Attempts 2 and 3 stay below that at every corner, ff_hot included, and still miss the energy row, because their offset lies well under its limit and their energy well over. Trading one for the other along the NMOS pair's area is the move that attempt 4 makes, and it buys little energy. These products use the 30-sample sigmas of the table. Over seeds 1 to 200 attempts 0 to 9 all lie above 2500 fJ·mV² at ff_hot (the section on energy against offset and noise below).
 
 Attempt 1 cut the energy at ff_hot by 34 fJ with the smaller foot and the shorter PMOS pair together, but tau at ss_cold grew to 82.5 ps. Attempt 2 doubled the PMOS width at the shortest length and took tau at ss_cold to 57.6 ps, while its smaller NMOS pair kept the energy at 156 fJ. This fits the slow cold corner, where the PMOS threshold is highest and the pair conducts little at the common mode of about 0.5 V at which regeneration starts, so the PMOS pair's gm sets the pace there. The offset sigma fell rather than rose with the smaller NMOS pair. This study did not separate why; a PMOS pair that joins the regeneration sooner leaves the NMOS threshold difference less time to act, which would explain it. Attempt 3 adds PMOS width for margin on tau and halves the buffer PMOS, which saves 4 fJ at ff_hot and lowers the buffers' threshold towards the latch's common mode. Attempt 4 pushed towards the offset limit. It saved 10 fJ at ff_hot, but the mean and 3 sigma of its 30 samples reached 14.8 mV against the ±15 mV limit.
 
@@ -623,7 +623,7 @@ The second round chose attempt 7. It meets tau, the offset rows and the area at 
 Third round
 ~~~~~~~~~~~
 
-Over 200 samples attempt 7 misses both offset rows, and its noise at ss_hot, 1.513 ± 0.083 mV, misses the noise row (the long forms below). The third round sizes the cell up until both hold with margin. The aims are a 300-sample sigma of at most 4.6 mV and a noise figure at least two of its standard errors under 1.5 mV at every corner, about 1.34 mV in CI and 1.40 mV in the long form (finding R23). The energy row cannot hold with them (the energy bound below), so the round takes the least energy that meets those aims.
+Over 200 samples attempt 7 misses both offset rows, and its noise at ss_hot, 1.513 ± 0.083 mV, misses the noise row (the long forms below). The third round sizes the cell up until both hold with margin. The aims are a 300-sample sigma of at most 4.6 mV and a noise figure at least two of its standard errors under 1.5 mV at every corner, about 1.34 mV in CI and 1.40 mV in the long form (finding R23). The plan gives those rows precedence over the energy row, so the round takes the least energy that meets those aims.
 
 The flip bench's hand figure (``hand_noise_mv``, ``doc/flip.rst``) has no sampling error, so it ranks sizes more finely than the fitted noise, whose standard error is about 5.3 %. Across the attempts of this round the fitted noise lies 1.00 to 1.15 times the hand figure, 1.07 times on average. Before the recorded attempts, a sweep of sizes ran the regen, energy and load_shift benches, the offset bench on 100 samples and the flip bench at ss_hot and ff_hot on each extracted cell with ``signoff sim``, from a scratch script that is not in the repository. Its figures for the levers are these. With the pairs of attempt 11, a foot of 1, 1.4 and 1.8 µm gives a hand figure of 1.238, 1.172 and 1.146 mV at ss_hot for 155.1, 160.5 and 165.5 fJ at ff_hot. A larger foot shortens the slow first fall through the NMOS pair, over which the pair's noise acts (the span W of ``doc/flip.rst``, 108, 86 and 73 ps), and it costs crowbar energy. Scaling both pairs from 1.3 to 1.45 times attempt 7's widths with the foot (NMOS 9.2 µm, PMOS 6.4 µm, foot 1 µm) took the hand figure from 1.265 to 1.211 mV for 10.8 fJ more and 3.5 µm² more area, 119.1 µm² against the 120 µm² limit. A PMOS pair of 4.4 µm in place of 5.2 µm with the foot of 1.4 µm saves 2.6 fJ and raises the hand figure to 1.194 mV. Per fJ, the foot is the cheaper lever on noise up to about 1.4 µm, and the NMOS pair's area is needed for the offset in any case.
 
@@ -779,12 +779,12 @@ The last five rows keep that 0.3 µm finger and weaken the PMOS by its length. A
 
 The 0.15 µm finger sizes with margins of 25 mV and more add 1.6 to 13.3 fJ at ff_hot and up to 2.3 ps of tau at ss_cold, since their gate capacitance loads A and B, and they slow the loser's output to between 0.8 and 1.6 ns. No stage that the rows can draw meets R16's condition at every corner without adding energy on a row that is already over its limit, and the winner's chain does not switch without one. The cell keeps its symmetric 0.3/0.13 µm first stage, and R16's condition stays unmet at ss_cold by 26 mV.
 
-The energy bound
-----------------
+Energy against offset and noise
+-------------------------------
 
-The energy row misses at every corner with the chosen size, and no attempt that meets the offset and noise rows comes near it. This section shows why no size of this topology can meet the energy row together with those two.
+The energy row misses at every corner with the chosen size, which reads 122.0 to 162.3 fJ over the five corners (the last table of this section). Every attempt misses it at ff_hot. The least is attempt 8's 116.4 fJ at the bench's earlier 21 ps step, and attempt 8 misses both offset rows over 200 samples. The attempts do not show that no size of this topology meets the energy row together with the offset and noise rows, and the row stays on the pending list as unmet.
 
-Energy, noise and offset all follow the node capacitance. The energy grows with it, the noise variance falls as kT/C, and the offset variance falls as one over the NMOS pair's area, which is most of the device capacitance. A cell scaled up or down therefore keeps the products E × noise² and E × sigma² roughly fixed, and scaling down leaves the buffers and the clock pin, which do not scale, a larger share. Meeting 100 fJ with both rows needs E × noise² of at most 100 fJ × (1.5 mV)² = 225 fJ·mV² at ss_hot and E × sigma² of at most 100 fJ × (5 mV)² = 2500 fJ·mV², both at ff_hot's energy. With the margins that the rows need against a redraw, a noise of 1.34 mV and a sigma of 4.6 mV, the bounds are 180 and 2116 fJ·mV².
+Energy, noise and offset all follow the node capacitance. The energy grows with it, the noise variance falls as kT/C, and the offset variance falls as one over the NMOS pair's area, which is most of the device capacitance. A cell scaled up or down therefore keeps the products E × noise² and E × sigma² roughly fixed, and scaling down leaves the buffers and the clock pin, which do not scale, a larger share. At 100 fJ the offset rows need E × sigma² of at most 100 fJ × (5 mV)² = 2500 fJ·mV² at ff_hot's energy, or 2116 fJ·mV² with the 4.6 mV aim against a redraw. The noise row would ask for E × noise² of at most 100 fJ × (1.5 mV)² = 225 fJ·mV² in the same way. The flip bench's ``noise_mv`` bounds the curve's width from above, though (``doc/flip.rst``), so a product formed with it overstates the cell's own and sets no bound.
 
 The table gives both products for every attempt with one form of each bench. Attempts 10 to 12 come from their whole sign-off runs. For attempts 0 to 9, each attempt's cell was built again from its generator and sizes and extracted with ``signoff extract``, and the benches of commit 479165a ran on it, the flip bench in its CI form at ss_hot, the offset bench on seeds 1 to 200 at tt and the energy bench at ff_hot, from a scratch script that is not in the repository. Their energy figures equal those of the table above to 0.1 fJ. Each product's error is that of its noise² or sigma² alone.
 
@@ -877,11 +877,11 @@ The table gives both products for every attempt with one form of each bench. Att
      - 264
      - 2492
 
-Each product's standard error is about a tenth of it. No attempt lies under both bounds. Only attempt 3 comes within one standard error of both, 242 ± 26 and 2629 ± 264 fJ·mV². Scaled to 100 fJ it would read about 1.56 mV of noise and a sigma of 5.13 mV, on both limits with no margin, and against the bounds with margin it lies 2.4 and 1.9 standard errors over. The attempts split into two groups. Attempts 0, 1, 2, 4 and 5 lie under 225 fJ·mV² in E × noise², with feet of 1 to 3 µm and, for attempts 0 and 1, more node wiring and a weak PMOS pair, but all of them lie at 2771 fJ·mV² or more in E × sigma². Attempts 11 and 12 lie under 2500 fJ·mV² in E × sigma², but at 265 and 264 fJ·mV² in E × noise². The lever that separates the groups is the foot. A large foot shortens the first fall through the NMOS pair, over which the pair's noise acts, and pays for it in crowbar current, which does nothing for the offset. A small foot saves that energy and lengthens the fall. Attempt 7 to attempt 6 to attempt 5 show it at fixed pairs, a foot of 0.7, 1 and 2 µm giving 1.513, 1.523 and 1.248 mV of noise for 127.1, 131.5 and 142.3 fJ.
+Each product's standard error is about a tenth of it. Only attempts 11 and 12 lie under 2500 fJ·mV² in E × sigma², with 2437 and 2492 fJ·mV². Scaled to 100 fJ they would read a sigma of about 4.9 and 5.0 mV, on the offset limit with no margin for a redraw, and no attempt was made at such a size. In E × noise² attempts 0, 1, 2, 4 and 5 lie under 225 fJ·mV², with feet of 1 to 3 µm, but all of them lie at 2771 fJ·mV² or more in E × sigma². In the flip bench's figures a large foot lowers the noise, since it shortens the first fall through the NMOS pair, over which the bench's pair sources act, and it pays for that in crowbar current, which does nothing for the offset. Attempt 7 to attempt 6 to attempt 5 show it at fixed pairs, a foot of 0.7, 1 and 2 µm giving 1.513, 1.523 and 1.248 mV of noise for 127.1, 131.5 and 142.3 fJ.
 
 The split of the chosen size at ff_hot shows where the energy goes (the tables in the section above, at commit ac1bf47 with the 10 ps step). Of 162.3 fJ, the rails' recharge of the loser and of F takes 66.8 fJ, the winner's climb back from its dip through the PMOS pair 20.5 fJ, the crowbar in the pair 39.8 fJ, the output buffers 25.6 fJ and the clock pin 9.4 fJ. The node part, 87.3 fJ, charges 32.9 fF on each node, 9.1 fF of wiring and 23.8 fF of devices, about 2.7 fJ for each fF added to both nodes. With the coupling from the node to F included, each node carries 40.1 fF. The overheads, 74.9 fJ, take 46 % of the total. Against attempt 7's split at the 21 ps step, the third round added 14.9 fJ in the rails, 3.7 fJ in the dip, 13.7 fJ in the crowbar, 0.9 fJ in the buffers and 2.0 fJ at the clock pin.
 
-Scaled to 100 fJ, the chosen size would read about sqrt(160.5 / 100) × 1.282 = 1.62 mV of noise at ss_hot, over the limit, even if the buffers and the clock pin scaled with it. The size with the least E × noise², attempt 0, meets the offset rows over 200 samples at 190.5 fJ, but at 100 fJ its E × sigma² of 3888 fJ·mV² gives a sigma of 6.2 mV. To meet both bounds, a size would need the node part and the offset of attempts 11 and 12 with the noise of attempts 0 to 2, 15 % less E × noise² at the same E × sigma², or a third less with the margins. That asks for a foot that conducts strongly during the first fall and not during the crowbar phase, which the levers tried so far do not give. The second round tried a smaller foot, a cut in the node wiring and skewed first buffer stages (the sections above), and the plan records a corner-stable foot and a foot cut on decision, none of which gained more than a few fJ. The energy row is therefore out of reach in this topology with the offset and noise rows met, and it stays on the pending list.
+The chosen size needs 38 % less energy at ff_hot to meet the row. The sections above give what a smaller foot, the cut in the node wiring and a skewed first buffer stage saved.
 
 .. list-table:: Least energy per decision in fJ at each corner, with the bench's 10 ps step of commit 4a7402c
    :header-rows: 1
@@ -912,7 +912,7 @@ Scaled to 100 fJ, the chosen size would read about sqrt(160.5 / 100) × 1.282 = 
      - 137.1
      - 162.3
 
-The tables of attempts and this section's products use the figures of the bench's earlier 21 ps step, with which the attempts were signed off. The present bench's 10 ps step (the Benches section) reads 0.2 to 1.1 % more. The figures above come from ``signoff sim signoff/latch.toml energy`` with the deck of commit 4a7402c in each attempt's worktree. Attempt 8 read 116.4 fJ at ff_hot at the 21 ps step, the least of any attempt, but it misses both offset rows over 200 samples.
+The tables of attempts and this section's products use the figures of the bench's earlier 21 ps step, with which the attempts were signed off. The present bench's 10 ps step (the Benches section) reads 0.2 to 1.1 % more. The figures above come from ``signoff sim signoff/latch.toml energy`` with the deck of commit 4a7402c in each attempt's worktree.
 
 The chosen size spends 13.1 fJ at ff_hot over attempt 10 on margin. Attempt 10 meets the noise row by two standard errors at ss_hot but on the 1.34 mV aim, and its hand figure says that a redraw would more likely read above the aim. The plan gives the offset and noise rows precedence over the energy row, since the offset sets the sensor's range without trim and the noise its resolution.
 

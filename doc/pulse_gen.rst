@@ -53,7 +53,7 @@ Two inverters buffer CK into ``ckn`` and ``ckb``. From ``ckb`` two branches of a
      - 10 µm by 10 µm
      - ``ds`` rises about 2.4 ns after ``ckb`` rises and raises STB
 
-CLK is ``ckb`` and ``ddn`` and ``enr``, made by a NAND3 and a driver of three inverters that grow to 7 µm by 3.6 µm in four fingers. The driver was widened from 6 µm by 3 µm, with its middle stage from 2 µm to 2.4 µm of PMOS, when the latch of commit 2c26f08 loaded CLK with a larger foot and the rise at ss_hot_low_rc_wcs read 100.02 ps. With it, ``signoff run signoff/pulse_gen.toml`` at commit cb021b8 reads a rise of 98.86 ps and a fall of 89.57 ps there. The other tables of this guide were not rerun with the wider driver. STB is the driver's first stage output ``p`` and ``ds``, made by a NAND2 and one inverter, so a strobe can only rise inside a pulse. ``enr`` is EN retimed by a clocked-inverter latch that is transparent while CK is low and holds while CK is high.
+CLK is ``ckb`` and ``ddn`` and ``enr``, made by a NAND3 and a driver of three inverters that grow to 7 µm by 3.6 µm in four fingers. The driver was widened from 6 µm by 3 µm, with its middle stage from 2 µm to 2.4 µm of PMOS, when the latch of commit 2c26f08 loaded CLK with a larger foot and the rise at ss_hot_low_rc_wcs read 100.02 ps. The figures of the sign-off section were measured with the wider driver, and the schematic tables were not rerun with it. STB is the driver's first stage output ``p`` and ``ds``, made by a NAND2 and one inverter, so a strobe can only rise inside a pulse. ``enr`` is EN retimed by a clocked-inverter latch that is transparent while CK is low and holds while CK is high.
 
 Why an RC delay
 ~~~~~~~~~~~~~~~
@@ -195,7 +195,7 @@ These figures come from ``signoff sim signoff/pulse_gen.toml pulse --schematic``
      - 36.1
      - 588.6
 
-Every row of ``signoff/pulse_gen.limits.toml`` is met on the schematic: the pulse within 2.5 to 6 ns, the lead at least 1.5 ns, the margin at least 0.3 ns and both edges within 100 ps. Most of the energy charges the two capacitors, 2 × 150 fF × (1.2 V)² = 432 fJ in each cycle, since the supply gives C VDD² to charge a capacitor through a resistor.
+At these corners every row of ``signoff/pulse_gen.limits.toml`` is met on the schematic. The pulse lies within 2.5 to 6 ns, the lead is at least 1.5 ns, the margin at least 0.3 ns and both edges are within 100 ps. The schematic was not run at 1.14 V or 1.26 V. Most of the energy charges the two capacitors, 2 × 150 fF × (1.2 V)² = 432 fJ in each cycle, since the supply gives C VDD² to charge a capacitor through a resistor.
 
 The bench limits the step to 47 ps with ``trtol=1``. At tt that gives edges about 2 ps slower than a run limited to 2 ps. A 20 ps limit and a 100 ps one stopped with "Timestep too small" where the clock's corners fell on the step grid, so the limit does not divide 0.5 ns or 30.75 ns.
 
@@ -204,7 +204,7 @@ EN windows
 
 Change EN while CK is low, as the phase generator does on the falling CK edge. A window of N cycles with EN high then gives exactly N full pulses and N strobes, and none outside it. The latch in the EN path passes EN only while CK is low, so a change of EN reaches the NAND3 before the next rising edge and never during a pulse.
 
-``tests/test_pulse_windows.py`` runs the schematic with the pulse bench's circuit at the five corners of the limits file, one ngspice run and one thread per corner. EN rises and falls 46.875 ns after a rising CK edge, in the middle of the low phase, for windows of 1, 2 and 50 cycles in one run of 61 clock edges. ``check_windows`` in ``maglatchlib/pulse.py`` counts the pulses with the bench's measurement code and checks that each enabled cycle has one pulse of 2.5 to 6 ns with one strobe inside it, and that neither CLK nor STB rises past 10 % of the supply in any other cycle.
+``tests/test_pulse_windows.py`` runs the schematic with the pulse bench's circuit at the five 1.2 V corners of the limits file, one ngspice run and one thread per corner. EN rises and falls 46.875 ns after a rising CK edge, in the middle of the low phase, for windows of 1, 2 and 50 cycles in one run of 61 clock edges. ``check_windows`` in ``maglatchlib/pulse.py`` counts the pulses with the bench's measurement code and checks that each enabled cycle has one pulse of 2.5 to 6 ns with one strobe inside it, and that neither CLK nor STB rises past 10 % of the supply in any other cycle.
 
 At commit f1a4fb0 all 20 tests passed in 142 s on three cores (``python -m pytest tests/test_pulse_windows.py``). Every window gave exactly its pulses and strobes at every corner, with no pulse, strobe or runt outside it.
 
@@ -219,7 +219,7 @@ Layout
    * - Figure
      - Value
    * - size
-     - 37.90 µm by 13.12 µm, 497.9 µm²
+     - 37.90 µm by 14.02 µm, 531.4 µm²
    * - wiring capacitance of CLK, rd and rs
      - 3.55, 11.48 and 11.71 fF
    * - ports
@@ -230,9 +230,9 @@ The capacitances come from ``signoff extract`` of the cell at commit 39da9be. ``
 Sign-off
 --------
 
-``signoff run signoff/pulse_gen.toml`` at commit 42969e3, with the layout and the schematic of this guide, ends in SIGNOFF PASS. DRC, LVS and extraction pass, and every row is met on the extracted cell at the five corners of the limits file and the configuration's two passive corners. CLK drives four extracted latches and 10 fF.
+``signoff run signoff/pulse_gen.toml`` at commit 7d80ea1 ends in SIGNOFF OPEN. DRC, LVS and extraction pass. On the extracted cell the lead, margin, rise and fall rows are met at all nine corners of the limits file and at the configuration's two passive corners at 1.2 V. The pulse row fails at ss with 1.14 V and both passives at wcs, over its 6 ns limit at -40 °C and at the limit at 125 °C, and it stands on the pending list. CLK drives four extracted latches and 10 fF, and STB drives 5 fF.
 
-.. list-table:: The pulse bench on the extracted cell, the largest of three cycles
+.. list-table:: The pulse bench on the extracted cell, the worst of three cycles
    :header-rows: 1
    :widths: 28 12 12 12 12 12 12
 
@@ -243,59 +243,87 @@ Sign-off
      - Rise (ps)
      - Fall (ps)
      - Energy (fJ)
-   * - tt, 27 °C
-     - 4.572
-     - 2.722
-     - 1.851
-     - 70.3
-     - 65.3
-     - 770.3
-   * - ss, -40 °C
-     - 5.127
-     - 3.072
-     - 2.055
-     - 69.9
-     - 71.6
-     - 740.4
-   * - ss, 125 °C
-     - 4.976
-     - 2.962
-     - 2.014
-     - 83.8
-     - 86.4
-     - 766.8
-   * - ff, -40 °C
-     - 4.208
-     - 2.495
-     - 1.713
-     - 51.5
-     - 51.8
-     - 789.4
-   * - ff, 125 °C
-     - 4.330
-     - 2.549
-     - 1.781
-     - 60.7
-     - 63.7
-     - 919.2
-   * - ss, 125 °C, res and cap wcs
-     - 5.743
-     - 3.432
-     - 2.311
-     - 84.4
-     - 87.9
-     - 814.5
-   * - ff, -40 °C, res and cap bcs
-     - 3.566
-     - 2.110
-     - 1.456
-     - 51.8
-     - 51.4
-     - 738.1
+   * - tt, 27 °C, 1.2 V
+     - 4.594
+     - 2.735
+     - 1.859
+     - 68.0
+     - 61.4
+     - 790.6
+   * - ss, -40 °C, 1.2 V
+     - 5.157
+     - 3.090
+     - 2.067
+     - 75.9
+     - 66.9
+     - 760.8
+   * - ss, 125 °C, 1.2 V
+     - 4.998
+     - 2.975
+     - 2.023
+     - 90.1
+     - 83.7
+     - 788.1
+   * - ff, -40 °C, 1.2 V
+     - 4.227
+     - 2.507
+     - 1.720
+     - 55.2
+     - 49.1
+     - 812.4
+   * - ff, 125 °C, 1.2 V
+     - 4.345
+     - 2.556
+     - 1.789
+     - 64.4
+     - 64.0
+     - 944.6
+   * - ss, -40 °C, 1.14 V, res and cap wcs
+     - 6.355
+     - 3.827
+     - 2.529
+     - 81.1
+     - 75.3
+     - 723.2
+   * - ss, 125 °C, 1.14 V, res and cap wcs
+     - 6.001
+     - 3.591
+     - 2.410
+     - 98.9
+     - 89.6
+     - 743.9
+   * - ff, -40 °C, 1.26 V, res and cap bcs
+     - 3.475
+     - 2.053
+     - 1.422
+     - 54.9
+     - 45.6
+     - 856.7
+   * - ff, 125 °C, 1.14 V, res and cap bcs
+     - 3.767
+     - 2.214
+     - 1.553
+     - 68.8
+     - 67.9
+     - 767.3
+   * - ss, 125 °C, 1.2 V, res and cap wcs
+     - 5.768
+     - 3.448
+     - 2.320
+     - 90.9
+     - 79.8
+     - 835.2
+   * - ff, -40 °C, 1.2 V, res and cap bcs
+     - 3.581
+     - 2.118
+     - 1.463
+     - 54.8
+     - 49.0
+     - 760.1
 
-The extracted pulse is 10 to 20 % longer than the schematic's, from the folded resistors' bends and heads and about 11 fF of wiring on each RC node. At ss, 125 °C with both passives at wcs it lies 0.26 ns inside its 6 ns limit, the least margin of any row. The extracted CLK edges are 15 to 30 ps slower than the schematic's, since the extracted latches and the cell's own wiring load CLK more, and stay within 88 ps.
+The pulse column gives the longest of the three cycles, the lead and margin columns the shortest, and the other columns the largest. The extracted pulse is 10 to 21 % longer than in the schematic table, which was run with the narrower driver and the latch of commit f1a4fb0. The folded resistors' bends and heads and about 11 fF of wiring on each RC node add to the RC delay. At ss, 125 °C with both passives at wcs, the pulse is 0.23 ns longer at 1.14 V than at 1.2 V, since the gates are slower at the lower supply. At the failing corners the strobe still rises inside the pulse. The slowest rise lies 1.14 ps inside its limit.
 
 What was not run
 ----------------
 
-The sf and fs corners, mismatch and a supply other than 1.2 V were not run. The EN window test ran on the schematic at the five corners of the limits file with typical passives only, not on the extracted cell.
+The sf and fs corners and mismatch were not run. The EN window test ran on the schematic at the five 1.2 V corners of the limits file with typical passives only, not on the extracted cell.
