@@ -99,6 +99,9 @@ RULE_NAMES = {
     "tm1_width": ("TM1_a", NM),
     "tm1_space": ("TM1_b", NM),
     "m5_over_mim": ("Mim_c", NM),
+    "m5_wide_space": ("Mn_f", NM),
+    "m5_wide_width": ("Mn_f_w", NM),
+    "m5_wide_run": ("Mn_f_cr", NM),
 }
 
 # Kit names of the drawing grid and of the MOS PCells' smallest sizes

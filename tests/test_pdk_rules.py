@@ -48,6 +48,9 @@ TYPED_RULES = {
     "tm1_width": 1640,
     "tm1_space": 1640,
     "m5_over_mim": 600,
+    "m5_wide_space": 600,
+    "m5_wide_width": 10000,
+    "m5_wide_run": 10000,
 }
 TYPED_LAYERS = {
     "Activ": (1, 0),
@@ -94,6 +97,7 @@ KNOWN = [
     ("nwell_over_ntap", "NW_e", 240),
     ("nwell_to_ptap", "NW_f", 240),
     ("m1_area", "M1_d", 90000),
+    ("m5_wide_space", "Mn_f", 600),
 ]
 
 

@@ -26,6 +26,19 @@ def region(cell, layout, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*pdk.LAYERS[name]))).merged()
 
 
+def wide_line_spaces(metal, width, run, space):
+    """Edge pairs closer than space that face each other over more than run, one of them on a part wider than width."""
+    wide = metal.sized(-(width // 2)).sized(width // 2)
+    wide_edges = wide.edges()
+    pairs = metal.space_check(space, False, db.Metrics.Projection, None, run + 1, None)
+    return [pair for pair in pairs.each()
+            if any((db.Edges(edge) & wide_edges).length() > run for edge in (pair.first, pair.second))]
+
+
+def rectangles(*boxes):
+    return db.Region([db.Box(*box) for box in boxes]).merged()
+
+
 def test_height_equals_the_latch(pulse_gen):
     print("pulse_gen: the cell is as tall as the latch, so it ends a latch row")
     assert pulse_gen.height == build_latch(pdk.new_layout()).height
@@ -80,6 +93,43 @@ def test_every_device_is_placed_once():
     placed = Counter(name.lstrip("~") for stage in STAGES for row in stage for names in row
                      for name in names if name != DUMMY)
     assert placed == Counter(DEVICES.keys())
+
+
+# Measure Mn.f here, which the kit's deck misses
+# The kit's KLayout deck finds no Mn.f space between two plates that are both wider than
+# 10 um, so this test measures the Metal5 plates of the drawn cell itself.
+def test_metal5_plates_keep_the_wide_line_space(pulse_gen):
+    width, run, space = (pdk.RULES[f"m5_wide_{name}"] for name in ("width", "run", "space"))
+    metal = region(pulse_gen.cell, pulse_gen.layout, "Metal5")
+    wide = metal.sized(-(width // 2)).sized(width // 2)
+    print(f"pulse_gen: {wide.count()} Metal5 parts wider than {width} nm keep {space} nm to other Metal5 over runs past {run} nm")
+    assert wide.count() == len(CAPACITORS)
+    assert wide_line_spaces(metal, width, run, space) == []
+
+
+@pytest.mark.parametrize("gap, found", [(590, 1), (600, 0)])
+def test_wide_line_space_is_found_just_inside_the_limit(gap, found):
+    print(f"wide-line space: two 11.2 um plates {gap} nm apart give {found} finding")
+    metal = rectangles((0, 0, 11200, 11200), (11200 + gap, 0, 22400 + gap, 11200))
+    assert len(wide_line_spaces(metal, 10000, 10000, 600)) == found
+
+
+@pytest.mark.parametrize("size, found", [(10000, 0), (10005, 1)])
+def test_wide_line_space_needs_a_line_wider_than_the_limit(size, found):
+    print(f"wide-line space: two {size} nm plates 520 nm apart give {found} finding")
+    metal = rectangles((0, 0, size, size), (size + 520, 0, 2 * size + 520, size))
+    assert len(wide_line_spaces(metal, 10000, 10000, 600)) == found
+
+
+@pytest.mark.parametrize("wide_first", [True, False])
+@pytest.mark.parametrize("length, found", [(10000, 0), (10005, 1)])
+def test_wide_line_space_needs_a_run_longer_than_the_limit(wide_first, length, found):
+    order = "left" if wide_first else "right"
+    print(f"wide-line space: a {length} nm line 300 nm beside a plate on its {order} gives {found} finding")
+    plate, line = (0, 0, 11200, 11200), (11500, 0, 12000, length)
+    if not wide_first:
+        plate, line = (800, 0, 12000, 11200), (0, 0, 500, length)
+    assert len(wide_line_spaces(rectangles(plate, line), 10000, 10000, 600)) == found
 
 
 def test_every_shape_lies_on_the_grid(pulse_gen):

@@ -413,10 +413,14 @@ def build_pulse_gen(layout=None, kit=pdk.KIT):
     branch_right = x - RESISTOR_GAP + BRANCH_MARGIN
 
     # Place the capacitors on the bottom edge, the second over the branches
-    # Keep the two TopMetal1 plates apart, which sets the gap of the Metal5 plates
+    # The gap of the Metal5 plates keeps the TopMetal1 plates apart, and plates
+    # wider than 10 um over a run of more than 10 um take the wide-line space.
     margin = pdk.RULES["m5_over_mim"]
     plate = pdk.nm(CAPACITORS["Cs"][2], "Cs") + 2 * margin
+    run = pdk.nm(CAPACITORS["Cs"][3], "Cs") + 2 * margin
     gap = max(pdk.RULES["m2_space"], pdk.RULES["tm1_space"] - 2 * (margin - TOP_OVERHANG))
+    if plate > pdk.RULES["m5_wide_width"] and run > pdk.RULES["m5_wide_run"]:
+        gap = max(gap, pdk.RULES["m5_wide_space"])
     width = max(branch_right, 2 * plate + gap)
     plates = {"Cs": width - plate, "Cd": width - 2 * plate - gap}
     island_y = plate + ISLAND_GAP + ISLAND // 2
