@@ -170,7 +170,7 @@ Review runs on the extracted cell of commit 1fa8dbc, the size of attempt 7, took
      - 6.32 ns against the 6 ns limit at that crossing.
      - medium
      - The limits file holds four crossings as corners, and the delay is to be centred between the limits.
-     - In ``signoff run signoff/pulse_gen.toml`` at commit 7d80ea1 the pulse row fails at both ss crossings at 1.14 V with the passives at wcs (``doc/pulse_gen.rst``), and it stands on the pending list. The centred delay and the project's crossing table are not built yet.
+     - In ``signoff run signoff/pulse_gen.toml`` at commit 2f7098f the pulse row fails at both ss crossings at 1.14 V with the passives at wcs (``doc/pulse_gen.rst``), and it stands on the pending list. The centred delay and the project's crossing table are not built yet.
    * - R21. A ±40 mV offset window loses the mis-size fault's samples
      - The faulted cell's samples lie near -30 to -45 mV, so a ±40 mV window leaves some without a value.
      - high

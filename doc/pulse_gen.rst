@@ -211,7 +211,7 @@ At commit f1a4fb0 all 20 tests passed in 142 s on three cores (``python -m pytes
 Layout
 ------
 
-``maglatchlib/cells/pulse_gen.py`` draws the cell from the kit's PCells, and ``make`` writes it to ``build/gds/pulse_gen.gds``. The NMOS devices stand in one row along the bottom, inside a closed p-tap ring on VSS, and the PMOS devices in one row along the top, inside a closed n-tap ring on VDD, in eight stages from left to right. Series stacks share one PCell. Each device reaches a horizontal Metal3 track of its net between the rows, the NMOS side through Metal2 and the PMOS side through Metal4. The two rppd resistors stand folded on the right, Rd in five bends of 7.25 µm and Rs in three of 6.225 µm, and the two MIM capacitors lie along the bottom edge over the right end of the logic. Matched-looking rows carry a dummy gate at each end, so that the project's layout check passes. The VDD and VSS rails run on Metal1 along the top and bottom edges, 480 nm wide, and the cell is as tall as the latch, so that it can end a latch row.
+``maglatchlib/cells/pulse_gen.py`` draws the cell from the kit's PCells, and ``make`` writes it to ``build/gds/pulse_gen.gds``. The NMOS devices stand in one row along the bottom, inside a closed p-tap ring on VSS, and the PMOS devices in one row along the top, inside a closed n-tap ring on VDD, in eight stages from left to right. Series stacks share one PCell. Each device reaches a horizontal Metal3 track of its net between the rows, the NMOS side through Metal2 and the PMOS side through Metal4. The two rppd resistors stand folded on the right, Rd in five bends of 7.25 µm and Rs in three of 6.225 µm, and the two MIM capacitors lie along the bottom edge over the right end of the logic. Their Metal5 plates are 11.2 µm square and stand 0.6 µm apart, the space that the kit's rule Mn.f asks beside a Metal5 line wider than 10 µm over a run of more than 10 µm. Matched-looking rows carry a dummy gate at each end, so that the project's layout check passes. The VDD and VSS rails run on Metal1 along the top and bottom edges, 480 nm wide, and the cell is as tall as the latch, so that it can end a latch row.
 
 .. list-table:: The cell
    :header-rows: 1
@@ -225,12 +225,12 @@ Layout
    * - ports
      - labelled on metal in the top cell
 
-The capacitances come from ``signoff extract`` of the cell at commit 39da9be. ``tests/test_pulse_gen_layout.py`` holds the height against the latch's, the rails, the labels, the rings and the device count.
+The capacitances come from ``signoff extract`` of the cell at commit 39da9be. ``tests/test_pulse_gen_layout.py`` holds the height against the latch's, the rails, the labels, the rings, the device count and the plates' Mn.f space. The test measures that space itself, since the kit's KLayout deck, which signoff runs, reports no error for two such plates 0.52 µm apart.
 
 Sign-off
 --------
 
-``signoff run signoff/pulse_gen.toml`` at commit 7d80ea1 ends in SIGNOFF OPEN. DRC, LVS and extraction pass. On the extracted cell the lead, margin, rise and fall rows are met at all nine corners of the limits file and at the configuration's two passive corners at 1.2 V. The pulse row fails at ss with 1.14 V and both passives at wcs, over its 6 ns limit at -40 °C and at the limit at 125 °C, and it stands on the pending list. CLK drives four extracted latches and 10 fF, and STB drives 5 fF.
+``signoff run signoff/pulse_gen.toml`` at commit 2f7098f ends in SIGNOFF OPEN. DRC, LVS and extraction pass. On the extracted cell the lead, margin, rise and fall rows are met at all nine corners of the limits file and at the configuration's two passive corners at 1.2 V. The pulse row fails at ss with 1.14 V and both passives at wcs, over its 6 ns limit at -40 °C and at the limit at 125 °C, and it stands on the pending list. CLK drives four extracted latches and 10 fF, and STB drives 5 fF.
 
 .. list-table:: The pulse bench on the extracted cell, the worst of three cycles
    :header-rows: 1
@@ -255,18 +255,18 @@ Sign-off
      - 3.090
      - 2.067
      - 75.9
-     - 66.9
-     - 760.8
+     - 67.0
+     - 760.9
    * - ss, 125 °C, 1.2 V
      - 4.998
      - 2.975
      - 2.023
-     - 90.1
+     - 90.2
      - 83.7
      - 788.1
    * - ff, -40 °C, 1.2 V
      - 4.227
-     - 2.507
+     - 2.506
      - 1.720
      - 55.2
      - 49.1
@@ -280,17 +280,17 @@ Sign-off
      - 944.6
    * - ss, -40 °C, 1.14 V, res and cap wcs
      - 6.355
-     - 3.827
+     - 3.826
      - 2.529
      - 81.1
-     - 75.3
-     - 723.2
+     - 75.7
+     - 723.3
    * - ss, 125 °C, 1.14 V, res and cap wcs
      - 6.001
      - 3.591
      - 2.410
      - 98.9
-     - 89.6
+     - 89.8
      - 743.9
    * - ff, -40 °C, 1.26 V, res and cap bcs
      - 3.475
@@ -307,21 +307,21 @@ Sign-off
      - 67.9
      - 767.3
    * - ss, 125 °C, 1.2 V, res and cap wcs
-     - 5.768
+     - 5.767
      - 3.448
      - 2.320
-     - 90.9
+     - 91.0
      - 79.8
      - 835.2
    * - ff, -40 °C, 1.2 V, res and cap bcs
      - 3.581
      - 2.118
      - 1.463
-     - 54.8
-     - 49.0
-     - 760.1
+     - 54.7
+     - 49.3
+     - 760.0
 
-The pulse column gives the longest of the three cycles, the lead and margin columns the shortest, and the other columns the largest. The extracted pulse is 10 to 21 % longer than in the schematic table, which was run with the narrower driver and the latch of commit f1a4fb0. The folded resistors' bends and heads and about 11 fF of wiring on each RC node add to the RC delay. At ss, 125 °C with both passives at wcs, the pulse is 0.23 ns longer at 1.14 V than at 1.2 V, since the gates are slower at the lower supply. At the failing corners the strobe still rises inside the pulse. The slowest rise lies 1.14 ps inside its limit.
+The pulse column gives the longest of the three cycles, the lead and margin columns the shortest, and the other columns the largest. The extracted pulse is 10 to 21 % longer than in the schematic table, which was run with the narrower driver and the latch of commit f1a4fb0. The folded resistors' bends and heads and about 11 fF of wiring on each RC node add to the RC delay. At ss, 125 °C with both passives at wcs, the pulse is 0.23 ns longer at 1.14 V than at 1.2 V, since the gates are slower at the lower supply. At the failing corners the strobe still rises inside the pulse. The slowest rise lies 1.08 ps inside its limit.
 
 What was not run
 ----------------

@@ -1,6 +1,10 @@
 """Pulse generator layout tests"""
 
+import shutil
+import subprocess
+import sys
 from collections import Counter
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -8,6 +12,8 @@ import pytest
 from maglatchlib import layoutcheck, pdk
 from maglatchlib.cells import build_latch, build_pulse_gen
 from maglatchlib.cells.pulse_gen import CAPACITORS, DEVICES, DUMMY, PORTS, RAIL, RESISTORS, STAGES
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -105,6 +111,27 @@ def test_metal5_plates_keep_the_wide_line_space(pulse_gen):
     print(f"pulse_gen: {wide.count()} Metal5 parts wider than {width} nm keep {space} nm to other Metal5 over runs past {run} nm")
     assert wide.count() == len(CAPACITORS)
     assert wide_line_spaces(metal, width, run, space) == []
+
+
+def test_plates_spaced_for_the_top_plates_alone_fail(tmp_path):
+    print("pulse_gen: a copy that spaces the Metal5 plates by the TopMetal1 rule alone gives one Mn.f finding between them")
+    shutil.copytree(ROOT / "maglatchlib", tmp_path / "maglatchlib")
+    patch = ROOT / "tests" / "cases" / "pulse_gen_plates_close.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    path = tmp_path / "pulse_gen.gds"
+    script = ("from maglatchlib import pdk; from maglatchlib.cells import build_pulse_gen; "
+              f"layout = pdk.new_layout(); build_pulse_gen(layout).cell.write({str(path)!r})")
+    subprocess.run([sys.executable, "-c", script], cwd=tmp_path, check=True)
+
+    # Measure the copy's plates
+    layout = db.Layout()
+    layout.read(str(path))
+    metal = region(layout.top_cell(), layout, "Metal5")
+    width, run, space = (pdk.RULES[f"m5_wide_{name}"] for name in ("width", "run", "space"))
+    found = wide_line_spaces(metal, width, run, space)
+    print(f"  findings {[str(pair.to_dtype(layout.dbu)) for pair in found]}")
+    assert len(found) == 1
+    assert found[0].bbox().center().x == 26440
 
 
 @pytest.mark.parametrize("gap, found", [(590, 1), (600, 0)])
