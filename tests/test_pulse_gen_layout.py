@@ -101,7 +101,7 @@ def test_every_device_is_placed_once():
     assert placed == Counter(DEVICES.keys())
 
 
-# Measure Mn.f here, which the kit's deck misses
+# Measure Mn.f beside the plates
 # The kit's KLayout deck finds no Mn.f space between two plates that are both wider than
 # 10 um, so this test measures the Metal5 plates of the drawn cell itself.
 def test_metal5_plates_keep_the_wide_line_space(pulse_gen):
