@@ -15,6 +15,9 @@ from maglatchlib.cells.pulse_gen import CAPACITORS, DEVICES, DUMMY, PORTS, RAIL,
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# Metal5 wide-line rule Mn.f: width, run and space in nm
+WIDE_LINE = tuple(pdk.RULES[f"m5_wide_{name}"] for name in ("width", "run", "space"))
+
 
 @pytest.fixture(scope="module")
 def pulse_gen():
@@ -32,10 +35,13 @@ def region(cell, layout, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*pdk.LAYERS[name]))).merged()
 
 
+def wide_parts(metal, width):
+    return metal.sized(-(width // 2)).sized(width // 2)
+
+
 def wide_line_spaces(metal, width, run, space):
     """Edge pairs closer than space that face each other over more than run, one of them on a part wider than width."""
-    wide = metal.sized(-(width // 2)).sized(width // 2)
-    wide_edges = wide.edges()
+    wide_edges = wide_parts(metal, width).edges()
     pairs = metal.space_check(space, False, db.Metrics.Projection, None, run + 1, None)
     return [pair for pair in pairs.each()
             if any((db.Edges(edge) & wide_edges).length() > run for edge in (pair.first, pair.second))]
@@ -105,9 +111,9 @@ def test_every_device_is_placed_once():
 # The kit's KLayout deck finds no Mn.f space between two plates that are both wider than
 # 10 um, so this test measures the Metal5 plates of the drawn cell itself.
 def test_metal5_plates_keep_the_wide_line_space(pulse_gen):
-    width, run, space = (pdk.RULES[f"m5_wide_{name}"] for name in ("width", "run", "space"))
+    width, run, space = WIDE_LINE
     metal = region(pulse_gen.cell, pulse_gen.layout, "Metal5")
-    wide = metal.sized(-(width // 2)).sized(width // 2)
+    wide = wide_parts(metal, width)
     print(f"pulse_gen: {wide.count()} Metal5 parts wider than {width} nm keep {space} nm to other Metal5 over runs past {run} nm")
     assert wide.count() == len(CAPACITORS)
     assert wide_line_spaces(metal, width, run, space) == []
@@ -126,9 +132,7 @@ def test_plates_spaced_for_the_top_plates_alone_fail(tmp_path):
     # Measure the copy's plates
     layout = db.Layout()
     layout.read(str(path))
-    metal = region(layout.top_cell(), layout, "Metal5")
-    width, run, space = (pdk.RULES[f"m5_wide_{name}"] for name in ("width", "run", "space"))
-    found = wide_line_spaces(metal, width, run, space)
+    found = wide_line_spaces(region(layout.top_cell(), layout, "Metal5"), *WIDE_LINE)
     print(f"  findings {[str(pair.to_dtype(layout.dbu)) for pair in found]}")
     assert len(found) == 1
     assert found[0].bbox().center().x == 26440
